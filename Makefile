@@ -1,0 +1,61 @@
+# ---------------------------------------------------------------------------
+#  Makefile : build, views and tests of the readout channel
+# ---------------------------------------------------------------------------
+
+SHELL   := bash
+export TIMEFORMAT := took %R s
+PYTHON  ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+SIGNOFF ?= signoff
+JOBS    ?= 2
+
+.PHONY: all venv netlist layout test signoff extracted-time clean
+
+all: netlist layout
+
+# ---------------------------------------------------------------------------
+#  Environment
+# ---------------------------------------------------------------------------
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+venv: $(VENV)/.installed
+
+# ---------------------------------------------------------------------------
+#  Netlists and layout
+# ---------------------------------------------------------------------------
+
+netlist: venv
+	$(PY) -m llampsizer netlist
+
+layout: netlist
+	$(PY) -m llampsizer layout
+
+# ---------------------------------------------------------------------------
+#  Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test: all
+	time $(PY) -m pytest -q
+	time $(MAKE) --no-print-directory signoff
+
+# SIGNOFF OPEN and PASS exit 0, FAIL and ERROR do not
+signoff:
+	mkdir -p build
+	set -o pipefail; $(SIGNOFF) run signoff/channel.toml | tee build/signoff.txt
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# One transient of the extracted preamplifier at tt, for the CI budget
+extracted-time: layout
+	$(SIGNOFF) extract signoff/channel.toml preamp
+	$(PY) -m llampsizer bench benches/preamp.sp build/extracted/preamp.spice \
+	    --corner tt --vdd 3.3 --figure peak_mv_fc --figure peaking_ns --figure power_mw
+
+clean:
+	rm -rf build

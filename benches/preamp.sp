@@ -1,0 +1,32 @@
+preamplifier pulse response bench
+* ---------------------------------------------------------------------------
+*  preamp.sp : preamplifier pulse response, 1 fC into 20 pF
+* ---------------------------------------------------------------------------
+
+* Supply and references, drawn from VDD so that their power counts
+Vdd   VDD 0 {vdd}
+Iin   VDD IREF_IN 5u
+Ifb   VDD IREF_FB 1u
+
+* Detector, and 1 fC in 1 ns from 20 ns
+Cdet  IN 0 20p
+Iq    0 IN pulse(0 1u 20n 0.1n 0.1n 0.9n 1)
+
+Xdut  IN OUT VDD 0 IREF_IN IREF_FB preamp
+
+.control
+set num_threads=1
+tran 0.05n 300n
+let supply_w = -i(vdd) * v(vdd)
+meas tran quiet_w avg supply_w from=10n to=19n
+meas tran base_v  avg v(out) from=10n to=19n
+meas tran low_v   min v(out) from=20n to=300n
+meas tran low_t   min_at v(out) from=20n to=300n
+let peak_mv_fc = (base_v - low_v) * 1e3
+let peaking_ns = (low_t - 20n) * 1e9
+let power_mw   = quiet_w * 1e3
+echo "peak_mv_fc = $&peak_mv_fc"
+echo "peaking_ns = $&peaking_ns"
+echo "power_mw = $&power_mw"
+.endc
+.end

@@ -1,0 +1,92 @@
+# ---------------------------------------------------------------------------
+#  channel.py : channel sizes from design/channel.toml
+# ---------------------------------------------------------------------------
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+
+# Minimum lengths of the thick-oxide devices, um
+MIN_LENGTH = {"nmos": 0.45, "pmos": 0.40}
+
+
+class SizeError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Mos:
+    name: str
+    type: str
+    w: float
+    l: float
+    ng: int
+
+    @property
+    def model(self):
+        return MODELS[self.type]
+
+    def spice(self):
+        return f"{self.model} w={number(self.w)}u l={number(self.l)}u ng={self.ng}"
+
+
+@dataclass(frozen=True)
+class Cap:
+    name: str
+    w: float
+    l: float
+
+    def spice(self):
+        return f"cap_cmim w={number(self.w)}u l={number(self.l)}u"
+
+
+def number(value):
+    return f"{value:g}"
+
+
+def _mos(block, name, entry):
+    where = f"{block}.mos.{name}"
+    try:
+        kind, w, l, ng = entry["type"], float(entry["w"]), float(entry["l"]), int(entry["ng"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizeError(f"{where}: needs type, w, l and ng ({error})") from None
+    if kind not in MODELS:
+        raise SizeError(f"{where}: type {kind!r} is neither nmos nor pmos")
+    if l < MIN_LENGTH[kind]:
+        raise SizeError(f"{where}: l = {l} um is under the minimum {MIN_LENGTH[kind]} um")
+    if ng < 1 or w <= 0 or w / ng < 0.3:
+        raise SizeError(f"{where}: w = {w} um in {ng} fingers is not drawable")
+    return Mos(name, kind, w, l, ng)
+
+
+def _cap(block, name, entry):
+    where = f"{block}.cap.{name}"
+    try:
+        w, l = float(entry["w"]), float(entry["l"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizeError(f"{where}: needs w and l ({error})") from None
+    if min(w, l) < 1.14:
+        raise SizeError(f"{where}: a cmim side under 1.14 um")
+    return Cap(name, w, l)
+
+
+@dataclass
+class Block:
+    name: str
+    mos: dict
+    cap: dict
+    bias: dict
+
+
+def load(path="design/channel.toml", block="preamp"):
+    path = Path(path)
+    with path.open("rb") as handle:
+        data = tomllib.load(handle)
+    if block not in data:
+        raise SizeError(f"{path}: no block {block!r}")
+    entry = data[block]
+    mos = {name: _mos(block, name, item) for name, item in entry.get("mos", {}).items()}
+    cap = {name: _cap(block, name, item) for name, item in entry.get("cap", {}).items()}
+    return Block(block, mos, cap, dict(entry.get("bias", {})))

@@ -1,0 +1,92 @@
+# ---------------------------------------------------------------------------
+#  cli.py : llampsizer command line
+# ---------------------------------------------------------------------------
+
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+from llampsizer import kit, netlist, ngspice
+
+BLOCKS = ("preamp",)
+TOPS   = ("channel",)
+
+
+# ---------------------------------------------------------------------------
+#  Commands
+# ---------------------------------------------------------------------------
+
+def command_netlist(args):
+    for block in BLOCKS:
+        print(f"wrote {netlist.write_block(args.sizes, block, args.out)}")
+    for top in TOPS:
+        print(f"wrote {netlist.write_top(top, args.out)}")
+
+
+def command_layout(args):
+    from llampsizer import layout
+    path = layout.build(sizes=args.sizes, netlist=str(Path(args.netlist) / "preamp.spice"),
+                        out=str(Path(args.out) / "preamp.gds"))
+    print(f"wrote {path}")
+
+
+def command_bench(args):
+    corners = {corner.name: corner for corner in kit.load_corners(args.limits)}
+    if args.corner not in corners:
+        sys.exit(f"no corner {args.corner!r} in {args.limits}")
+    corner  = corners[args.corner]
+    deck    = netlist.bench_deck(Path(args.deck), Path(args.netlist), corner, args.vdd)
+    figures = tuple(args.figure)
+    run     = ngspice.Run(f"{Path(args.deck).stem}_{corner.name}_{args.vdd:g}", deck, figures)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = ngspice.run_batch([run], args.runs, args.jobs)[0]
+    after  = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if not result.ok:
+        sys.exit(f"{result.name}: {result.reason}")
+    for name in figures:
+        print(f"{name} = {result.figures[name]:.6g}")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"ngspice_cpu_s = {cpu:.2f}")
+
+
+# ---------------------------------------------------------------------------
+#  Parser
+# ---------------------------------------------------------------------------
+
+def parser():
+    top = argparse.ArgumentParser(prog="llampsizer")
+    sub = top.add_subparsers(dest="command", required=True)
+
+    item = sub.add_parser("netlist", help="render the subcircuits from the sizes")
+    item.add_argument("--sizes", default="design/channel.toml")
+    item.add_argument("--out", default="netlist")
+    item.set_defaults(run=command_netlist)
+
+    item = sub.add_parser("layout", help="draw the preamplifier layout")
+    item.add_argument("--sizes", default="design/channel.toml")
+    item.add_argument("--netlist", default="netlist")
+    item.add_argument("--out", default="build/layout")
+    item.set_defaults(run=command_layout)
+
+    item = sub.add_parser("bench", help="run one bench deck at one corner and supply")
+    item.add_argument("deck")
+    item.add_argument("netlist", help="subcircuit file the deck instantiates")
+    item.add_argument("--corner", default="tt")
+    item.add_argument("--vdd", type=float, default=3.3)
+    item.add_argument("--figure", action="append", required=True)
+    item.add_argument("--limits", default=kit.LIMITS)
+    item.add_argument("--runs", default="build/runs")
+    item.add_argument("--jobs", type=int, default=1)
+    item.set_defaults(run=command_bench)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    args.run(args)
+
+
+if __name__ == "__main__":
+    main()

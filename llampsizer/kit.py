@@ -1,0 +1,131 @@
+# ---------------------------------------------------------------------------
+#  kit.py : IHP SG13G2 paths, corners and model library lines
+# ---------------------------------------------------------------------------
+
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT       = "ihp-sg13g2"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+GRADES    = ("typ", "wcs", "bcs")
+LIMITS    = "signoff/channel.limits.toml"
+
+
+class KitError(Exception):
+    pass
+
+
+def check_kit(name):
+    if name != KIT:
+        raise KitError(f"kit {name!r} is not supported, only {KIT!r} is")
+    return name
+
+
+# ---------------------------------------------------------------------------
+#  Paths and environment
+# ---------------------------------------------------------------------------
+
+def pdk_root():
+    value = os.environ.get("PDK_ROOT")
+    if not value:
+        raise KitError("PDK_ROOT is not set")
+    root = Path(value)
+    if not (root / KIT).is_dir():
+        raise KitError(f"kit folder {root / KIT} is missing")
+    return root
+
+
+def ngspice_folder():
+    return pdk_root() / KIT / "libs.tech" / "ngspice"
+
+
+def spiceinit_text():
+    path = ngspice_folder() / ".spiceinit"
+    if not path.is_file():
+        raise KitError(f"{path} is missing")
+    text = path.read_text()
+    if not text.endswith("\n"):
+        text += "\n"
+    return text + "set num_threads=1\n"
+
+
+def environment():
+    return {**os.environ,
+            "PDK_ROOT":        str(pdk_root()),
+            "PDK":             KIT,
+            "OMP_NUM_THREADS": "1"}
+
+
+# ---------------------------------------------------------------------------
+#  Corners
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    vdd:     float
+    temp:    float
+    res:     str = "typ"
+    cap:     str = "typ"
+
+    def __post_init__(self):
+        if self.process not in PROCESSES:
+            raise KitError(f"corner {self.name}: unknown process {self.process!r}")
+        for kind in ("res", "cap"):
+            if getattr(self, kind) not in GRADES:
+                raise KitError(f"corner {self.name}: unknown {kind} value "
+                               f"{getattr(self, kind)!r}")
+
+
+def load_corners(path=LIMITS):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise KitError(f"limits file {path} is missing") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise KitError(f"limits file {path} does not parse: {error}") from None
+
+    if "kit" not in table:
+        raise KitError(f"{path} names no kit")
+    check_kit(table["kit"])
+
+    entries = table.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise KitError(f"{path} holds no [[corner]] entries")
+
+    # unknown keys fail, so a misspelt res or cap is never read as typ
+    fields  = set(Corner.__dataclass_fields__)
+    needed  = {"name", "process", "vdd", "temp"}
+    corners = []
+    for entry in entries:
+        if not isinstance(entry, dict):
+            raise KitError(f"{path}: a corner entry is not a table")
+        label = entry.get("name", "?")
+        if set(entry) - fields:
+            raise KitError(f"corner {label}: unknown keys {sorted(set(entry) - fields)}")
+        if needed - set(entry):
+            raise KitError(f"corner {label}: missing keys {sorted(needed - set(entry))}")
+        if not isinstance(entry["name"], str):
+            raise KitError(f"corner {label}: name is not a string")
+        for key in ("vdd", "temp"):
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise KitError(f"corner {label}: {key} is not a number")
+        corners.append(Corner(**{**entry, "vdd": float(entry["vdd"]),
+                                 "temp": float(entry["temp"])}))
+
+    names = [corner.name for corner in corners]
+    if len(set(names)) != len(names):
+        raise KitError(f"{path} repeats a corner name")
+    return corners
+
+
+def library_lines(corner, mismatch=False):
+    suffix = "_mismatch" if mismatch else ""
+    return [f".lib cornerMOShv.lib mos_{corner.process}{suffix}",
+            f".lib cornerRES.lib res_{corner.res}{suffix}",
+            f".lib cornerCAP.lib cap_{corner.cap}{suffix}"]

@@ -1,0 +1,77 @@
+# ---------------------------------------------------------------------------
+#  netlist.py : Jinja2 rendering of subcircuits and benches
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import jinja2
+
+from llampsizer import channel, kit
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+
+
+class _Sizes:
+    def __init__(self, items):
+        self._items = items
+
+    def __getattr__(self, name):
+        try:
+            return self._items[name].spice()
+        except KeyError:
+            raise jinja2.UndefinedError(f"no size for device {name}") from None
+
+
+def environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+
+
+def render_block(block):
+    template = environment().get_template(f"{block.name}.spice.j2")
+    return template.render(mos=_Sizes(block.mos), cap=_Sizes(block.cap), bias=block.bias)
+
+
+def write_block(sizes="design/channel.toml", block="preamp", out="netlist"):
+    text = render_block(channel.load(sizes, block))
+    path = Path(out) / f"{block}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def write_top(name="channel", out="netlist"):
+    text = environment().get_template(f"{name}.spice.j2").render()
+    path = Path(out) / f"{name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+# ---------------------------------------------------------------------------
+#  Bench decks for the project's own runs
+# ---------------------------------------------------------------------------
+
+def bench_deck(deck, subcircuits, corner, vdd):
+    lines = deck.read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{deck} is empty")
+    title, body = lines[0], lines[1:]
+
+    # {vdd} is a netlist value only; .control keeps its own text
+    rendered, control = [], False
+    for line in body:
+        if line.strip().lower().startswith(".control"):
+            control = True
+        if not control:
+            line = line.replace("{vdd}", f"{vdd:g}")
+        if line.strip().lower().startswith(".endc"):
+            control = False
+        rendered.append(line)
+
+    head = [title, *kit.library_lines(corner), f".temp {corner.temp:g}",
+            f".include {Path(subcircuits).resolve()}"]
+    return "\n".join(head + rendered) + "\n"

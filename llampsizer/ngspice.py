@@ -1,0 +1,162 @@
+# ---------------------------------------------------------------------------
+#  ngspice.py : batch ngspice runner and log reader
+# ---------------------------------------------------------------------------
+
+import math
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from llampsizer import kit
+
+NGSPICE = "ngspice"
+DECK    = "deck.cir"
+LOG     = "ngspice.log"
+
+RUN_NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
+FIGURE   = re.compile(r"^\s*(?P<name>[^\s=]+)\s*=(?P<rest>.*)$")
+VALUE    = re.compile(r"\s*(?P<number>[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)"
+                      r"(?:\s+\w+=\s*\S+)*\s*")
+
+# Messages of ngspice 45 that spoil a run. The stepping warnings are left out
+# because ngspice goes on to the next method, and a final failure prints
+# "failed" or "aborted" again.
+TROUBLE = re.compile(r"\berror\b|\baborted\b|timestep too small|doAnalyses"
+                     r"|iteration limit|\binterrupted\b|\bfatal\b"
+                     r"|singular matrix|\bfailed\b|no simulations run"
+                     r"|no such (?:command|variable|vector)"
+                     r"|not available or has zero length|can't find",
+                     re.IGNORECASE)
+STEPPING = re.compile(r"^\s*Warning: (?:Dynamic |True )?gmin stepping failed\s*$"
+                      r"|^\s*Warning: source stepping failed\s*$")
+SHOWN    = 5
+
+
+class RunError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    name:    str
+    deck:    str
+    figures: tuple = ()
+
+    def __post_init__(self):
+        if not RUN_NAME.fullmatch(self.name):
+            raise ValueError(f"run name {self.name!r} is not a plain folder name")
+        object.__setattr__(self, "figures", tuple(self.figures))
+        if len(set(self.figures)) != len(self.figures):
+            raise ValueError(f"run {self.name} expects a figure twice")
+
+
+@dataclass(frozen=True)
+class Result:
+    name:       str
+    folder:     Path
+    ok:         bool
+    reason:     str
+    figures:    dict = field(default_factory=dict)
+    returncode: int | None = None
+
+    def check(self):
+        if not self.ok:
+            raise RunError(f"run {self.name} failed: {self.reason} (log in {self.folder / LOG})")
+        return self
+
+
+# ---------------------------------------------------------------------------
+#  Log reading
+# ---------------------------------------------------------------------------
+
+def parse_value(rest):
+    match = VALUE.fullmatch(rest)
+    if not match:
+        return None
+    value = float(match["number"])
+    return value if math.isfinite(value) else None
+
+
+def parse_log(text, expected):
+    counts   = {name: 0 for name in expected}
+    figures  = {}
+    garbled  = []
+    trouble  = []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match["name"] in counts:
+            name = match["name"]
+            counts[name] += 1
+            value = parse_value(match["rest"])
+            if value is None:
+                garbled.append(f"garbled line {line.strip()!r}")
+            else:
+                figures[name] = value
+            continue
+        if TROUBLE.search(line) and not STEPPING.match(line) and line.strip() not in trouble:
+            trouble.append(line.strip())
+
+    problems = [f"log says {line!r}" for line in trouble[:SHOWN]]
+    if len(trouble) > SHOWN:
+        problems.append(f"{len(trouble) - SHOWN} more trouble lines in the log")
+    problems += garbled
+    for name, count in counts.items():
+        if count == 0:
+            problems.append(f"{name} not printed")
+        elif count > 1:
+            problems.append(f"{name} printed {count} times")
+    return figures, problems
+
+
+# ---------------------------------------------------------------------------
+#  Runs
+# ---------------------------------------------------------------------------
+
+def run_one(run, folder, spiceinit, environment):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit)
+    (folder / DECK).write_text(run.deck)
+
+    try:
+        with (folder / LOG).open("w") as log:
+            process = subprocess.run([NGSPICE, "-b", DECK], cwd=folder, env=environment,
+                                     stdin=subprocess.DEVNULL, stdout=log,
+                                     stderr=subprocess.STDOUT)
+    except OSError as error:
+        return Result(run.name, folder, False, f"ngspice did not start: {error}")
+
+    text = (folder / LOG).read_text(errors="replace")
+    figures, problems = parse_log(text, run.figures)
+    if process.returncode < 0:
+        problems.insert(0, f"ngspice ended by signal {-process.returncode}")
+    elif process.returncode > 0:
+        problems.insert(0, f"ngspice exited with {process.returncode}")
+
+    # a failed run hands back no figures, so a partial run is never read
+    if problems:
+        return Result(run.name, folder, False, "; ".join(problems), {}, process.returncode)
+    return Result(run.name, folder, True, "", figures, process.returncode)
+
+
+def run_batch(runs, root, jobs, check=False):
+    runs = list(runs)
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+        raise ValueError(f"worker count must be a whole number of at least 1, not {jobs!r}")
+    names = [run.name for run in runs]
+    if len(set(names)) != len(names):
+        raise ValueError("two runs of a batch share a folder name")
+
+    root        = Path(root)
+    spiceinit   = kit.spiceinit_text()
+    environment = kit.environment()
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run_one, run, root / run.name, spiceinit, environment)
+                   for run in runs]
+        results = [future.result() for future in futures]
+
+    if check:
+        for result in results:
+            result.check()
+    return results

@@ -1,0 +1,124 @@
+# ---------------------------------------------------------------------------
+#  test_kit.py : kit paths, corners and library lines
+# ---------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import pytest
+
+from llampsizer import kit
+
+LIMITS = Path(__file__).parents[1] / "signoff" / "channel.limits.toml"
+
+CORNER = """
+kit = "ihp-sg13g2"
+
+[[corner]]
+name    = "tt"
+process = "{process}"
+vdd     = 3.3
+temp    = 27
+res     = "{res}"
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+# ---------------------------------------------------------------------------
+#  Corners
+# ---------------------------------------------------------------------------
+
+def test_corner_names():
+    corners = kit.load_corners(LIMITS)
+    assert [corner.name for corner in corners] == ["tt", "ss_hot", "ff_cold", "sf", "fs"]
+
+
+def test_ss_hot_lines():
+    corners = {corner.name: corner for corner in kit.load_corners(LIMITS)}
+    assert kit.library_lines(corners["ss_hot"]) == [".lib cornerMOShv.lib mos_ss",
+                                                    ".lib cornerRES.lib res_wcs",
+                                                    ".lib cornerCAP.lib cap_wcs"]
+    assert kit.library_lines(corners["tt"], mismatch=True) == [
+        ".lib cornerMOShv.lib mos_tt_mismatch",
+        ".lib cornerRES.lib res_typ_mismatch",
+        ".lib cornerCAP.lib cap_typ_mismatch"]
+
+
+def test_lines_name_kit_sections():
+    models   = kit.ngspice_folder() / "models"
+    sections = {}
+    for line in (line for corner in kit.load_corners(LIMITS) for mismatch in (False, True)
+                 for line in kit.library_lines(corner, mismatch)):
+        _, library, section = line.split()
+        if library not in sections:
+            text = (models / library).read_text()
+            sections[library] = set(re.findall(r"^\.lib\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
+        assert section in sections[library], line
+
+
+# ---------------------------------------------------------------------------
+#  Refusals
+# ---------------------------------------------------------------------------
+
+def test_other_kit_refused(tmp_path):
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.check_kit("nokit")
+    path = write(tmp_path, CORNER.format(process="tt", res="typ").replace(kit.KIT, "nokit"))
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.load_corners(path)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(kit.KitError, match="missing"):
+        kit.load_corners(tmp_path / "limits.toml")
+
+
+def test_garbled_file(tmp_path):
+    path = write(tmp_path, CORNER.format(process="tt", res="typ") + "[[corner]\nname = \n")
+    with pytest.raises(kit.KitError, match="does not parse"):
+        kit.load_corners(path)
+
+
+@pytest.mark.parametrize("process, res, words", [("xx", "typ", "unknown process"),
+                                                 ("tt", "worst", "unknown res")])
+def test_unknown_values(tmp_path, process, res, words):
+    path = write(tmp_path, CORNER.format(process=process, res=res))
+    with pytest.raises(kit.KitError, match=words):
+        kit.load_corners(path)
+
+
+def test_misspelt_key(tmp_path):
+    path = write(tmp_path, CORNER.format(process="tt", res="typ").replace("res ", "rse "))
+    with pytest.raises(kit.KitError, match="unknown keys"):
+        kit.load_corners(path)
+
+
+# ---------------------------------------------------------------------------
+#  Paths and environment
+# ---------------------------------------------------------------------------
+
+def test_pdk_root_unset(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT"):
+        kit.pdk_root()
+
+
+def test_kit_folder_missing(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="missing"):
+        kit.pdk_root()
+
+
+def test_spiceinit_and_environment():
+    text = kit.spiceinit_text()
+    assert "psp103.osdi" in text
+    assert text.endswith("\nset num_threads=1\n")
+    environment = kit.environment()
+    assert environment["PDK"] == kit.KIT
+    assert environment["OMP_NUM_THREADS"] == "1"
+    assert (Path(environment["PDK_ROOT"]) / kit.KIT).is_dir()

@@ -1,0 +1,121 @@
+# ---------------------------------------------------------------------------
+#  test_netlist.py : sizes, rendering and bench decks
+# ---------------------------------------------------------------------------
+
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from llampsizer import channel, kit, netlist
+
+SIZES = Path("design/channel.toml")
+INSTANCE = re.compile(r"^X(\S+)\s+(.*)$")
+
+
+def instances(text):
+    found = {}
+    for line in text.splitlines():
+        match = INSTANCE.match(line)
+        if match:
+            found[match[1]] = match[2]
+    return found
+
+
+def parameters(line):
+    return dict(re.findall(r"(\w+)=(\S+)", line))
+
+
+# ---------------------------------------------------------------------------
+#  Rendering
+# ---------------------------------------------------------------------------
+
+def test_every_size_is_in_the_netlist():
+    sizes = tomllib.loads(SIZES.read_text())["preamp"]
+    found = instances(netlist.render_block(channel.load(SIZES, "preamp")))
+
+    for name, entry in sizes["mos"].items():
+        values = parameters(found[name])
+        assert float(values["w"].rstrip("u")) == entry["w"], name
+        assert float(values["l"].rstrip("u")) == entry["l"], name
+        assert int(values["ng"]) == entry["ng"], name
+        assert channel.MODELS[entry["type"]] in found[name], name
+    for name, entry in sizes["cap"].items():
+        values = parameters(found[name])
+        assert float(values["w"].rstrip("u")) == entry["w"], name
+        assert float(values["l"].rstrip("u")) == entry["l"], name
+
+    assert set(found) == set(sizes["mos"]) | set(sizes["cap"])
+
+
+def test_committed_netlist_is_current():
+    rendered = netlist.render_block(channel.load(SIZES, "preamp"))
+    assert Path("netlist/preamp.spice").read_text() == rendered
+
+
+def test_no_multiplier_on_own_subcircuits():
+    for path in Path("netlist").glob("*.spice"):
+        for line in path.read_text().splitlines():
+            if line.startswith("X") and not re.search(r"sg13_hv_|cap_cmim|rppd|rhigh", line):
+                assert not re.search(r"\bm\s*=", line), f"{path}: {line}"
+
+
+# ---------------------------------------------------------------------------
+#  Size checks
+# ---------------------------------------------------------------------------
+
+def write_sizes(tmp_path, text):
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("kind, length, good", [
+    ("nmos", 0.45, True), ("nmos", 0.44, False),
+    ("pmos", 0.40, True), ("pmos", 0.39, False),
+])
+def test_minimum_length(tmp_path, kind, length, good):
+    path = write_sizes(tmp_path, f'[preamp.mos.MX]\ntype = "{kind}"\nw = 2.0\nl = {length}\nng = 1\n')
+    if good:
+        assert channel.load(path).mos["MX"].l == length
+    else:
+        with pytest.raises(channel.SizeError, match="minimum"):
+            channel.load(path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[preamp.mos.MX]\ntype = "nmos"\nw = 2.0\nng = 1\n', "needs"),
+    ('[preamp.mos.MX]\ntype = "nfet"\nw = 2.0\nl = 1.0\nng = 1\n', "neither"),
+    ('[preamp.mos.MX]\ntype = "nmos"\nw = "wide"\nl = 1.0\nng = 1\n', "needs"),
+    ('[preamp.cap.CX]\nw = 1.0\nl = 5.0\n', "1.14"),
+    ('[shaper]\n', "no block"),
+])
+def test_bad_sizes_fail(tmp_path, text, message):
+    with pytest.raises(channel.SizeError, match=message):
+        channel.load(write_sizes(tmp_path, text))
+
+
+def test_garbled_and_missing_sizes_fail(tmp_path):
+    with pytest.raises(tomllib.TOMLDecodeError):
+        channel.load(write_sizes(tmp_path, "[preamp.mos.M1\n"))
+    with pytest.raises(FileNotFoundError):
+        channel.load(tmp_path / "none.toml")
+
+
+# ---------------------------------------------------------------------------
+#  Bench decks
+# ---------------------------------------------------------------------------
+
+def test_bench_deck_sets_corner_and_supply(tmp_path):
+    corner = {c.name: c for c in kit.load_corners()}["ss_hot"]
+    deck = netlist.bench_deck(Path("benches/preamp.sp"), Path("netlist/preamp.spice"), corner, 3.0)
+    lines = deck.splitlines()
+
+    assert lines[0] == Path("benches/preamp.sp").read_text().splitlines()[0]
+    assert ".lib cornerMOShv.lib mos_ss" in lines
+    assert ".lib cornerRES.lib res_wcs" in lines
+    assert ".lib cornerCAP.lib cap_wcs" in lines
+    assert ".temp 60" in lines
+    assert "Vdd   VDD 0 3" in lines
+    assert "{vdd}" not in deck.split(".control")[0]

@@ -1,0 +1,138 @@
+# ---------------------------------------------------------------------------
+#  test_ngspice.py : batch runner acceptance and rejection
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from llampsizer import ngspice
+
+CASES   = Path(__file__).parent / "cases" / "ngspice"
+RC      = (CASES / "rc.cir").read_text()
+ABORT   = (CASES / "tran_abort.cir").read_text()
+FIGURES = ("peak", "t50", "gain_mv_fc")
+
+
+def with_lines(deck, *lines):
+    return deck.replace(".endc", "\n".join(lines) + "\n.endc")
+
+
+RUNS = [
+    ngspice.Run("clean",   RC,    FIGURES),
+    ngspice.Run("abort",   ABORT, ("peak", "gain_mv_fc")),
+    ngspice.Run("missing", RC,    FIGURES + ("t90",)),
+    ngspice.Run("twice",   with_lines(RC, 'echo "gain_mv_fc = $&gain"'), FIGURES),
+    ngspice.Run("nan",     with_lines(RC, 'echo "offset = nan"'), FIGURES + ("offset",)),
+    ngspice.Run("text",    with_lines(RC, 'echo "offset = abc"'), FIGURES + ("offset",)),
+    ngspice.Run("exit",    with_lines(RC, "quit 3"), FIGURES),
+    ngspice.Run("never",   with_lines(RC, "meas tran late when v(out)=2 rise=1"),
+                FIGURES + ("late",)),
+]
+
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory):
+    root = tmp_path_factory.mktemp("runs")
+    return {result.name: result for result in ngspice.run_batch(RUNS, root, jobs=2)}
+
+
+# ---------------------------------------------------------------------------
+#  Accepted run
+# ---------------------------------------------------------------------------
+
+def test_clean_run_passes(results):
+    result = results["clean"].check()
+    assert result.ok and result.reason == "" and result.returncode == 0
+    assert set(result.figures) == set(FIGURES)
+    assert result.figures["peak"] == pytest.approx(1.0, abs=1e-3)
+    assert result.figures["t50"] == pytest.approx(2.23e-9, rel=0.01)
+    assert result.figures["gain_mv_fc"] == 55.2
+
+
+def test_run_folder(results):
+    folder = results["clean"].folder
+    assert (folder / "deck.cir").read_text() == RC
+    assert (folder / ".spiceinit").read_text().endswith("set num_threads=1\n")
+    assert "gain_mv_fc = 55.2" in (folder / "ngspice.log").read_text()
+
+
+# ---------------------------------------------------------------------------
+#  Rejected runs
+# ---------------------------------------------------------------------------
+
+def test_aborted_transient_fails(results):
+    result = results["abort"]
+    log    = (result.folder / "ngspice.log").read_text()
+    assert "peak " in log and "gain_mv_fc = 55.2" in log
+    assert result.returncode == 0
+    assert not result.ok and result.figures == {}
+    assert "Timestep too small" in result.reason
+    assert "simulation(s) aborted" in result.reason
+
+
+@pytest.mark.parametrize("name, words", [
+    ("missing", "t90 not printed"),
+    ("twice",   "gain_mv_fc printed 2 times"),
+    ("nan",     "garbled line 'offset = nan'"),
+    ("text",    "garbled line 'offset = abc'"),
+    ("exit",    "ngspice exited with 3"),
+    ("never",   "failed"),
+])
+def test_bad_run_fails(results, name, words):
+    result = results[name]
+    assert not result.ok and result.figures == {}
+    assert words in result.reason
+    with pytest.raises(ngspice.RunError, match=name):
+        result.check()
+
+
+def test_missing_tool_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "NGSPICE", "ngspice-not-installed")
+    [result] = ngspice.run_batch([ngspice.Run("clean", RC, FIGURES)], tmp_path, jobs=1)
+    assert not result.ok and "did not start" in result.reason
+
+
+def test_batch_check_raises(tmp_path):
+    runs = [ngspice.Run("clean", RC, FIGURES), ngspice.Run("missing", RC, ("t90",))]
+    with pytest.raises(ngspice.RunError, match="t90 not printed"):
+        ngspice.run_batch(runs, tmp_path, jobs=1, check=True)
+
+
+# ---------------------------------------------------------------------------
+#  Log reader
+# ---------------------------------------------------------------------------
+
+def test_committed_abort_log():
+    text = (CASES / "tran_abort.out").read_text()
+    figures, problems = ngspice.parse_log(text, ("peak", "gain_mv_fc"))
+    assert figures == {"peak": 0.9999713, "gain_mv_fc": 55.2}
+    assert any("Timestep too small" in problem for problem in problems)
+    assert any("simulation(s) aborted" in problem for problem in problems)
+
+
+def test_parse_values():
+    text = ("peak   =  1.234e-03 at=  5e-09\n"
+            "delay  =  2.0E-09 targ=  3e-09 trig=  1e-09\n"
+            "gain_mv_fc = 55.2\n"
+            "other = junk\n")
+    figures, problems = ngspice.parse_log(text, ("peak", "delay", "gain_mv_fc"))
+    assert problems == []
+    assert figures == {"peak": 1.234e-3, "delay": 2e-9, "gain_mv_fc": 55.2}
+
+
+@pytest.mark.parametrize("line", ["gain = nan", "gain = abc", "gain = inf", "gain = 1e999",
+                                  "gain = 1.0abc", "gain = 1 2", "gain = "])
+def test_garbled_values(line):
+    figures, problems = ngspice.parse_log(line + "\n", ("gain",))
+    assert figures == {}
+    assert problems == [f"garbled line {line.strip()!r}"]
+
+
+def test_bad_batches(tmp_path):
+    with pytest.raises(ValueError):
+        ngspice.Run("../up", RC, FIGURES)
+    with pytest.raises(ValueError):
+        ngspice.run_batch([ngspice.Run("a", RC), ngspice.Run("a", RC)], tmp_path, jobs=1)
+    with pytest.raises(ValueError):
+        ngspice.run_batch([ngspice.Run("a", RC)], tmp_path, jobs=0)
