@@ -1,0 +1,88 @@
+==============================
+Design review of the channel
+==============================
+
+1 Findings of the first review
+==============================
+
+The plan was read by three reviewers before any design work, and their findings R1 to R8 are kept below with the fix in the plan and the test or run that covers each one. Steps are those of the order of work in the plan (section 9 of the architecture). A finding whose cover belongs to a later step stays open in signoff/pending under doc:design_review until that step is in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - A chain gain taken as the product of step gains reads 60 mV/fC, but the preamplifier pulse peaks at well under Q/Cf because it decays with Cf1 / gm(Mf1), so the real chain gives 33 to 43 mV/fC and the offset row fails with it.
+     - high
+     - Every gain is the peak of the pulse response of the whole chain. Mid-band gains raised to 5.6 mV/fC, 8 and 2.5. Gain resistors are rppd.
+     - Now: benches/preamp.sp reads the preamplifier gain as the peak of its 1 fC pulse at every corner and supply (rows preamp_peak and preamp_peaking). Step 3: the response bench and the gain prediction of acceptance check 1.
+   * - R2
+     - Shaper stage 1 as two common-source stages latches when its feedback returns to the gate of M8, and a threshold on the wrong side never fires or fires at zero charge.
+     - high
+     - Stage 1 is non-inverting with R3 parallel C3 to the source of M8 and R4 to ground. A sign table fixes every node, and VTH_N drives the M12 side.
+     - Step 3: DC test of stage 1 at every corner. Step 4: zero-charge and 3.5 fC runs at a 1 fC threshold.
+   * - R3
+     - The threshold followers have a gain near 0.85, so a bench that ignores it reads the offset 18 % high and the time walk 1.4 ns to 3 ns low.
+     - high
+     - A_f is measured on the same netlist and sample, and the walk bench searches for the threshold at which the 1 fC pulse just fires. A measurement that never triggers fails the run.
+     - Step 4: offset bench against a hand calculation from its own sweep, walk bench against a charge bisection at tt. Now: the runner fails a run with a measurement that never triggers (tests/test_ngspice.py).
+   * - R4
+     - The quarter-area comparator fault sat inside the 11 % scatter of a 40-sample sigma and escaped for a quarter to a half of seed sets.
+     - high
+     - The comparator pair carries about two thirds of the offset variance, so the faulty copy reads 0.136 fC. The prediction is also held against a deterministic sensitivity run.
+     - Step 4: the quarter-area fault on spec:offset_spread and the offset prediction test.
+   * - R5
+     - One deck holding a whole refinement batch loses the batch to one non-converging candidate, and a transient that stops early still prints the figures of earlier events.
+     - medium
+     - One ngspice process for each corner and supply steps through the candidates with alterparam and reset. A run counts only with a clean exit, no error or abort in its log and every figure printed exactly once.
+     - Now: tests/test_ngspice.py feeds the runner an aborted transient, a missing figure, a figure printed twice, a garbled line and a non-zero exit, and each fails. Step 5: the refinement test with one planted non-converging candidate.
+   * - R6
+     - A loop-gain probe can't be inserted into the flat extracted netlist.
+     - medium
+     - The schematic keeps the probe, and the extracted netlist gives the phase margin from the labelled preamplifier output. The preamplifier output is labelled in the layout.
+     - Step 7: the loop-gain bench both ways at tt on the schematic, within 5 degrees. Now: the layout check of tests/test_layout.py holds every port of the preamplifier, its output among them, labelled.
+   * - R7
+     - The CI budget of about 890 sign-off runs did not fit, and a transient of a 150-finger extracted M1 took 6 s of one core.
+     - high
+     - A run table is in the plan, the offset bench takes its gain from an AC sweep, and M1 is drawn with few fingers. The first step measures one extracted transient.
+     - Now: .ci/run prints the time of each stage, and doc/timing.rst records one transient of the extracted preamplifier and the whole sign-off run.
+   * - R8
+     - Peaking time and walk were budgeted at tt only, so ss_hot stretches the walk past 16 ns and ff_cold shortens the peaking under 15 ns.
+     - medium
+     - The refinement holds peaking time and walk at their worst corners, shaper time constants use rppd, and the comparator delay at 8 mV overdrive has its own 3 ns line.
+     - Step 3 and 4: peaking and walk rows at five corners and two supplies, and the comparator delay row at ss_hot and 3.0 V. Now: the preamplifier peaking row runs at every corner and supply.
+
+2 Cases of the second review
+============================
+
+A second reading of the plan and the specification gave the four cases below. Nothing was simulated for them, and all four concern blocks or benches that are not built yet, so each rule is written here for the step that builds the part, and each stands in signoff/pending as its own row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 33 30
+
+   * - No.
+     - Case
+     - Rule for the part
+     - Where it stands
+   * - S1
+     - Only the coupling into stage 1 is AC. If stage 1 drives M12 directly and M13 sits on a fixed reference, the offset of M8 reaches the comparator with a DC gain near 20, which alone gives about 0.28 fC for a 100 um2 M8 and is missing from the offset budget.
+     - Stage 2 is AC coupled into M12, and the gates of M12 and M13 are biased from one node through matched resistors. The coupling pole and zero enter the pulse, gain and noise equations, and the DC gain from the stage-1 input to the comparator input is held under 1 by the project's row stage1_dc_gain.
+     - Step 3, channel:spec:stage1_dc_gain.
+   * - S2
+     - The sense of OUT is not given. If OUT idles high and falls on a hit while the bench times a rising edge, the walk bench reads the trailing edges, near -64 ns, and a walk of 20 ns passes.
+     - OUT is low at rest and rises on a hit. The walk bench checks the resting level and times the first rising edge after the injection, and the project's row out_polarity holds it. A negative walk fails, because the sign-off command refuses a figure that meets a lone maximum only by being negative.
+     - Step 4, channel:spec:out_polarity.
+   * - S3
+     - On the extracted netlist the closed-loop peaking at the preamplifier output is multiplied by the feedback roll-off 1/(1 + s Cf1/gm), which hides the peaking of a loop with 45 degrees or even 30 degrees of margin.
+     - The extracted method divides the output response by the same netlist's feedback roll-off before reading the peaking, and both methods are also compared on a schematic copy set near 45 degrees, within 5 degrees (the project's row loopgain_methods).
+     - Step 7, bench:loopgain and channel:spec:loopgain_methods.
+   * - S4
+     - The yield row needs a verdict for each sample, but the offset limit is a spread over 40 samples, so a per-sample test of the offset either fails about 5 of 40 good samples or leaves the offset out.
+     - Each yield sample passes on the other five binding rows. Yield counts as met only while the offset spread over the same 40 seeds at tt and 3.0 V is at most 0.1 fC, which the locked offset_spread row already runs.
+     - Step 7, channel:spec:yield_3v0.
