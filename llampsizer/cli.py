@@ -51,6 +51,18 @@ def command_bench(args):
     print(f"ngspice_cpu_s = {cpu:.2f}")
 
 
+def command_headroom(args):
+    from llampsizer import headroom
+    table = headroom.run(Path(args.netlist), args.runs, args.jobs, args.limits)
+    bad = []
+    for (corner, vdd), values in table.items():
+        name, value = headroom.worst(values)
+        print(f"{corner:8s} {vdd:4.1f} V  least margin {value * 1e3:5.0f} mV ({name})")
+        bad += [f"{corner} {vdd:g} V {fault}" for fault in headroom.faults(values)]
+    if bad:
+        sys.exit("\n".join(bad))
+
+
 # ---------------------------------------------------------------------------
 #  Parser
 # ---------------------------------------------------------------------------
@@ -80,6 +92,12 @@ def parser():
     item.add_argument("--runs", default="build/runs")
     item.add_argument("--jobs", type=int, default=1)
     item.set_defaults(run=command_bench)
+    item = sub.add_parser("headroom", help="saturation margins of the preamplifier")
+    item.add_argument("--netlist", default="netlist/preamp.spice")
+    item.add_argument("--limits", default=kit.LIMITS)
+    item.add_argument("--runs", default="build/runs")
+    item.add_argument("--jobs", type=int, default=1)
+    item.set_defaults(run=command_headroom)
     return top
 
 

@@ -1,0 +1,68 @@
+# ---------------------------------------------------------------------------
+#  test_headroom.py : saturation margins of the preamplifier
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from llampsizer import headroom
+
+
+# ---------------------------------------------------------------------------
+#  Judging
+# ---------------------------------------------------------------------------
+
+def test_limit_edges():
+    assert headroom.faults({"m4": 0.100}) == []
+    assert len(headroom.faults({"m4": 0.099})) == 1
+    assert len(headroom.faults({"m4": float("nan")})) == 1
+
+
+@pytest.mark.parametrize("values", [{"m1": 0.30, "m4": 0.12}, {"m4": 0.12, "m1": 0.30}])
+def test_worst_in_both_orders(values):
+    assert headroom.worst(values) == ("m4", pytest.approx(0.12))
+
+
+def test_nothing_to_judge_fails():
+    with pytest.raises(ValueError):
+        headroom.worst({})
+
+
+def test_margin_is_vds_less_vdsat():
+    assert headroom.margins({"m1": (0.8, 0.1)}) == {"m1": pytest.approx(0.7)}
+
+
+# ---------------------------------------------------------------------------
+#  Reading the log
+# ---------------------------------------------------------------------------
+
+def test_read_pairs():
+    assert headroom.read_pairs("x\nmargin_m1 = 0.5 0.1\n") == {"m1": (0.5, 0.1)}
+
+
+@pytest.mark.parametrize("text", ["nothing here\n", "margin_m1 = 0.5 0.1\nmargin_m1 = 0.4 0.1\n",
+                                  "margin_m1 = 0.5 abc\n"])
+def test_bad_logs_fail(text):
+    with pytest.raises(ValueError):
+        headroom.read_pairs(text)
+
+
+def test_diodes_are_left_out():
+    text = ("XMA D G S B sg13_hv_nmos w=1u l=1u ng=1\n"
+            "XMB G G S B sg13_hv_nmos w=1u l=1u ng=1\n")
+    assert headroom.devices(text) == {"ma": "sg13_hv_nmos"}
+    with pytest.raises(ValueError):
+        headroom.devices("XMB G G S B sg13_hv_nmos w=1u l=1u ng=1\n")
+
+
+# ---------------------------------------------------------------------------
+#  The preamplifier at every corner and supply
+# ---------------------------------------------------------------------------
+
+def test_preamp_saturated_everywhere(tmp_path):
+    table = headroom.run("netlist/preamp.spice", tmp_path, jobs=2)
+    assert len(table) == 10
+    for case, values in table.items():
+        assert len(values) == 11
+        assert headroom.faults(values) == [], case
