@@ -2,8 +2,6 @@
 #  test_headroom.py : saturation margins of the preamplifier
 # ---------------------------------------------------------------------------
 
-from pathlib import Path
-
 import pytest
 
 from llampsizer import headroom
