@@ -60,7 +60,7 @@ The plan was read by three reviewers before any design work, and their findings 
 2 Cases of the second review
 ============================
 
-A second reading of the plan and the specification gave the four cases below. Nothing was simulated for them, and all four concern blocks or benches that are not built yet, so each rule is written here for the step that builds the part, and each stands in signoff/pending as its own row.
+A second reading of the plan and the specification gave the four cases below. S1, S2 and S4 concern blocks or benches that are not built yet and were not simulated, so each rule is written here for the step that builds the part, and each stands in signoff/pending as its own row. S3 concerns the preamplifier, which exists, and was run on its schematic at tt with doc/probes/loop_peaking.py (table 2).
 
 .. list-table::
    :header-rows: 1
@@ -81,8 +81,34 @@ A second reading of the plan and the specification gave the four cases below. No
    * - S3
      - On the extracted netlist the closed-loop peaking at the preamplifier output is multiplied by the feedback roll-off 1/(1 + s Cf1/gm), which hides the peaking of a loop with 45 degrees or even 30 degrees of margin.
      - The extracted method divides the output response by the same netlist's feedback roll-off before reading the peaking, and both methods are also compared on a schematic copy set near 45 degrees, within 5 degrees (the project's row loopgain_methods).
-     - Step 7, bench:loopgain and channel:spec:loopgain_methods.
+     - Step 7, bench:loopgain and channel:spec:loopgain_methods. The case holds on the preamplifier (table 2).
    * - S4
      - The yield row needs a verdict for each sample, but the offset limit is a spread over 40 samples, so a per-sample test of the offset either fails about 5 of 40 good samples or leaves the offset out.
      - Each yield sample passes on the other five binding rows. Yield counts as met only while the offset spread over the same 40 seeds at tt and 3.0 V is at most 0.1 fC, which the locked offset_spread row already runs.
      - Step 7, channel:spec:yield_3v0.
+
+The run of doc/probes/loop_peaking.py below breaks the preamplifier loop at the gate of M1, with the gate capacitance replicated on IN, and lowers the margin by adding capacitance at the drain of M1. The closed-loop transimpedance at OUT shows no peak above its low-frequency value at any margin, while the response divided by the feedback roll-off rises with falling margin. Its resolution is poor near 45 degrees, so the loop-gain bench must calibrate the corrected peaking against the probe rather than read a margin from a second-order formula.
+
+.. list-table:: Table 2. Preamplifier schematic at tt and 3.3 V
+   :header-rows: 1
+
+   * - Added capacitance at the drain of M1
+     - Phase margin (deg)
+     - Peak over low-frequency value, OUT
+     - Peak over low-frequency value, divided by the roll-off
+   * - none (1 fF)
+     - 60.9
+     - 1.00
+     - 1.06
+   * - 2 pF
+     - 46.0
+     - 1.00
+     - 1.09
+   * - 5 pF
+     - 34.0
+     - 1.00
+     - 1.19
+   * - 10 pF
+     - 23.1
+     - 1.00
+     - 1.49
