@@ -1,0 +1,314 @@
+# ---------------------------------------------------------------------------
+#  checks.py : the project's own checks
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import klayout.db as db
+
+from llampsizer.layout import pcells
+from llampsizer.layout.draw import LayoutError
+from llampsizer.layout.preamp import read_netlist
+
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+STACK  = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
+          "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+FEOL   = ("Activ", "GatPoly", "pSD", "Cont", "Metal1")
+
+# Probe offset just outside a gate edge, in database units
+STEP = 2
+
+
+class CheckError(Exception):
+    """A check that cannot run; never read as a pass."""
+
+
+# ---------------------------------------------------------------------------
+#  Reading
+# ---------------------------------------------------------------------------
+
+def _load(gds, cell):
+    path = Path(gds)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path} cannot be read ({error})") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise CheckError(f"{path} holds no cell {cell}")
+    return layout, top
+
+
+def _index(layout, name, purpose="drawing", required=True):
+    index = layout.find_layer(*pcells.layer_of(name, purpose))
+    if index is None and required:
+        raise CheckError(f"the layout has no {name}.{purpose} layer")
+    return index
+
+
+def _ports(netlist, cell):
+    try:
+        return read_netlist(netlist, cell).ports
+    except LayoutError as error:
+        raise CheckError(str(error)) from None
+
+
+def _where(box, dbu):
+    centre = box.center()
+    return f"({centre.x * dbu:.2f}, {centre.y * dbu:.2f})"
+
+
+# ---------------------------------------------------------------------------
+#  (a) Port labels
+# ---------------------------------------------------------------------------
+
+def labels(gds, netlist="netlist/preamp.spice", cell="preamp"):
+    """Every port of the schematic as a text on metal over a pin shape, in the top cell."""
+    ports = _ports(netlist, cell)
+    layout, top = _load(gds, cell)
+
+    found = {}
+    for metal in METALS:
+        text = _index(layout, metal, "text", required=False)
+        if text is None:
+            continue
+        pin   = _index(layout, metal, "pin", required=False)
+        pins  = db.Region(top.shapes(pin)) if pin is not None else db.Region()
+        drawn = _index(layout, metal, required=False)
+        metal_region = db.Region(top.begin_shapes_rec(drawn)) if drawn is not None else db.Region()
+        for shape in top.shapes(text).each():
+            if shape.is_text():
+                found.setdefault(shape.text_string, []).append((metal, shape.text_pos, pins, metal_region))
+    if not found:
+        raise CheckError(f"{gds} has no text on any metal text layer")
+
+    faults = []
+    for port in ports:
+        if port not in found:
+            faults.append(f"port {port} has no label on metal")
+            continue
+        placed = False
+        for metal, point, pins, metal_region in found[port]:
+            spot = db.Region(db.Box(point, point).enlarged(1, 1))
+            if not pins.interacting(spot).is_empty() and not metal_region.interacting(spot).is_empty():
+                placed = True
+                break
+        if not placed:
+            metal, point, _, _ = found[port][0]
+            faults.append(f"label {port} at ({point.x * layout.dbu:.2f}, {point.y * layout.dbu:.2f}) "
+                          f"is on no {metal} pin shape over {metal}")
+    return faults
+
+
+# ---------------------------------------------------------------------------
+#  Connectivity of a flattened copy
+# ---------------------------------------------------------------------------
+
+class Extraction:
+    """Nets of the flattened top cell, named by the metal labels."""
+
+    def __init__(self, gds, cell):
+        layout, top = _load(gds, cell)
+        for name in FEOL:
+            _index(layout, name)
+        top.flatten(True)
+        self.dbu = layout.dbu
+
+        def flat(name):
+            index = _index(layout, name, required=False)
+            return db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+
+        self.activ = flat("Activ").merged()
+        self.poly  = flat("GatPoly").merged()
+        self.psd   = flat("pSD").merged()
+        self.nwell = flat("NWell").merged()
+        self.cont  = flat("Cont").merged()
+        self.metal1 = flat("Metal1").merged()
+        self.gates  = (self.poly & self.activ) - self.nwell
+        self.all_gates = self.poly & self.activ
+        self.diffusion = self.activ - self.poly - self.psd - self.nwell
+        self.ptap = (self.activ & self.psd) - self.nwell
+
+        # netlist: diffusion and poly through the contact and metal stack
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        layers = {}
+        for name in STACK:
+            index = _index(layout, name, required=False)
+            if index is not None:
+                layers[name] = l2n.make_layer(index, name)
+        poly = l2n.make_layer(_index(layout, "GatPoly"), "poly")
+        activ = l2n.make_layer(_index(layout, "Activ"), "activ")
+        psd = l2n.make_layer(_index(layout, "pSD"), "psd")
+        nwell_index = _index(layout, "NWell", required=False)
+        nwell = l2n.make_layer(nwell_index, "nwell") if nwell_index is not None else l2n.make_layer("nwell")
+        self.sd_layer = activ - poly - psd - nwell
+        self.tap_layer = (activ & psd) - nwell
+        l2n.register(self.sd_layer, "sd")
+        l2n.register(self.tap_layer, "tap")
+        self.poly_layer = poly
+
+        for layer in (poly, self.sd_layer, self.tap_layer):
+            l2n.connect(layer)
+            l2n.connect(layer, layers["Cont"])
+        for name in layers:
+            l2n.connect(layers[name])
+        for lower, upper in zip(STACK, STACK[1:]):
+            if lower in layers and upper in layers:
+                l2n.connect(layers[lower], layers[upper])
+        for metal in METALS:
+            text = _index(layout, metal, "text", required=False)
+            if text is not None and metal in layers:
+                l2n.connect(layers[metal], l2n.make_text_layer(text, f"{metal}_text"))
+        l2n.extract_netlist()
+        self.l2n = l2n
+
+    def net(self, layer, point):
+        net = self.l2n.probe_net(layer, point)
+        return net.name.split(",") if net is not None and net.name else []
+
+    def net_id(self, layer, point):
+        net = self.l2n.probe_net(layer, point)
+        return None if net is None else (net.cluster_id, net.name)
+
+    def input_gates(self, gate):
+        """NMOS gates whose poly reaches the label of the gate net."""
+        found = db.Region()
+        for polygon in self.gates.each():
+            if gate in self.net(self.poly_layer, polygon.bbox().center()):
+                found.insert(polygon)
+        return found
+
+    def sides(self, polygon):
+        """Probe points in the diffusion on either side of a gate."""
+        box = polygon.bbox()
+        centre = box.center()
+        pairs = [(db.Point(box.left - STEP, centre.y), db.Point(box.right + STEP, centre.y)),
+                 (db.Point(centre.x, box.bottom - STEP), db.Point(centre.x, box.top + STEP))]
+        for first, second in pairs:
+            hits = [not self.diffusion.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty()
+                    for point in (first, second)]
+            if all(hits):
+                return first, second
+        return None
+
+    def rings(self, gates):
+        """Tap polygons with a hole that holds every given gate; each as (ring, hole)."""
+        found = []
+        for polygon in self.ptap.each():
+            for number in range(polygon.holes()):
+                hole = db.Region(db.Polygon([point for point in polygon.each_point_hole(number)]))
+                if (gates - hole).is_empty():
+                    found.append((db.Region(polygon), hole))
+        return found
+
+
+# ---------------------------------------------------------------------------
+#  (b) Guard ring around the input device
+# ---------------------------------------------------------------------------
+
+def guard_ring(gds, cell="preamp", ground="VSS", gate="IN"):
+    """A closed ptap ring on the ground label round every input gate, holding no other gate."""
+    found = Extraction(gds, cell)
+    inputs = found.input_gates(gate)
+    if inputs.is_empty():
+        return [f"no NMOS gate is joined to the {gate} label, so the input device is not found"]
+
+    rings = found.rings(inputs)
+    if not rings:
+        return [f"no closed ptap ring surrounds the {inputs.count()} gates of the input device"]
+
+    faults = []
+    ring, hole = min(rings, key=lambda pair: pair[1].area())
+    place = _where(ring.bbox(), found.dbu)
+    if (ring & found.cont).is_empty():
+        faults.append(f"the guard ring at {place} carries no contact")
+    bare = ring - found.metal1
+    if not bare.is_empty():
+        faults.append(f"the guard ring is not covered by Metal1 at {_where(bare.bbox(), found.dbu)}")
+    corner = next(ring.each()).bbox().p1
+    names = found.net(found.tap_layer, db.Point(corner.x + STEP, corner.y + STEP))
+    if ground not in names:
+        faults.append(f"the guard ring at {place} is on {names or 'no labelled net'}, not {ground}")
+    strangers = found.all_gates.interacting(hole) - inputs
+    for polygon in strangers.each():
+        faults.append(f"the guard ring holds another device's gate at {_where(polygon.bbox(), found.dbu)}")
+    return faults
+
+
+# ---------------------------------------------------------------------------
+#  (c) Straps of the input device
+# ---------------------------------------------------------------------------
+
+def straps(gds, cell="preamp", ground="VSS", gate="IN"):
+    """Every input finger strapped by metal to the gate net, the ground and one common drain."""
+    found = Extraction(gds, cell)
+    inputs = found.input_gates(gate)
+    if inputs.is_empty():
+        return [f"no NMOS gate is joined to the {gate} label, so the input device is not found"]
+
+    # fingers: gates on the input net, and any other NMOS gate inside its guard ring
+    fingers = inputs.dup()
+    for _, hole in found.rings(inputs):
+        fingers += found.gates.interacting(hole)
+    fingers.merge()
+
+    faults, drains = [], {}
+    for polygon in fingers.each():
+        place = _where(polygon.bbox(), found.dbu)
+        if gate not in found.net(found.poly_layer, polygon.bbox().center()):
+            faults.append(f"finger at {place}: gate not joined to {gate}")
+        if not _contacted_both_ends(found, polygon):
+            faults.append(f"finger at {place}: gate contacted at one end only")
+        sides = found.sides(polygon)
+        if sides is None:
+            faults.append(f"finger at {place}: no diffusion on both sides")
+            continue
+        nets = [found.net_id(found.sd_layer, point) for point in sides]
+        grounded = [net for net in nets if net is not None and ground in net[1].split(",")]
+        if not grounded:
+            faults.append(f"finger at {place}: source not joined to {ground}")
+            continue
+        other = nets[1] if nets[0] in grounded else nets[0]
+        drains.setdefault(other, []).append(place)
+
+    if drains:
+        common = max(drains, key=lambda net: len(drains[net]))
+        if common is None:
+            faults.append("the input device's drains are on no net")
+        for net, places in drains.items():
+            if net != common:
+                faults.extend(f"finger at {place}: drain not joined to the other fingers' drain"
+                              for place in places)
+    return faults
+
+
+def _contacted_both_ends(found, polygon):
+    """Contacts on the finger's poly beyond both of its ends."""
+    sides = found.sides(polygon)
+    box = polygon.bbox()
+    along_x = sides is not None and sides[0].x == sides[1].x
+    poly = found.poly.interacting(db.Region(polygon))
+    contacts = (found.cont & poly) - found.activ
+    ends = [False, False]
+    for contact in contacts.each():
+        centre = contact.bbox().center()
+        if along_x:
+            ends[0] |= centre.x < box.left
+            ends[1] |= centre.x > box.right
+        else:
+            ends[0] |= centre.y < box.bottom
+            ends[1] |= centre.y > box.top
+    return all(ends)
+
+
+# ---------------------------------------------------------------------------
+#  All layout checks of one cell
+# ---------------------------------------------------------------------------
+
+def layout_faults(gds, netlist="netlist/preamp.spice", cell="preamp", ground="VSS", gate="IN"):
+    return {"labels":     labels(gds, netlist, cell),
+            "guard_ring": guard_ring(gds, cell, ground, gate),
+            "straps":     straps(gds, cell, ground, gate)}

@@ -1,0 +1,115 @@
+# ---------------------------------------------------------------------------
+#  test_layout.py : preamplifier layout and its own checks
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from llampsizer import checks
+from llampsizer.layout import build, pcells
+
+ROOT    = Path(__file__).parents[1]
+SIZES   = ROOT / "design" / "channel.toml"
+NETLIST = ROOT / "netlist" / "preamp.spice"
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    return build(SIZES, NETLIST, tmp_path_factory.mktemp("layout") / "preamp.gds")
+
+
+def edited(source, target, change):
+    layout = db.Layout()
+    layout.read(str(source))
+    change(layout, layout.cell("preamp"))
+    layout.write(str(target))
+    return target
+
+
+def index(layout, name, purpose="drawing"):
+    return layout.find_layer(*pcells.layer_of(name, purpose))
+
+
+# ---------------------------------------------------------------------------
+#  Built layout
+# ---------------------------------------------------------------------------
+
+def test_every_port_labelled(gds):
+    assert checks.labels(gds, NETLIST) == []
+
+
+def test_ring_closed_around_input(gds):
+    assert checks.guard_ring(gds) == []
+
+
+def test_input_fingers_strapped(gds):
+    assert checks.straps(gds) == []
+
+
+# ---------------------------------------------------------------------------
+#  Broken copies
+# ---------------------------------------------------------------------------
+
+def test_open_ring_reported(gds, tmp_path):
+    def erase_left_side(layout, top):
+        taps = (db.Region(top.shapes(index(layout, "Activ"))) &
+                db.Region(top.shapes(index(layout, "pSD")))).merged()
+        ring = next(polygon for polygon in taps.each() if polygon.holes())
+        hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
+        side = db.Region(db.Box(ring.bbox().left - 10, hole.bottom, hole.left + 10, hole.top))
+        for name in ("Activ", "pSD", "Cont", "Metal1"):
+            shapes = top.shapes(index(layout, name))
+            kept = db.Region(shapes) - side
+            shapes.clear()
+            shapes.insert(kept)
+
+    broken = edited(gds, tmp_path / "open.gds", erase_left_side)
+    faults = checks.guard_ring(broken)
+    assert any("no closed ptap ring" in fault for fault in faults)
+
+
+def test_missing_label_reported(gds, tmp_path):
+    def drop_output_label(layout, top):
+        for metal in checks.METALS:
+            text = index(layout, metal, "text")
+            if text is not None:
+                for shape in list(top.shapes(text).each()):
+                    if shape.is_text() and shape.text_string == "OUT":
+                        shape.delete()
+
+    broken = edited(gds, tmp_path / "unlabelled.gds", drop_output_label)
+    assert checks.labels(broken, NETLIST) == ["port OUT has no label on metal"]
+
+
+def test_lost_strap_reported(gds, tmp_path):
+    def drop_lowest_vias(layout, top):
+        gates = checks.Extraction(gds, "preamp").input_gates("IN").bbox()
+        band = db.Region(db.Box(gates.left, gates.bottom - 1000, gates.right, gates.bottom))
+        shapes = top.shapes(index(layout, "Via1"))
+        kept = db.Region(shapes) - band
+        shapes.clear()
+        shapes.insert(kept)
+
+    broken = edited(gds, tmp_path / "unstrapped.gds", drop_lowest_vias)
+    assert any("source not joined" in fault for fault in checks.straps(broken))
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(checks.CheckError, match="missing"):
+        checks.labels(tmp_path / "none.gds", NETLIST)
+    with pytest.raises(checks.CheckError, match="missing"):
+        checks.guard_ring(tmp_path / "none.gds")
+
+
+def test_missing_cell_and_layer_fail(gds, tmp_path):
+    with pytest.raises(checks.CheckError, match="no cell"):
+        checks.guard_ring(gds, cell="shaper")
+
+    def drop_poly(layout, top):
+        layout.delete_layer(index(layout, "GatPoly"))
+
+    broken = edited(gds, tmp_path / "no_poly.gds", drop_poly)
+    with pytest.raises(checks.CheckError, match="GatPoly"):
+        checks.straps(broken)
