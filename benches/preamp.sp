@@ -16,7 +16,7 @@ Xdut  IN OUT VDD 0 IREF_IN IREF_FB preamp
 
 .control
 set num_threads=1
-tran 0.05n 300n
+tran 0.05n 300n 0 0.25n
 let supply_w = -i(vdd) * v(vdd)
 meas tran quiet_w avg supply_w from=10n to=19n
 meas tran base_v  avg v(out) from=10n to=19n
