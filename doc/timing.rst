@@ -28,7 +28,7 @@ The 0.25 ns limit changes the peak by nothing and the peaking time by 0.03 ns, s
 2 Sign-off run
 ==============
 
-The whole `signoff run signoff/channel.toml` at commit 0c589df, with the preamplifier as the only drawn cell and its three rows at five corners and two supplies, took the times below. The 2-core row was run under `taskset -c 0,1` to stand for the CI machine.
+The whole `signoff run signoff/channel.toml` at commit 0c589df (the 8-core row at the next commit, which only added this file), with the preamplifier as the only drawn cell and its three rows at five corners and two supplies, took the times below. The 2-core row was run under `taskset -c 0,1` to stand for the CI machine.
 
 .. list-table:: Table 2. `signoff run` with the preamplifier
    :header-rows: 1
@@ -40,11 +40,11 @@ The whole `signoff run signoff/channel.toml` at commit 0c589df, with the preampl
      - pex
      - spec (10 extracted transients)
    * - 8
-     - 16 s
+     - 9 s
      - 8 s
      - 2 s
-     - 1 s
-     - 15 s
+     - 2 s
+     - 8 s
    * - 2
      - 19 s
      - 14 s
