@@ -4,7 +4,7 @@
 
 import pytest
 
-from llampsizer import headroom
+from llampsizer import headroom, kit, ngspice
 
 
 # ---------------------------------------------------------------------------
@@ -64,3 +64,32 @@ def test_preamp_saturated_everywhere(tmp_path):
     for case, values in table.items():
         assert len(values) == 11
         assert headroom.faults(values) == [], case
+
+
+# ---------------------------------------------------------------------------
+#  One point against a hand calculation
+# ---------------------------------------------------------------------------
+
+def test_margins_against_hand_calculation(tmp_path):
+    corner = {c.name: c for c in kit.load_corners()}["tt"]
+    text, _ = headroom.deck("netlist/preamp.spice", corner, 3.3)
+    extra = ["let vd1 = v(xdut.d1)", "let vpb = v(xdut.pb)", "let vout = v(out)",
+             "let id1 = @n.xdut.xm1.nsg13_hv_nmos[ids]",
+             "let gm1 = @n.xdut.xm1.nsg13_hv_nmos[gm]",
+             "let id5 = abs(@n.xdut.xm5.nsg13_hv_pmos[ids])",
+             "let gm5 = @n.xdut.xm5.nsg13_hv_pmos[gm]"]
+    extra += [f'echo "{name} = ${"&"}{name}"' for name in ("vd1", "vpb", "vout", "id1", "gm1",
+                                                           "id5", "gm5")]
+    text = text.replace(".endc", "\n".join(extra) + "\n.endc")
+    run = ngspice.Run("hand", text, ("vd1", "vpb", "vout", "id1", "gm1", "id5", "gm5"))
+    result = ngspice.run_batch([run], tmp_path, 1)[0].check()
+    pairs = headroom.read_pairs((result.folder / ngspice.LOG).read_text())
+    node = result.figures
+
+    # VDS from the node voltages, so a swapped sense shows
+    assert pairs["m1"][0] == pytest.approx(node["vd1"], abs=1e-3)
+    assert pairs["m4"][0] == pytest.approx(node["vpb"] - node["vout"], abs=1e-3)
+
+    # VDSAT near 2 ID / gm, within 40 %, so a factor of 2 shows
+    assert pairs["m1"][1] == pytest.approx(2 * node["id1"] / node["gm1"], rel=0.4)
+    assert pairs["m5"][1] == pytest.approx(2 * node["id5"] / node["gm5"], rel=0.4)
