@@ -2,7 +2,9 @@
 #  kit.py : IHP SG13G2 paths, corners and model library lines
 # ---------------------------------------------------------------------------
 
+import math
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -129,3 +131,28 @@ def library_lines(corner, mismatch=False):
     return [f".lib cornerMOShv.lib mos_{corner.process}{suffix}",
             f".lib cornerRES.lib res_{corner.res}{suffix}",
             f".lib cornerCAP.lib cap_{corner.cap}{suffix}"]
+
+
+# ---------------------------------------------------------------------------
+#  MIM capacitance
+# ---------------------------------------------------------------------------
+
+def cmim_area_cap(grade):
+    if grade not in GRADES:
+        raise KitError(f"unknown cap grade {grade!r}")
+    path = ngspice_folder() / "models" / "cornerCAP.lib"
+    if not path.is_file():
+        raise KitError(f"{path} is missing")
+    section = re.search(rf"^\.LIB cap_{grade}\s*$(.*?)^\.ENDL", path.read_text(),
+                        re.M | re.S | re.I)
+    if section is None:
+        raise KitError(f"{path} has no section cap_{grade}")
+    value = re.search(r"^\.param\s+cap_carea\s*=\s*(\S+)\s*$", section[1], re.M)
+    if value is None:
+        raise KitError(f"{path}: no cap_carea in cap_{grade}")
+    factors = value[1].split("*")
+    # cap_cmim scales w and l by 1e6, so cap_carea is in F per um2
+    try:
+        return math.prod(float(factor) for factor in factors)
+    except ValueError:
+        raise KitError(f"{path}: cap_carea {value[1]!r} is not a plain product") from None

@@ -122,3 +122,15 @@ def test_spiceinit_and_environment():
     assert environment["PDK"] == kit.KIT
     assert environment["OMP_NUM_THREADS"] == "1"
     assert (Path(environment["PDK_ROOT"]) / kit.KIT).is_dir()
+
+
+# ---------------------------------------------------------------------------
+#  MIM capacitance per grade
+# ---------------------------------------------------------------------------
+
+def test_cmim_capacitance_per_grade():
+    assert kit.cmim_area_cap("typ") == pytest.approx(1.5e-15)
+    assert kit.cmim_area_cap("wcs") == pytest.approx(1.1 * 1.5e-15)
+    assert kit.cmim_area_cap("bcs") == pytest.approx(0.9 * 1.5e-15)
+    with pytest.raises(kit.KitError):
+        kit.cmim_area_cap("nominal")
