@@ -10,9 +10,9 @@ PY      := $(VENV)/bin/python
 SIGNOFF ?= signoff
 JOBS    ?= 2
 
-.PHONY: all venv netlist layout test signoff extracted-time clean
+.PHONY: all venv tables netlist layout predict test signoff extracted-time clean
 
-all: netlist layout
+all: tables netlist layout
 
 # ---------------------------------------------------------------------------
 #  Environment
@@ -26,8 +26,19 @@ $(VENV)/.installed: pyproject.toml
 venv: $(VENV)/.installed
 
 # ---------------------------------------------------------------------------
-#  Netlists and layout
+#  Tables, netlists and layout
 # ---------------------------------------------------------------------------
+
+TABLES := build/tables/.built
+
+$(TABLES): llampsizer/tables.py llampsizer/kit.py signoff/channel.limits.toml | venv
+	$(PY) -m llampsizer.tables --jobs $(JOBS)
+	touch $@
+
+tables: $(TABLES)
+
+predict: tables netlist
+	$(PY) -m llampsizer predict --jobs $(JOBS)
 
 netlist: venv
 	$(PY) -m llampsizer netlist

@@ -63,6 +63,15 @@ def command_headroom(args):
         sys.exit("\n".join(bad))
 
 
+def command_predict(args):
+    from llampsizer import predict
+    rows = predict.compare(tables=args.tables, root=args.runs, jobs=args.jobs, limits=args.limits)
+    print(predict.report(rows))
+    worst = max(abs(row.error_pct("gm_m1")) for row in rows)
+    if worst > predict.GATE_PCT:
+        sys.exit(f"gm of M1 off by {worst:.1f} %, over the {predict.GATE_PCT:g} % gate")
+
+
 # ---------------------------------------------------------------------------
 #  Parser
 # ---------------------------------------------------------------------------
@@ -98,6 +107,12 @@ def parser():
     item.add_argument("--runs", default="build/runs")
     item.add_argument("--jobs", type=int, default=1)
     item.set_defaults(run=command_headroom)
+    item = sub.add_parser("predict", help="predicted preamplifier figures against ngspice")
+    item.add_argument("--tables", default="build/tables")
+    item.add_argument("--limits", default=kit.LIMITS)
+    item.add_argument("--runs", default="build/runs/predict")
+    item.add_argument("--jobs", type=int, default=1)
+    item.set_defaults(run=command_predict)
     return top
 
 

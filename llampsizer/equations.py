@@ -19,6 +19,11 @@ class EquationError(ValueError):
     pass
 
 
+# Widths and lengths are in um as in design/channel.toml, the tables hold
+# quantities per metre of width.
+UM = 1e-6
+
+
 def kelvin(temp_c):
     return temp_c + 273.15
 
@@ -28,7 +33,7 @@ def kelvin(temp_c):
 # ---------------------------------------------------------------------------
 
 def gm_from_current(table, device, l, current, width, vds, vsb=0.0):
-    gm_id = table.at_density(device, "gm_id", l, current / width, vds, vsb)
+    gm_id = table.at_density(device, "gm_id", l, current / (width * UM), vds, vsb)
     return gm_id * current
 
 
@@ -36,7 +41,7 @@ def square_law_kp(table, device, l, vds, gm_id=4.0):
     # kp W/L from gm^2 = 2 kp (W/L) ID, read deep in strong inversion
     gm_w = table.lookup(device, "gm_w", l, gm_id, vds, 0.0)
     id_w = table.lookup(device, "id_w", l, gm_id, vds, 0.0)
-    return gm_w ** 2 / (2 * id_w) * l
+    return gm_w ** 2 / (2 * id_w) * l * UM
 
 
 def square_law_gm(kp, width, l, current):
@@ -44,13 +49,20 @@ def square_law_gm(kp, width, l, current):
 
 
 def width_for(table, device, l, current, gm_id, vds, vsb=0.0):
-    return current / table.lookup(device, "id_w", l, gm_id, vds, vsb)
+    return current / table.lookup(device, "id_w", l, gm_id, vds, vsb) / UM
 
 
 def excess_noise(table, device, l, gm_id, vds, vsb, temp_c):
     white = table.lookup(device, "sid_white_w", l, gm_id, vds, vsb)
     gm_w  = table.lookup(device, "gm_w", l, gm_id, vds, vsb)
     return white / (4 * BOLTZMANN * kelvin(temp_c) * gm_w)
+
+
+def feedback(table, l, current, width, vds, vsb, capacitance):
+    # Mf1 stands for a resistor 1/gm across Cf1, which sets the decay
+    gm = gm_from_current(table, "nmos", l, current, width, vds, vsb)
+    resistance = 1.0 / gm
+    return gm, resistance, capacitance * resistance
 
 
 # ---------------------------------------------------------------------------
@@ -74,11 +86,11 @@ def input_width_min_enc(table, l, current, vds, capacitance, peaking, temp_c,
                         widths):
     best = None
     for width in widths:
-        id_w   = current / width
+        id_w   = current / (width * UM)
         gm_id  = table.at_density("nmos", "gm_id", l, id_w, vds, 0.0)
         gm     = gm_id * current
-        cgg    = table.at_density("nmos", "cgg_w", l, id_w, vds, 0.0) * width
-        white  = table.at_density("nmos", "sid_white_w", l, id_w, vds, 0.0) * width
+        cgg    = table.at_density("nmos", "cgg_w", l, id_w, vds, 0.0) * width * UM
+        white  = table.at_density("nmos", "sid_white_w", l, id_w, vds, 0.0) * width * UM
         enc    = enc_electrons(capacitance + cgg, peaking, series_white=white / gm ** 2)
         if best is None or enc < best[1]:
             best = (width, enc)

@@ -3,11 +3,14 @@
 # ---------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
+import numpy as np
 import pytest
 
-from llampsizer import equations, ngspice
+from llampsizer import channel, equations, ngspice
 from llampsizer.equations import PreampModel
+from llampsizer.tables import Table
 
 
 # ---------------------------------------------------------------------------
@@ -104,3 +107,75 @@ def test_pulse_without_a_peak_fails():
     model = ideal_model(gmf=1e-12, gmbf=1e-12)
     with pytest.raises(equations.EquationError):
         equations.preamp_pulse(model, stop=5e-9)
+
+
+# ---------------------------------------------------------------------------
+#  Device equations on the committed small table
+# ---------------------------------------------------------------------------
+
+SMALL = Path("tests/cases/tables/tt.npz")
+
+
+@pytest.fixture(scope="module")
+def small():
+    return Table.load(SMALL)
+
+
+def test_gm_of_the_probe_device(small):
+    # The kit probe: W 3000 um, L 0.5 um, VDS 0.8 V, 428 uA gave gm 10.6 mS
+    # (gm/ID 24.7 /V). The table must land within 5 %, and the square law,
+    # which assumes strong inversion, must not.
+    gm = equations.gm_from_current(small, "nmos", 0.5, 428e-6, 3000.0, 0.8)
+    assert gm == pytest.approx(10.6e-3, rel=0.05)
+    kp = equations.square_law_kp(small, "nmos", 0.5, 0.8)
+    square = equations.square_law_gm(kp, 3000.0, 0.5, 428e-6)
+    assert square > 1.5 * gm
+
+
+def test_width_for_the_probe_current(small):
+    # 428 uA at gm/ID 24.7 /V needs about 3000 um. The small table steps VGS
+    # by 0.1 V, so it is held to 20 %, which still shows a factor of 2.
+    width = equations.width_for(small, "nmos", 0.5, 428e-6, 24.7, 0.8)
+    assert width == pytest.approx(3000.0, rel=0.2)
+
+
+def test_excess_noise_of_the_probe_device(small):
+    # S_id / (4 k T gm) = 0.69 at the probe point
+    gamma = equations.excess_noise(small, "nmos", 0.5, 24.7, 0.8, 0.0, 27.0)
+    assert gamma == pytest.approx(0.69, rel=0.1)
+
+
+def test_feedback_decay_by_hand(small):
+    # 1 uA at gm/ID near 5 gives about 5 uS, and 180 fF / 5 uS = 36 ns
+    gm, resistance, decay = equations.feedback(small, 2.0, 1e-6, 0.5, 1.2, 0.0, 180e-15)
+    assert resistance == pytest.approx(1 / gm)
+    assert decay == pytest.approx(180e-15 / gm)
+    assert 3e-6 < gm < 12e-6
+
+
+class SquareLawTable:
+    # gm/ID = sqrt(2 kp / (L ID/W)) and a constant Cgg per width: the
+    # strong-inversion optimum puts Cgg at a third of the other capacitance.
+    kp, cgg_w = 100e-6, 2e-9
+
+    def at_density(self, device, quantity, l, id_w, vds, vsb):
+        gm_id = math.sqrt(2 * self.kp / (l * equations.UM * id_w))
+        return {"gm_id": gm_id, "cgg_w": self.cgg_w,
+                "sid_white_w": 4 * equations.BOLTZMANN * 300 * gm_id * id_w}[quantity]
+
+
+def test_input_width_at_minimum_enc_by_hand():
+    widths = np.geomspace(100, 100000, 2000)
+    width, _ = equations.input_width_min_enc(SquareLawTable(), 0.5, 400e-6, 0.8, 20e-12,
+                                             20e-9, 27.0, widths)
+    # C_gg = C_det / 3: W = 20 pF / 3 / 2 fF/um = 3333 um
+    assert width == pytest.approx(3333, rel=0.01)
+
+
+def test_power_by_hand():
+    # 5 uA mirrored 1:1 to the PMOS master; M5 (300/4) and M3 (32/4) of it
+    # give 415 uA in M1; the feedback pair 2 x 1 uA; references 5 + 1 uA;
+    # MB1 5 uA, MB3 and MB6 2.5 uA each: 432 uA, or 1.426 mW at 3.3 V.
+    block = channel.load("design/channel.toml", "preamp")
+    assert [block.mos[name].w for name in ("MB2", "M5", "M3")] == [4.0, 300.0, 32.0]
+    assert equations.preamp_power(block, 3.3) == pytest.approx(432e-6 * 3.3, rel=0.005)
