@@ -20,7 +20,7 @@ The plan was read by three reviewers before any design work, and their findings 
      - A chain gain taken as the product of step gains reads 60 mV/fC, but the preamplifier pulse peaks at well under Q/Cf because it decays with Cf1 / gm(Mf1), so the real chain gives 33 to 43 mV/fC and the offset row fails with it.
      - high
      - Every gain is the peak of the pulse response of the whole chain. Mid-band gains raised to 5.6 mV/fC, 8 and 2.5. Gain resistors are rppd.
-     - Now: benches/preamp.sp reads the preamplifier gain as the peak of its 1 fC pulse at every corner and supply (rows preamp_peak and preamp_peaking). Step 3: the response bench and the gain prediction of acceptance check 1.
+     - Now: benches/preamp.sp reads the preamplifier gain as the peak of its 1 fC pulse at every corner and supply (rows preamp_peak and preamp_peaking), and `llampsizer predict` sets the peak computed from the preamplifier's small-signal network beside it (tests/test_predict.py prints both). Step 3: the response bench and the gain prediction of the whole chain, acceptance check 1.
    * - R2
      - Shaper stage 1 as two common-source stages latches when its feedback returns to the gate of M8, and a threshold on the wrong side never fires or fires at zero charge.
      - high
@@ -87,9 +87,9 @@ A second reading of the plan and the specification gave the four cases below. S1
      - Each yield sample passes on the other five binding rows. Yield counts as met only while the offset spread over the same 40 seeds at tt and 3.0 V is at most 0.1 fC, which the locked offset_spread row already runs.
      - Step 7, channel:spec:yield_3v0.
 
-The run of doc/probes/loop_peaking.py below breaks the preamplifier loop at the gate of M1, with the gate capacitance replicated on IN, and lowers the margin by adding capacitance at the drain of M1. The closed-loop transimpedance at OUT shows no peak above its low-frequency value at any margin, while the response divided by the feedback roll-off rises with falling margin. Its resolution is poor near 45 degrees, so the loop-gain bench must calibrate the corrected peaking against the probe rather than read a margin from a second-order formula.
+The run of doc/probes/loop_peaking.py below breaks the preamplifier loop at the gate of M1, with the gate capacitance replicated on IN, and lowers the margin by adding capacitance at the drain of M1. The closed-loop transimpedance at OUT shows no peak above its low-frequency value at any margin, while the response divided by the feedback roll-off rises with falling margin. Its resolution is poor near 45 degrees, so the loop-gain bench must calibrate the corrected peaking against the probe rather than read a margin from a second-order formula. The margins are this estimate's only, and the Tian probe of the loop-gain bench is still to be compared with them.
 
-.. list-table:: Table 2. Preamplifier schematic at tt and 3.3 V
+.. list-table:: Table 2. Preamplifier schematic at tt and 3.3 V, commit 74b8664
    :header-rows: 1
 
    * - Added capacitance at the drain of M1
@@ -97,18 +97,18 @@ The run of doc/probes/loop_peaking.py below breaks the preamplifier loop at the 
      - Peak over low-frequency value, OUT
      - Peak over low-frequency value, divided by the roll-off
    * - none (1 fF)
-     - 60.9
+     - 64.0
      - 1.00
-     - 1.06
+     - 1.02
    * - 2 pF
-     - 46.0
+     - 52.0
      - 1.00
-     - 1.09
+     - 1.02
    * - 5 pF
-     - 34.0
+     - 42.7
      - 1.00
-     - 1.19
+     - 1.04
    * - 10 pF
-     - 23.1
+     - 35.5
      - 1.00
-     - 1.49
+     - 1.16
