@@ -28,7 +28,7 @@ The pins are given below.
 2 Operating point
 =================
 
-IN settles at the VGS of M1 (0.60 V at tt) and OUT one follower VGS higher (1.72 V at tt). The cascode gates come from diode-connected devices at about 1.25 uA, VCN for M2 and VCP for M4 and M6. These are high-impedance nodes, so each is decoupled by a 0.49 pF MIM capacitor (CB1 to VSS, CB2 to VDD). Without CB1 the gate of M2 follows its source above a few MHz through Cgs, the cascode loses most of its gain near the loop's crossover, and the pulse peaked 45 % later on the schematic (20.3 ns against 14.1 ns with 1 pF at tt). `llampsizer headroom` holds every transistor that is not a diode at least 100 mV beyond VDSAT at every corner and supply, and the least margin is 200 mV (M4 at ss_hot and 3.0 V) at commit 74b8664.
+IN settles at the VGS of M1 (about 0.6 V at tt) and OUT one follower VGS higher (about 1.7 V at tt). The cascode gates come from diode-connected devices at about 1.25 uA, VCN for M2 and VCP for M4 and M6. These are high-impedance nodes, so each is decoupled by a 0.49 pF MIM capacitor (CB1 to VSS, CB2 to VDD). Without CB1 the gate of M2 follows its source above a few MHz through Cgs, the cascode loses most of its gain near the loop's crossover, and the pulse peaked 45 % later on the schematic (20.3 ns against 14.1 ns with an ideal 1 pF on VCN, at tt with the sizes of commit c31b068). `llampsizer headroom` holds every transistor that is not a diode at least 100 mV beyond VDSAT at every corner and supply, and the least margin is 200 mV (M4 at ss_hot and 3.0 V) at commit 74b8664.
 
 3 Figures
 =========
@@ -74,4 +74,4 @@ The peaking time uses 4.4 ns of its 5 ns window, with 0.34 ns to spare at ff_col
 4 Prediction
 ============
 
-`llampsizer predict` computes gm of M1 from the gm/ID tables and the pulse from the small-signal network of IN, the drain of M1 and OUT, with every capacitance and conductance from the tables at the operating point that the equations find. At commit 74b8664 gm of M1 lies within 1.6 % of ngspice's operating point of the schematic at every corner and supply, the peak within 0.7 % of the preamplifier bench, and the peaking time within 0.6 ns. The schematic and the extracted netlist agree within 0.4 ns in peaking time at the corners' extremes (15.0 ns against 15.3 ns at ff_cold, 19.3 ns against 19.7 ns at ss_hot).
+`llampsizer predict` computes gm of M1 from the gm/ID tables and the pulse from the small-signal network of IN, the drain of M1 and OUT, with every capacitance and conductance from the tables at the operating point that the equations find. At commit 74b8664 gm of M1 lies within 1.6 % of ngspice's operating point of the schematic at every corner and supply, the peak within 0.7 % of the preamplifier bench, and the peaking time within 0.6 ns. The schematic and the extracted netlist agree within 0.5 ns in peaking time at the corners' extremes (15.0 ns against 15.3 ns at ff_cold, 19.3 ns against 19.7 ns at ss_hot).
