@@ -2,7 +2,7 @@
 
 llampsizer sizes, draws and signs off a fast binary readout channel for long silicon strips on IHP SG13G2. The channel is an active-feedback preamplifier, a two-stage AC-coupled shaper and a comparator, built from the thick-oxide devices sg13_hv_nmos and sg13_hv_pmos at 3.3 V and ported from the design in "Fast CMOS Transimpedance Amplifier and Comparator circuit for readout of silicon strip detectors at LHC experiments" (section II). The Python package derives every size from the kit's own models, renders the netlists and benches from Jinja2 templates, and draws the layout with klayout.db and the kit's SG13_dev PCells.
 
-The preamplifier is the first block in. Its sizes are in design/channel.toml, its netlist in netlist/preamp.spice and its bench in benches/preamp.sp. The shaper and comparator follow, and signoff/pending lists every item that is still open.
+The preamplifier is the first block in. Its sizes are in design/channel.toml, its netlist in netlist/preamp.spice, its bench in benches/preamp.sp and its notes in doc/preamp.rst. The shaper and comparator follow, and signoff/pending lists every item that is still open.
 
 ## 1 Commands
 
@@ -10,10 +10,10 @@ Two commands do all the set-up on a fresh machine.
 
 | Command | Action |
 |---|---|
-| `make` | creates the virtual environment .venv with the Python dependencies, renders the netlists and draws the layout into build/ |
+| `make` | creates the virtual environment .venv with the Python dependencies, sweeps the gm/ID tables of every corner into build/tables, renders the netlists and draws the layout into build/ |
 | `make test` | runs pytest, then `signoff run signoff/channel.toml`, and prints signoff/pending |
 
-`make extracted-time` extracts the preamplifier and times one transient of its extracted netlist at tt. `python -m llampsizer --help` lists the tool's own commands, and `--jobs` sets the number of ngspice workers where a command runs a batch.
+`make predict` sets the preamplifier figures computed from the tables beside ngspice at every corner and supply, and `make extracted-time` times one transient of the extracted preamplifier at tt. `python -m llampsizer --help` lists the tool's own commands (netlist, layout, bench, headroom, predict), `python -m llampsizer.tables` builds the tables, and `--jobs` sets the number of ngspice workers wherever a batch is run.
 
 ## 2 Tools needed
 
@@ -41,4 +41,4 @@ The folders are listed below.
 | benches/ | ngspice benches that `signoff` runs |
 | signoff/ | the sign-off configuration, the locked specification table and the pending list |
 | tests/ | pytest cases; inputs written by the project in tests/cases, planted faults in tests/faults |
-| doc/ | the design review table and the timing record |
+| doc/ | the design notes, the design review table and the timing record |
