@@ -75,3 +75,6 @@ The peaking time uses 4.4 ns of its 5 ns window, with 0.34 ns to spare at ff_col
 ============
 
 `llampsizer predict` computes gm of M1 from the gm/ID tables and the pulse from the small-signal network of IN, the drain of M1 and OUT, with every capacitance and conductance from the tables at the operating point that the equations find. At commit 74b8664 gm of M1 lies within 1.6 % of ngspice's operating point of the schematic at every corner and supply, the peak within 0.7 % of the preamplifier bench, and the peaking time within 0.6 ns. The schematic and the extracted netlist agree within 0.5 ns in peaking time at the corners' extremes (15.0 ns against 15.3 ns at ff_cold, 19.3 ns against 19.7 ns at ss_hot).
+
+The gate capacitance of M1 with its overlaps is 3.7 pF at tt (3.5 pF to 3.9 pF over the corners, read from the tables of commit 74b8664 at 415 uA and 0.55 V across M1). The plan's noise budget uses 1.9 pF, which is the intrinsic part alone, so its total input capacitance of 23 pF is nearer 25 pF. Gamma at the same point is 0.68 to 0.70.
+
