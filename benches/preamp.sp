@@ -21,9 +21,12 @@ let supply_w = -i(vdd) * v(vdd)
 meas tran quiet_w avg supply_w from=10n to=19n
 meas tran base_v  avg v(out) from=10n to=19n
 meas tran low_v   min v(out) from=20n to=300n
-* peak time where the slope turns, interpolated between time points
+meas tran rough_t min_at v(out) from=20n to=300n
+* peak time where the slope turns near the lowest sample, interpolated
+* between time points, so an early blip of feedthrough is not taken
 let slope = deriv(v(out))
-meas tran low_t   when slope=0 rise=1 from=21n
+let turn_from = rough_t - 1n
+meas tran low_t   when slope=0 rise=1 from=$&turn_from
 let peak_mv_fc = (base_v - low_v) * 1e3
 let peaking_ns = (low_t - 20n) * 1e9
 let power_mw   = quiet_w * 1e3

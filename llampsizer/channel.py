@@ -42,6 +42,16 @@ class Cap:
         return f"cap_cmim w={number(self.w)}u l={number(self.l)}u"
 
 
+@dataclass(frozen=True)
+class Res:
+    name: str
+    w: float
+    l: float
+
+    def spice(self):
+        return f"rppd w={number(self.w)}u l={number(self.l)}u"
+
+
 def number(value):
     return f"{value:g}"
 
@@ -72,12 +82,24 @@ def _cap(block, name, entry):
     return Cap(name, w, l)
 
 
+def _res(block, name, entry):
+    where = f"{block}.res.{name}"
+    try:
+        w, l = float(entry["w"]), float(entry["l"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizeError(f"{where}: needs w and l ({error})") from None
+    if min(w, l) < 0.5:
+        raise SizeError(f"{where}: an rppd side under 0.5 um")
+    return Res(name, w, l)
+
+
 @dataclass
 class Block:
     name: str
     mos: dict
     cap: dict
     bias: dict
+    res: dict = None
 
 
 def load(path="design/channel.toml", block="preamp"):
@@ -89,4 +111,5 @@ def load(path="design/channel.toml", block="preamp"):
     entry = data[block]
     mos = {name: _mos(block, name, item) for name, item in entry.get("mos", {}).items()}
     cap = {name: _cap(block, name, item) for name, item in entry.get("cap", {}).items()}
-    return Block(block, mos, cap, dict(entry.get("bias", {})))
+    res = {name: _res(block, name, item) for name, item in entry.get("res", {}).items()}
+    return Block(block, mos, cap, dict(entry.get("bias", {})), res)

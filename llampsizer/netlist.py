@@ -32,7 +32,8 @@ def environment():
 
 def render_block(block):
     template = environment().get_template(f"{block.name}.spice.j2")
-    return template.render(mos=_Sizes(block.mos), cap=_Sizes(block.cap), bias=block.bias)
+    return template.render(mos=_Sizes(block.mos), cap=_Sizes(block.cap),
+                           res=_Sizes(block.res or {}), bias=block.bias)
 
 
 def write_block(sizes="design/channel.toml", block="preamp", out="netlist"):
@@ -43,8 +44,15 @@ def write_block(sizes="design/channel.toml", block="preamp", out="netlist"):
     return path
 
 
-def write_top(name="channel", out="netlist"):
-    text = environment().get_template(f"{name}.spice.j2").render()
+def write_top(name="channel", out="netlist", blocks=("preamp", "shaper")):
+    # the blocks are inlined, so the file stands alone for every simulator
+    parts = []
+    for block in blocks:
+        path = Path(out) / f"{block}.spice"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing, render the blocks first")
+        parts.append(path.read_text().strip())
+    text = environment().get_template(f"{name}.spice.j2").render(blocks="\n\n".join(parts))
     path = Path(out) / f"{name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
