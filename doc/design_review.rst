@@ -20,12 +20,12 @@ The plan was read by three reviewers before any design work, and their findings 
      - A chain gain taken as the product of step gains reads 60 mV/fC, but the preamplifier pulse peaks at well under Q/Cf because it decays with Cf1 / gm(Mf1), so the real chain gives 33 to 43 mV/fC and the offset row fails with it.
      - high
      - Every gain is the peak of the pulse response of the whole chain. Mid-band gains raised to 5.6 mV/fC, 8 and 2.5. Gain resistors are rppd.
-     - Now: benches/preamp.sp reads the preamplifier gain as the peak of its 1 fC pulse at every corner and supply (rows preamp_peak and preamp_peaking), and `llampsizer predict` sets the peak computed from the preamplifier's small-signal network beside it (tests/test_predict.py prints both). Step 3: the response bench and the gain prediction of the whole chain, acceptance check 1.
+     - Now: benches/preamp.sp and benches/response.sp read every gain as the peak of a pulse at every corner and supply, and `llampsizer predict` sets the chain's gain, computed from the preamplifier's network and the shaper's poles and zeros, beside the response bench. tests/test_predict.py holds it within 20 % (acceptance check 1, gain part).
    * - R2
      - Shaper stage 1 as two common-source stages latches when its feedback returns to the gate of M8, and a threshold on the wrong side never fires or fires at zero charge.
      - high
      - Stage 1 is non-inverting with R3 parallel C3 to the source of M8 and R4 to ground. A sign table fixes every node, and VTH_N drives the M12 side.
-     - Step 3: DC test of stage 1 at every corner. Step 4: zero-charge and 3.5 fC runs at a 1 fC threshold.
+     - Now: tests/test_shaper.py holds every transistor of the preamplifier and shaper 100 mV beyond VDSAT and every shaper node 0.2 V from the rails at every corner and supply and at ss, -30 C and 3.0 V, and shows a 3.5 fC pulse driving the M12 side up and the M13 side down. Step 4: zero-charge and 3.5 fC runs at a 1 fC threshold.
    * - R3
      - The threshold followers have a gain near 0.85, so a bench that ignores it reads the offset 18 % high and the time walk 1.4 ns to 3 ns low.
      - high
@@ -55,12 +55,12 @@ The plan was read by three reviewers before any design work, and their findings 
      - Peaking time and walk were budgeted at tt only, so ss_hot stretches the walk past 16 ns and ff_cold shortens the peaking under 15 ns.
      - medium
      - The refinement holds peaking time and walk at their worst corners, shaper time constants use rppd, and the comparator delay at 8 mV overdrive has its own 3 ns line.
-     - Step 3 and 4: peaking and walk rows at five corners and two supplies, and the comparator delay row at ss_hot and 3.0 V. Now: the preamplifier peaking row runs at every corner and supply.
+     - Now: the peaking_time row runs at five corners and two supplies on the schematic (longest 23.4 ns at ss_hot and 3.0 V, shortest 19.1 ns at ff_cold and 3.3 V), and so does the preamplifier's own peaking row on its extracted netlist. Step 4: the walk row and the comparator delay row at ss_hot and 3.0 V.
 
 2 Cases of the second review
 ============================
 
-A second reading of the plan and the specification gave the four cases below. S1, S2 and S4 concern blocks or benches that are not built yet and were not simulated, so each rule is written here for the step that builds the part, and each stands in signoff/pending as its own row. S3 concerns the preamplifier, which exists, and was run on its schematic at tt with doc/probes/loop_peaking.py (table 2).
+A second reading of the plan and the specification gave the four cases below. S2 and S4 concern blocks or benches that are not built yet and were not simulated, so each rule is written here for the step that builds the part, and each stands in signoff/pending as its own row. S1 is built into the shaper and measured by benches/shaperdc.sp. S3 concerns the preamplifier and was run on its schematic at tt with doc/probes/loop_peaking.py (table 2).
 
 .. list-table::
    :header-rows: 1
@@ -72,8 +72,8 @@ A second reading of the plan and the specification gave the four cases below. S1
      - Where it stands
    * - S1
      - Only the coupling into stage 1 is AC. If stage 1 drives M12 directly and M13 sits on a fixed reference, the offset of M8 reaches the comparator with a DC gain near 20, which alone gives about 0.28 fC for a 100 um2 M8 and is missing from the offset budget.
-     - Stage 2 is AC coupled into M12, and the gates of M12 and M13 are biased from one node through matched resistors. The coupling pole and zero enter the pulse, gain and noise equations, and the DC gain from the stage-1 input to the comparator input is held under 1 by the project's row stage1_dc_gain.
-     - Step 3, channel:spec:stage1_dc_gain.
+     - As built, M12 takes stage 1 directly and M13 takes it through a 500 ns low-pass (RF and a MOS capacitor), so the DC level of stage 1 reaches both gates and the pulse reaches M12 alone. This needs one long resistor instead of the two that AC coupling with matched gate resistors would, and puts no capacitive divider in the signal path. The low-pass enters the chain equations as the stage-2 differentiator, and the project's row stage1_dc_gain holds the DC gain from the stage-1 input to the comparator input under 1.
+     - Met on the schematic (below 1e-10), channel:spec:stage1_dc_gain until the channel is laid out.
    * - S2
      - The sense of OUT is not given. If OUT idles high and falls on a hit while the bench times a rising edge, the walk bench reads the trailing edges, near -64 ns, and a walk of 20 ns passes.
      - OUT is low at rest and rises on a hit. The walk bench checks the resting level and times the first rising edge after the injection, and the project's row out_polarity holds it. A negative walk fails, because the sign-off command refuses a figure that meets a lone maximum only by being negative.

@@ -23,13 +23,16 @@ class Mos:
     w: float
     l: float
     ng: int
+    m: int = 1
 
     @property
     def model(self):
         return MODELS[self.type]
 
     def spice(self):
-        return f"{self.model} w={number(self.w)}u l={number(self.l)}u ng={self.ng}"
+        # w and ng are totals; m kit devices share them, as the layout draws m cells
+        text = f"{self.model} w={number(self.w / self.m)}u l={number(self.l)}u ng={self.ng // self.m}"
+        return text + (f" m={self.m}" if self.m > 1 else "")
 
 
 @dataclass(frozen=True)
@@ -60,15 +63,18 @@ def _mos(block, name, entry):
     where = f"{block}.mos.{name}"
     try:
         kind, w, l, ng = entry["type"], float(entry["w"]), float(entry["l"]), int(entry["ng"])
+        m = int(entry.get("m", 1))
     except (KeyError, TypeError, ValueError) as error:
         raise SizeError(f"{where}: needs type, w, l and ng ({error})") from None
+    if m < 1 or ng % m:
+        raise SizeError(f"{where}: {ng} fingers do not split into m = {m} devices")
     if kind not in MODELS:
         raise SizeError(f"{where}: type {kind!r} is neither nmos nor pmos")
     if l < MIN_LENGTH[kind]:
         raise SizeError(f"{where}: l = {l} um is under the minimum {MIN_LENGTH[kind]} um")
     if ng < 1 or w <= 0 or w / ng < 0.3:
         raise SizeError(f"{where}: w = {w} um in {ng} fingers is not drawable")
-    return Mos(name, kind, w, l, ng)
+    return Mos(name, kind, w, l, ng, m)
 
 
 def _cap(block, name, entry):

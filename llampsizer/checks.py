@@ -8,7 +8,7 @@ import klayout.db as db
 
 from llampsizer.layout import pcells
 from llampsizer.layout.draw import LayoutError
-from llampsizer.layout.preamp import read_netlist
+from llampsizer.layout.circuit import read_netlist
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 STACK  = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",

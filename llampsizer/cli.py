@@ -26,9 +26,9 @@ def command_netlist(args):
 
 def command_layout(args):
     from llampsizer import layout
-    path = layout.build(sizes=args.sizes, netlist=str(Path(args.netlist) / "preamp.spice"),
-                        out=str(Path(args.out) / "preamp.gds"))
-    print(f"wrote {path}")
+    paths = layout.build_all(sizes=args.sizes, netlist_dir=args.netlist, out_dir=args.out)
+    for path in paths.values():
+        print(f"wrote {path}")
 
 
 def command_bench(args):
@@ -67,9 +67,10 @@ def command_predict(args):
     from llampsizer import predict
     rows = predict.compare(tables=args.tables, root=args.runs, jobs=args.jobs, limits=args.limits)
     print(predict.report(rows))
-    worst = max(abs(row.error_pct("gm_m1")) for row in rows)
-    if worst > predict.GATE_PCT:
-        sys.exit(f"gm of M1 off by {worst:.1f} %, over the {predict.GATE_PCT:g} % gate")
+    for name, label in (("gm_m1", "gm of M1"), ("gain_mv_fc", "chain gain")):
+        worst = max(abs(row.error_pct(name)) for row in rows)
+        if worst > predict.GATE_PCT:
+            sys.exit(f"{label} off by {worst:.1f} %, over the {predict.GATE_PCT:g} % gate")
 
 
 # ---------------------------------------------------------------------------
@@ -85,7 +86,7 @@ def parser():
     item.add_argument("--out", default="netlist")
     item.set_defaults(run=command_netlist)
 
-    item = sub.add_parser("layout", help="draw the preamplifier layout")
+    item = sub.add_parser("layout", help="draw the preamplifier and shaper layouts")
     item.add_argument("--sizes", default="design/channel.toml")
     item.add_argument("--netlist", default="netlist")
     item.add_argument("--out", default="build/layout")

@@ -198,3 +198,57 @@ def preamp_power(block, vdd):
 def cmim(block, name, corner):
     cap = block.cap[name]
     return cap.w * cap.l * kit.cmim_area_cap(corner.cap)
+
+
+# ---------------------------------------------------------------------------
+#  Whole chain
+# ---------------------------------------------------------------------------
+# The preamplifier network drives a cascade of stages, each a rational
+# function in s given as (numerator, denominator) coefficients, highest
+# power first, as scipy.signal takes them.
+
+def highpass(tau, gain=1.0):
+    return ([gain * tau, 0.0], [tau, 1.0])
+
+
+def lowpass(tau, gain=1.0):
+    return ([gain], [tau, 1.0])
+
+
+def integrating_gain(ratio, tau, follower=1.0):
+    # follower * (1 + ratio / (1 + s tau)), the stage-1 feedback of R3 || C3 over R4
+    return ([follower * tau, follower * (1.0 + ratio)], [tau, 1.0])
+
+
+def closed_loop(ideal, loop_gain, first_pole, second_pole, zero=None, feedback_pole=None):
+    # ideal(s) * T/(1 + T), T = T0 (1 + s/z) / ((1 + s/pf)(1 + s/p1)(1 + s/p2)),
+    # where z and pf are the feedback network's own zero and pole
+    numerator, denominator = ideal
+    top = [loop_gain] if zero is None else np.polymul([loop_gain / zero, loop_gain], [1.0])
+    bottom = np.polymul([1 / first_pole, 1.0], [1 / second_pole, 1.0])
+    if feedback_pole is not None:
+        bottom = np.polymul(bottom, [1 / feedback_pole, 1.0])
+    return (np.polymul(numerator, top), np.polymul(denominator, np.polyadd(bottom, top)))
+
+
+def chain_pulse(model, stages, charge=1e-15, width=1e-9, stop=600e-9, step=0.05e-9):
+    from scipy import signal
+
+    c, g, b = preamp_matrices(model)
+    a = -linalg.solve(c, g)
+    drive = linalg.solve(c, b).reshape(-1, 1)
+    times = np.arange(0.0, stop, step)
+    current = np.where(times < width, charge / width, 0.0)
+    _, wave, _ = signal.lsim(signal.StateSpace(a, drive, np.array([[0.0, 0.0, 1.0]]), 0.0),
+                             current, times)
+
+    # the preamplifier output falls for positive charge; the chain is read
+    # with that sign taken out
+    wave = -wave
+    for numerator, denominator in stages:
+        _, wave, _ = signal.lsim(signal.TransferFunction(numerator, denominator), wave, times)
+
+    peak_index = int(np.argmax(wave))
+    if peak_index in (0, len(wave) - 1):
+        raise EquationError("the chain pulse has no peak inside the window")
+    return wave[peak_index], times[peak_index]

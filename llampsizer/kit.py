@@ -156,3 +156,56 @@ def cmim_area_cap(grade):
         return math.prod(float(factor) for factor in factors)
     except ValueError:
         raise KitError(f"{path}: cap_carea {value[1]!r} is not a plain product") from None
+
+
+# ---------------------------------------------------------------------------
+#  rppd resistance
+# ---------------------------------------------------------------------------
+
+RPPD_WIDTH_GROWTH = 0.006   # um, the model's weff = w + xw
+RPPD_CONTACT      = 35e-6   # ohm m, rzspec of each end
+
+
+def rppd_sheet(grade):
+    if grade not in GRADES:
+        raise KitError(f"unknown res grade {grade!r}")
+    path = ngspice_folder() / "models" / "cornerRES.lib"
+    if not path.is_file():
+        raise KitError(f"{path} is missing")
+    section = re.search(rf"^\.LIB res_{grade}\s*$(.*?)^\.ENDL", path.read_text(),
+                        re.M | re.S | re.I)
+    if section is None:
+        raise KitError(f"{path} has no section res_{grade}")
+    value = re.search(r"^\s*\.param\s+rsh_rppd\s*=\s*(\S+)\s*$", section[1], re.M)
+    if value is None:
+        raise KitError(f"{path}: no rsh_rppd in res_{grade}")
+    return float(value[1])
+
+
+def rppd_ohms(w, l, grade="typ"):
+    return (rppd_sheet(grade) * l / (w + RPPD_WIDTH_GROWTH)
+            + 2 * RPPD_CONTACT / (w * 1e-6))
+
+
+def rppd_model():
+    path = ngspice_folder() / "models" / "resistors_mod.lib"
+    if not path.is_file():
+        raise KitError(f"{path} is missing")
+    body = re.search(r"^\.subckt rppd .*?^\.ends rppd", path.read_text(), re.M | re.S)
+    if body is None:
+        raise KitError(f"{path} has no rppd subcircuit")
+    values = {}
+    for name in ("lhead", "cax", "cpx"):
+        found = re.search(rf"^\+{name}=(\S+)\s*$", body[0], re.M)
+        if found is None:
+            raise KitError(f"{path}: rppd has no {name}")
+        values[name] = float(found[1])
+    return values
+
+
+def rppd_end_cap(w, l):
+    # body capacitance that the model puts at each end, w and l in um
+    model = rppd_model()
+    length = l + model["lhead"] * 1e6
+    area = 0.5 * length * (w + RPPD_WIDTH_GROWTH)
+    return model["cax"] * area + model["cpx"] * (length + w)

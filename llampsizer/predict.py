@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-#  predict.py : predicted preamplifier figures against ngspice
+#  predict.py : predicted channel figures against ngspice
 # ---------------------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -61,7 +61,7 @@ def preamp_point(table, block, vdd):
     return v, get
 
 
-def preamp_model(table, block, corner, vdd):
+def preamp_model(table, block, corner, vdd, c_load=0.0):
     _, get = preamp_point(table, block, vdd)
     area = kit.cmim_area_cap(corner.cap)
     cf1 = block.cap["CF1"].w * block.cap["CF1"].l * area
@@ -81,7 +81,7 @@ def preamp_model(table, block, corner, vdd):
                  + get("MF2", "cdb_w")),
         c_d1  = (get("M1", "cdb_w") + get("M6", "cdb_w") + get("M6", "cgd_w")
                  + get("M2", "cgs_w") + get("M2", "cdb_w")),
-        c_out = (c1 + get("M2", "cdb_w") + get("M2", "cgd_w") + get("M4", "cdb_w")
+        c_out = (c1 + c_load + get("M2", "cdb_w") + get("M2", "cgd_w") + get("M4", "cdb_w")
                  + get("M4", "cgd_w") + get("MF1", "cgg_w") - get("MF1", "cgs_w")),
         c_fb  = cf1 + get("MF1", "cgs_w"),
         c_gd1 = get("M1", "cgd_w"),
@@ -99,6 +99,101 @@ def predicted(table, block, corner, vdd):
     return {"gm_m1": gm1, "peak_mv_fc": peak * 1e3, "peaking_ns": at * 1e9}
 
 
+def predicted_chain(table, preamp, shaper, corner, vdd):
+    stages, c_input = shaper_stages(table, shaper, corner, vdd)
+    model, _ = preamp_model(table, preamp, corner, vdd, c_load=c_input)
+    peak, at = equations.chain_pulse(model, stages)
+    return {"gain_mv_fc": peak * 1e3, "chain_peaking_ns": at * 1e9}
+
+
+# ---------------------------------------------------------------------------
+#  Shaper stages from the tables
+# ---------------------------------------------------------------------------
+
+def shaper_currents(block):
+    mos = block.mos
+    iref = block.bias["iref_sh_ua"] * 1e-6
+    pmos_master = equations.mirrored(iref, mos["MS0"], mos["MS1"])
+    return {
+        "M8":  equations.mirrored(pmos_master, mos["MSP"], mos["MP8"]),
+        "MN9": equations.mirrored(iref, mos["MS0"], mos["MN9"]),
+        "MR8": equations.mirrored(pmos_master, mos["MSP"], mos["MSR8"]),
+        "M12": equations.mirrored(iref, mos["MS0"], mos["MT12"]),
+    }
+
+
+def shaper_stages(table, block, corner, vdd):
+    mos = {name: Device(table, item) for name, item in block.mos.items()}
+    amps = shaper_currents(block)
+    ohms = {name: kit.rppd_ohms(item.w, item.l, corner.res) for name, item in block.res.items()}
+    area = kit.cmim_area_cap(corner.cap)
+
+    # stage-1 source and output from the replica bias, then the pair's sources
+    v_s8 = amps["MR8"] * ohms["RR8"]
+    ratio = ohms["R3"] / ohms["R4"]
+    v_out1 = v_s8 * (1 + ratio) - amps["M8"] * ohms["R3"]
+    v_s12 = 0.5
+    for _ in range(PASSES):
+        v_s12 = v_out1 - mos["M12"].at("vgs", amps["M12"], 0.6, v_s12)
+    v_d8 = vdd - mos["M9"].at("vgs", amps["MN9"] + (v_out1 - v_s8) / ohms["R3"],
+                              vdd - v_out1)
+
+    # stage 1: M8 follows its gate to its source with gm / (gm + gmb)
+    args8 = (amps["M8"], v_d8 - v_s8, v_s8)
+    gm8, gmb8 = mos["M8"].at("gm_w", *args8), mos["M8"].at("gmb_w", *args8)
+    follower = gm8 / (gm8 + gmb8)
+    ends = {name: kit.rppd_end_cap(item.w, item.l) for name, item in block.res.items()}
+    c_gate8 = (mos["M8"].per_width("cgd_w", *args8)
+               + mos["M8"].per_width("cgs_w", *args8) * (1 - follower) + ends["RB1"])
+    cc1 = block.cap["CC1"].w * block.cap["CC1"].l * area
+    c3 = block.cap["C3"].w * block.cap["C3"].l * area
+    args12 = (amps["M12"], 0.6, v_s12)
+    gm12 = mos["M12"].per_width("gm_w", *args12)
+    gmb12 = mos["M12"].per_width("gmb_w", *args12)
+
+    # stage 2: degenerated pair, M13 side low-passed by RF and the MOS capacitor
+    transconductance = gm12 / (1 + (gm12 + gmb12) * ohms["RD"] / 2)
+    cap_mos = block.mos["MCF"]
+    c_filter = table.lookup("nmos", "cgg_w", cap_mos.l, 3.0, 0.2, 0.0) * cap_mos.w * UM
+    c_load = (mos["M12"].per_width("cdb_w", *args12) + mos["M12"].per_width("cgd_w", *args12)
+              + ends["R11"])
+
+    # stage-1 loop: M8 from its source into D8, M9 from D8 into OUT1, back
+    # through R3 to the source of M8; poles at D8 (with M9's Miller
+    # capacitance) and at OUT1
+    i9 = amps["MN9"] + (v_out1 - v_s8) / ohms["R3"]
+    args9 = (i9, vdd - v_out1, 0.0)
+    gm9 = mos["M9"].per_width("gm_w", *args9)
+    argsp8 = (amps["M8"], vdd - v_d8, 0.0)
+    argsn9 = (amps["MN9"], v_out1, 0.0)
+    source8 = 1 / ((gm8 + gmb8) * block.mos["M8"].w * UM)
+    r_out1 = 1 / (1 / (ohms["R3"] + ohms["R4"]) + mos["M9"].per_width("gds_w", *args9)
+                  + mos["MN9"].per_width("gds_w", *argsn9))
+    r_d8 = 1 / mos["MP8"].per_width("gds_w", *argsp8)
+    r_source = 1 / (1 / ohms["R4"] + 1 / source8)
+    loop_gain = r_d8 / source8 * gm9 * r_out1 * r_source / (ohms["R3"] + r_source)
+    c_d8 = (mos["M9"].per_width("cgs_w", *args9)
+            + mos["M9"].per_width("cgd_w", *args9) * (1 + gm9 * r_out1)
+            + mos["M8"].per_width("cdb_w", *args8) + mos["MP8"].per_width("cdb_w", *argsp8))
+    c_out1 = (mos["M9"].per_width("cdb_w", *args9) + mos["MN9"].per_width("cdb_w", *argsn9)
+              + c3 + ends["R3"] + ends["RF"] + mos["M12"].per_width("cgd_w", *args12)
+              + mos["M12"].per_width("cgs_w", *args12) * (1 - gm12 / (gm12 + gmb12)))
+    tau3 = ohms["R3"] * c3
+    stage1 = equations.closed_loop(equations.integrating_gain(ratio, tau3, follower),
+                                   loop_gain, 1 / (r_d8 * c_d8), 1 / (r_out1 * c_out1),
+                                   zero=1 / tau3,
+                                   feedback_pole=(ohms["R3"] + r_source) / (r_source * tau3))
+
+    # the preamplifier output sees CC1 in series with the gate of M8
+    c_input = cc1 * c_gate8 / (cc1 + c_gate8)
+    return [
+        equations.highpass(ohms["RB1"] * (cc1 + c_gate8), cc1 / (cc1 + c_gate8)),
+        stage1,
+        equations.highpass(ohms["RF"] * c_filter, transconductance * ohms["R11"]),
+        equations.lowpass(ohms["R11"] * c_load),
+    ], c_input
+
+
 # ---------------------------------------------------------------------------
 #  ngspice on the schematic
 # ---------------------------------------------------------------------------
@@ -112,7 +207,7 @@ def op_deck(netlist_path, corner, vdd):
         ".endc", ".end", ""])
 
 
-def simulated(netlist_path, bench, corners, root, jobs):
+def simulated(netlist_path, bench, corners, root, jobs, chain_path, response):
     runs, keys = [], []
     for corner in corners:
         for vdd in SUPPLIES:
@@ -120,13 +215,16 @@ def simulated(netlist_path, bench, corners, root, jobs):
             runs.append(ngspice.Run(f"op_{tag}", op_deck(netlist_path, corner, vdd), ("gm_m1",)))
             deck = netlist.bench_deck(Path(bench), Path(netlist_path), corner, vdd)
             runs.append(ngspice.Run(f"bench_{tag}", deck, ("peak_mv_fc", "peaking_ns")))
+            deck = netlist.bench_deck(Path(response), Path(chain_path), corner, vdd)
+            runs.append(ngspice.Run(f"response_{tag}", deck, ("gain_mv_fc", "peaking_ns")))
             keys.append((corner.name, vdd))
 
     results = ngspice.run_batch(runs, root, jobs, check=True)
     table = {}
     for index, key in enumerate(keys):
-        op, bench_run = results[2 * index], results[2 * index + 1]
-        table[key] = {**op.figures, **bench_run.figures}
+        op, preamp, chain = results[3 * index: 3 * index + 3]
+        table[key] = {**op.figures, **preamp.figures, "gain_mv_fc": chain.figures["gain_mv_fc"],
+                      "chain_peaking_ns": chain.figures["peaking_ns"]}
     return table
 
 
@@ -147,28 +245,38 @@ class Row:
 
 def compare(tables="build/tables", sizes="design/channel.toml",
             netlist_path="netlist/preamp.spice", bench="benches/preamp.sp",
-            root="build/runs/predict", jobs=1, limits=kit.LIMITS):
+            root="build/runs/predict", jobs=1, limits=kit.LIMITS,
+            chain_path="netlist/channel.spice", response="benches/response.sp"):
     corners = kit.load_corners(limits)
     block = channel.load(sizes, "preamp")
-    sims = simulated(netlist_path, bench, corners, root, jobs)
+    shaper = channel.load(sizes, "shaper")
+    sims = simulated(netlist_path, bench, corners, root, jobs, chain_path, response)
     rows = []
     for corner in corners:
         table = Table.load(Path(tables) / f"{corner.name}.npz")
         for vdd in SUPPLIES:
-            rows.append(Row(corner.name, vdd, predicted(table, block, corner, vdd),
-                            sims[(corner.name, vdd)]))
+            figures = predicted(table, block, corner, vdd)
+            figures.update(predicted_chain(table, block, shaper, corner, vdd))
+            rows.append(Row(corner.name, vdd, figures, sims[(corner.name, vdd)]))
     return rows
 
 
 def report(rows):
-    lines = [f"{'corner':8s} {'vdd':>4s}  {'gm M1 mS':>17s} {'err %':>6s}  "
-             f"{'peak mV/fC':>13s} {'err %':>6s}  {'peaking ns':>13s}"]
+    lines = ["predicted / ngspice; preamplifier gm, peak and peaking, then the chain's gain "
+             "and peaking at the comparator input",
+             f"{'corner':8s} {'vdd':>4s}  {'gm M1 mS':>17s} {'err %':>6s}  "
+             f"{'peak mV/fC':>13s} {'err %':>6s}  {'peaking ns':>13s}  "
+             f"{'gain mV/fC':>13s} {'err %':>6s}  {'peaking ns':>13s}"]
     for row in rows:
-        gm, peak = row.error_pct("gm_m1"), row.error_pct("peak_mv_fc")
-        flag = "  listed miss" if abs(gm) > LISTED_PCT else ""
+        gm, peak, gain = (row.error_pct(name) for name in ("gm_m1", "peak_mv_fc", "gain_mv_fc"))
+        misses = [name for name, error in (("gm", gm), ("gain", gain)) if abs(error) > LISTED_PCT]
+        flag = f"  listed miss: {', '.join(misses)}" if misses else ""
         lines.append(
             f"{row.corner:8s} {row.vdd:4.1f}  "
             f"{row.predicted['gm_m1'] * 1e3:7.2f} / {row.simulated['gm_m1'] * 1e3:7.2f} {gm:6.1f}  "
             f"{row.predicted['peak_mv_fc']:5.2f} / {row.simulated['peak_mv_fc']:5.2f} {peak:6.1f}  "
-            f"{row.predicted['peaking_ns']:5.1f} / {row.simulated['peaking_ns']:5.1f}{flag}")
+            f"{row.predicted['peaking_ns']:5.1f} / {row.simulated['peaking_ns']:5.1f}  "
+            f"{row.predicted['gain_mv_fc']:5.1f} / {row.simulated['gain_mv_fc']:5.1f} {gain:6.1f}  "
+            f"{row.predicted['chain_peaking_ns']:5.1f} / {row.simulated['chain_peaking_ns']:5.1f}"
+            f"{flag}")
     return "\n".join(lines)

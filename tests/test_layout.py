@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-#  test_layout.py : preamplifier layout and its own checks
+#  test_layout.py : preamplifier and shaper layouts and their checks
 # ---------------------------------------------------------------------------
 
 from pathlib import Path
@@ -8,16 +8,30 @@ import klayout.db as db
 import pytest
 
 from llampsizer import checks
-from llampsizer.layout import build, pcells
+from llampsizer.layout import build_all, circuit, pcells, shaper
+from llampsizer.layout.draw import size
 
 ROOT    = Path(__file__).parents[1]
 SIZES   = ROOT / "design" / "channel.toml"
 NETLIST = ROOT / "netlist" / "preamp.spice"
+SHAPER  = ROOT / "netlist" / "shaper.spice"
 
 
 @pytest.fixture(scope="module")
-def gds(tmp_path_factory):
-    return build(SIZES, NETLIST, tmp_path_factory.mktemp("layout") / "preamp.gds")
+def cells(tmp_path_factory):
+    return build_all(SIZES, ROOT / "netlist", tmp_path_factory.mktemp("layout"))
+
+
+@pytest.fixture(scope="module")
+def gds(cells):
+    return cells["preamp"]
+
+
+@pytest.fixture(scope="module")
+def drawing():
+    drawn = shaper.Shaper(circuit.load(SIZES, SHAPER, "shaper"))
+    drawn.draw()
+    return drawn
 
 
 def edited(source, target, change):
@@ -46,6 +60,36 @@ def test_ring_closed_around_input(gds):
 
 def test_input_fingers_strapped(gds):
     assert checks.straps(gds) == []
+
+
+# ---------------------------------------------------------------------------
+#  Shaper
+# ---------------------------------------------------------------------------
+
+def test_every_shaper_port_labelled(cells):
+    assert checks.labels(cells["shaper"], SHAPER, "shaper") == []
+
+
+def test_shaper_fits_channel_pitch(cells):
+    assert size(cells["shaper"])[1] <= 80.0
+
+
+def test_resistor_lengths_within_a_percent(drawing):
+    for resistor in drawing.resistors.resistors:
+        assert resistor.plan.error(resistor.spec.l) < 0.01, resistor.spec.name
+
+
+def test_matched_pairs_see_equal_gaps(drawing):
+    rows = [{device.spec.name: device.activ for device in drawing.lower.devices},
+            {resistor.spec.name: resistor.box for resistor in drawing.resistors.resistors}]
+    for first, second in shaper.MATCHED:
+        row = next(row for row in rows if first in row)
+        names, boxes = list(row), list(row.values())
+        at = names.index(first)
+        before, one, other, after = boxes[at - 1: at + 3]
+        assert names[at + 1] == second
+        assert (one.width(), one.height(), one.bottom) == (other.width(), other.height(), other.bottom)
+        assert one.left - before.right == pytest.approx(after.left - other.right, abs=1e-6)
 
 
 # ---------------------------------------------------------------------------

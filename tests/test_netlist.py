@@ -31,27 +31,33 @@ def parameters(line):
 #  Rendering
 # ---------------------------------------------------------------------------
 
-def test_every_size_is_in_the_netlist():
-    sizes = tomllib.loads(SIZES.read_text())["preamp"]
-    found = instances(netlist.render_block(channel.load(SIZES, "preamp")))
+@pytest.mark.parametrize("block", ["preamp", "shaper"])
+def test_every_size_is_in_the_netlist(block):
+    sizes = tomllib.loads(SIZES.read_text())[block]
+    found = instances(netlist.render_block(channel.load(SIZES, block)))
 
     for name, entry in sizes["mos"].items():
         values = parameters(found[name])
-        assert float(values["w"].rstrip("u")) == entry["w"], name
+        copies = int(values.get("m", 1))
+        assert copies == entry.get("m", 1), name
+        assert float(values["w"].rstrip("u")) * copies == pytest.approx(entry["w"]), name
         assert float(values["l"].rstrip("u")) == entry["l"], name
-        assert int(values["ng"]) == entry["ng"], name
+        assert int(values["ng"]) * copies == entry["ng"], name
         assert channel.MODELS[entry["type"]] in found[name], name
-    for name, entry in sizes["cap"].items():
-        values = parameters(found[name])
-        assert float(values["w"].rstrip("u")) == entry["w"], name
-        assert float(values["l"].rstrip("u")) == entry["l"], name
+    for kind in ("cap", "res"):
+        for name, entry in sizes.get(kind, {}).items():
+            values = parameters(found[name])
+            assert float(values["w"].rstrip("u")) == entry["w"], name
+            assert float(values["l"].rstrip("u")) == entry["l"], name
 
-    assert set(found) == set(sizes["mos"]) | set(sizes["cap"])
+    expected = set(sizes["mos"]) | set(sizes.get("cap", {})) | set(sizes.get("res", {}))
+    assert set(found) == expected
 
 
-def test_committed_netlist_is_current():
-    rendered = netlist.render_block(channel.load(SIZES, "preamp"))
-    assert Path("netlist/preamp.spice").read_text() == rendered
+@pytest.mark.parametrize("block", ["preamp", "shaper"])
+def test_committed_netlist_is_current(block):
+    rendered = netlist.render_block(channel.load(SIZES, block))
+    assert Path(f"netlist/{block}.spice").read_text() == rendered
 
 
 def test_no_multiplier_on_own_subcircuits():
@@ -89,7 +95,9 @@ def test_minimum_length(tmp_path, kind, length, good):
     ('[preamp.mos.MX]\ntype = "nfet"\nw = 2.0\nl = 1.0\nng = 1\n', "neither"),
     ('[preamp.mos.MX]\ntype = "nmos"\nw = "wide"\nl = 1.0\nng = 1\n', "needs"),
     ('[preamp.cap.CX]\nw = 1.0\nl = 5.0\n', "1.14"),
-    ('[shaper]\n', "no block"),
+    ('[comparator]\n', "no block"),
+    ('[preamp.mos.MX]\ntype = "nmos"\nw = 2.0\nl = 1.0\nng = 3\nm = 2\n', "split"),
+    ('[preamp.res.RX]\nw = 0.4\nl = 5.0\n', "0.5"),
 ])
 def test_bad_sizes_fail(tmp_path, text, message):
     with pytest.raises(channel.SizeError, match=message):

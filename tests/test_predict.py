@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-#  test_predict.py : predicted gm of M1 against ngspice, every corner
+#  test_predict.py : predicted gm and gain against ngspice
 # ---------------------------------------------------------------------------
 
 from pathlib import Path
@@ -32,6 +32,14 @@ def test_gm_of_m1_within_the_gate(rows):
         assert abs(error) <= predict.GATE_PCT, (
             f"gm of M1 off by {error:.1f} % at {row.corner} {row.vdd:g} V: predicted "
             f"{row.predicted['gm_m1'] * 1e3:.2f} mS, ngspice {row.simulated['gm_m1'] * 1e3:.2f} mS")
+
+
+def test_chain_gain_within_the_gate(rows):
+    for row in rows:
+        error = row.error_pct("gain_mv_fc")
+        assert abs(error) <= predict.GATE_PCT, (
+            f"chain gain off by {error:.1f} % at {row.corner} {row.vdd:g} V: predicted "
+            f"{row.predicted['gain_mv_fc']:.1f} mV/fC, ngspice {row.simulated['gain_mv_fc']:.1f} mV/fC")
 
 
 def test_error_sign_and_size():

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-#  __main__.py : draw the preamplifier layout
+#  __main__.py : draw the cell layouts
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -7,23 +7,28 @@ import sys
 
 from llampsizer.channel import SizeError
 from llampsizer.kit import KitError
-from llampsizer.layout import preamp
-from llampsizer.layout.draw import LayoutError
+from llampsizer.layout import CELLS, build_all
+from llampsizer.layout.draw import LayoutError, size
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m llampsizer.layout", description="Draw the preamplifier layout.")
+    parser = argparse.ArgumentParser(prog="python -m llampsizer.layout", description="Draw the cell layouts.")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help=f"{', '.join(CELLS)}; every cell by default")
     parser.add_argument("--sizes", default="design/channel.toml")
-    parser.add_argument("--netlist", default="netlist/preamp.spice")
-    parser.add_argument("--out", default="build/layout/preamp.gds")
+    parser.add_argument("--netlists", default="netlist")
+    parser.add_argument("--out", default="build/layout")
     options = parser.parse_args(argv)
-    try:
-        path = preamp.build(options.sizes, options.netlist, options.out)
-    except (LayoutError, KitError, SizeError, OSError) as error:
-        print(f"layout: {error}", file=sys.stderr)
-        return 1
-    width, height = preamp.size(path)
-    print(f"{path}: {width:.2f} um x {height:.2f} um")
+    unknown = [cell for cell in options.cells if cell not in CELLS]
+    if unknown:
+        parser.error(f"no layout generator for {', '.join(unknown)}")
+    for cell in options.cells or CELLS:
+        try:
+            path = build_all(options.sizes, options.netlists, options.out, [cell])[cell]
+        except (LayoutError, KitError, SizeError, OSError) as error:
+            print(f"layout: {cell}: {error}", file=sys.stderr)
+            return 1
+        width, height = size(path)
+        print(f"{path}: {width:.2f} um x {height:.2f} um")
     return 0
 
 

@@ -22,9 +22,12 @@ def _shifted(boxes, dx, dy):
 # ---------------------------------------------------------------------------
 
 class Device:
-    """A MOS PCell with a gate strap above, a source strap below and a drain bar on Metal2."""
+    """A MOS PCell with a gate strap above, a source strap below and a drain bar on Metal2.
 
-    def __init__(self, canvas, spec, supply):
+    A drain on the source net (a MOS capacitor) joins the source strap. spaced keeps a
+    lane's room free beside a device that needs none, so a matched neighbour sees equal gaps."""
+
+    def __init__(self, canvas, spec, supply, spaced=False):
         self.spec   = spec
         self.cell   = pcells.create(canvas.layout, CELLS[spec.kind], w=pcells.length(spec.w),
                                     l=pcells.length(spec.l), ng=spec.ng)
@@ -37,6 +40,8 @@ class Device:
             raise LayoutError(f"{spec.name}: the PCell gave {len(self.strips)} strips and "
                               f"{len(self.poly)} gates for ng = {spec.ng}")
         self.lane   = spec.nets["s"] != supply
+        self.room   = LANE if self.lane or spaced else 0.0
+        self.tied   = spec.nets["d"] == spec.nets["s"]
 
         rules = canvas.rules
         self.gate_low  = self.activ.top + rules.strip_gap
@@ -51,11 +56,11 @@ class Device:
         return max(oxide, self.gate_high + rules.tgo_over) - self.activ.bottom
 
     def width(self):
-        return self.activ.width() + (LANE if self.lane else 0.0)
+        return self.activ.width() + self.room
 
     def place(self, canvas, x, y):
         """x is the left of the footprint, y the bottom of the active area."""
-        dx = x + (LANE if self.lane else 0.0) - self.activ.left
+        dx = x + self.room - self.activ.left
         dy = y - self.activ.bottom
         dx, dy = canvas.snap(dx), canvas.snap(dy)
         canvas.place(self.cell, db.DTrans(dx, dy))
@@ -107,12 +112,15 @@ class Device:
 
         # source strap below the fingers
         low, high = self.source_bar(rules)
+        joined = self.strips if self.tied else self.source_strips
         left = self.lane_x() - rules.pad / 2 if self.lane else self.strips[0].left
-        canvas.rect("Metal1", left, low, self.source_strips[-1].right, high, nets["s"])
-        for strip in self.source_strips:
+        canvas.rect("Metal1", left, low, joined[-1].right, high, nets["s"])
+        for strip in joined:
             canvas.rect("Metal1", strip.left, low, strip.right, strip.bottom + 0.1, nets["s"])
         if rail_top is not None and not self.lane:
-            canvas.rect("Metal1", left, rail_top - 0.1, self.source_strips[-1].right, low + 0.1, nets["s"])
+            canvas.rect("Metal1", left, rail_top - 0.1, joined[-1].right, low + 0.1, nets["s"])
+        if self.tied:
+            return
 
         # drain bar on Metal2 across the drain strips
         self.drain_y = canvas.snap(self.activ.center().y)
@@ -128,7 +136,9 @@ class Device:
         width = self.strips[-1].right - self.strips[0].left
         middle = (self.strips[0].center().x + self.strips[-1].center().x) / 2
         centres = sorted((strip.center().x for strip in self.drain_strips), key=lambda x: abs(x - middle))
-        found = [Terminal(nets["d"], "Metal2", self.drain_y, centres, 1 + int(width // 10), self.spec.name)]
+        found = []
+        if not self.tied:
+            found.append(Terminal(nets["d"], "Metal2", self.drain_y, centres, 1 + int(width // 10), self.spec.name))
         gate_xs = around(middle, self.strips[0].center().x, self.strips[-1].center().x, 0.25)
         found.append(Terminal(nets["g"], "Metal1", (self.gate_low + self.gate_high) / 2, gate_xs,
                               1 + int(width // 20), self.spec.name))
@@ -204,6 +214,12 @@ def well_row(canvas, row, supply):
     well  = outer.enlarged(db.DVector(rules.nwell_tap, rules.nwell_tap))
     canvas.rect("NWell", well.left, well.bottom, well.right, well.top)
     return outer, well
+
+
+def ring_foot(ring, net, rules, owner):
+    """Stub places along the lower side of a tap ring."""
+    xs = around(ring.center().x, ring.left + 1.0, ring.right - 1.0, 0.5)
+    return Terminal(net, "Metal1", ring.bottom + rules.tap / 2, xs, 1, owner)
 
 
 # ---------------------------------------------------------------------------

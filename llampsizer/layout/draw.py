@@ -5,14 +5,16 @@
 import math
 from collections import defaultdict
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
 from llampsizer.layout import pcells
 from llampsizer.layout.pcells import rule
 
-CUTS  = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
-         ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}
+CUTS   = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
+          ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}
+LEVELS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 
 # Extra distance added to every rule value, so that no edge lands on a limit
 SLACK = 0.04
@@ -121,6 +123,25 @@ class Canvas:
         label = db.DText(text, db.DTrans(box.center().x, box.center().y))
         self.cell.shapes(self.index(metal, "text")).insert(label)
 
+    def finish(self):
+        """Refuse faulty metal, then move the origin to the lower left corner."""
+        faults = self.verify()
+        if faults:
+            raise LayoutError("the drawn metal has faults:\n  " + "\n  ".join(faults[:20]))
+        box = self.cell.dbbox()
+        self.cell.transform(db.DTrans(-box.left, -box.bottom))
+        return self
+
+    def save(self, out):
+        out = Path(out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+
+        # Write the PCells as plain cells, so that a reader holding SG13_dev never redraws them.
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        self.layout.write(str(out), options)
+        return out
+
     # -----------------------------------------------------------------------
     #  Spacing queries
     # -----------------------------------------------------------------------
@@ -166,6 +187,10 @@ class Canvas:
                 faults.append(f"{name}: space under {limit / 1000} um at "
                               f"({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f})")
         return faults
+
+
+def _square(x, y, size):
+    return db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def _distance(first, second):
@@ -304,10 +329,14 @@ class Router:
     def __init__(self, canvas):
         self.canvas = canvas
 
-    def stub(self, terminal, channel):
+    def stub(self, terminal, channel, metal="Metal2"):
+        """Upright wire from a terminal to its track, on Metal2 or, above the tracks, Metal4."""
         canvas, rules = self.canvas, self.canvas.rules
         track = channel.track(rules, terminal.net)
         half  = rules.pad / 2
+        first, last = LEVELS.index(terminal.layer), LEVELS.index(metal)
+        stack   = list(zip(LEVELS[first:last], LEVELS[first + 1:last + 1]))
+        landing = ("Metal2", "Metal3") if metal == "Metal2" else ("Metal3", metal)
         used  = []
         spread = 2.0
         for x in terminal.xs:
@@ -315,16 +344,21 @@ class Router:
             if any(abs(x - other) < spread for other in used):
                 continue
             wire = db.DBox(x - half, min(terminal.y, track) - half, x + half, max(terminal.y, track) + half)
-            if not canvas.free("Metal2", wire, terminal.net) or not canvas.cut_free("Via2", x, track, rules.via):
+            if not canvas.free(metal, wire, terminal.net) or \
+                    not canvas.cut_free(CUTS[landing], x, track, rules.via):
                 continue
-            if terminal.layer == "Metal1":
-                pad = db.DBox(x - half, terminal.y - half, x + half, terminal.y + half)
-                if not canvas.free("Metal1", pad, terminal.net) or \
-                        not canvas.cut_free("Via1", x, terminal.y, rules.via):
-                    continue
-                via(canvas, "Metal1", "Metal2", x, terminal.y, terminal.net)
-            canvas.rect("Metal2", wire.left, wire.bottom, wire.right, wire.top, terminal.net)
-            via(canvas, "Metal2", "Metal3", x, track, terminal.net, pads=False)
+            # pads of the stack, islands between the ends big enough on their own (Mn.d)
+            pads = {name: _square(x, terminal.y, rules.pad if name in (terminal.layer, metal) else rules.area_pad)
+                    for name in LEVELS[first:last + 1]}
+            if not all(canvas.free(name, pad, terminal.net) for name, pad in pads.items()) or \
+                    not all(canvas.cut_free(CUTS[pair], x, terminal.y, rules.via) for pair in stack):
+                continue
+            for pair in stack:
+                canvas.cut(CUTS[pair], x, terminal.y, rules.via)
+            for name, pad in pads.items():
+                canvas.rect(name, pad.left, pad.bottom, pad.right, pad.top, terminal.net)
+            canvas.rect(metal, wire.left, wire.bottom, wire.right, wire.top, terminal.net)
+            via(canvas, *landing, x, track, terminal.net, pads=False)
             channel.reach(terminal.net, x)
             used.append(x)
             if len(used) == terminal.count:
@@ -365,6 +399,41 @@ class Router:
                 low, high = middle - rules.pad, middle + rules.pad
             y = channel.track(rules, net)
             canvas.rect("Metal3", low - half, y - half, high + half, y + half, net)
+
+    def join(self, channels, extents):
+        """Metal4 risers between every pair of channels that hold the same net."""
+        for net in sorted({net for lane in channels for net in lane.nets}):
+            holding = [lane for lane in channels if net in lane.nets]
+            if len(holding) < 2:
+                continue
+            low  = max(extents[lane.name][0] for lane in holding) + 0.5
+            high = min(extents[lane.name][1] for lane in holding) - 0.5
+            middles = [sum(lane.spans[net]) / 2 for lane in holding if net in lane.spans]
+            preferred = sum(middles) / len(middles) if middles else (low + high) / 2
+            self.riser(net, holding, around(min(max(preferred, low), high), low, high, 0.1))
+
+    def pins(self, ports, channels, left=()):
+        """Ports on Metal3 at the cell edge, each carried there along its own track."""
+        canvas, rules = self.canvas, self.canvas.rules
+        box  = canvas.cell.dbbox()
+        half = rules.pad / 2
+        for port in ports:
+            lane = next((each for each in channels if port in each.spans), None)
+            if lane is None:
+                raise LayoutError(f"port {port} reaches no channel")
+            low, high = lane.spans[port]
+            edge  = box.left if port in left else box.right
+            inner = edge + (1.0 if port in left else -1.0)
+            lane.ends[port] = (min(low, edge), max(high, edge))
+            y = lane.track(rules, port)
+            canvas.pin("Metal3", port, db.DBox(min(edge, inner), y - half, max(edge, inner), y + half))
+
+
+def size(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    box = layout.top_cell().dbbox()
+    return box.width(), box.height()
 
 
 def around(preferred, low, high, step):

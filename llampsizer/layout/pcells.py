@@ -44,14 +44,18 @@ def load_library():
 
 
 @cache
-def rules():
+def _tech():
     path = klayout_folder() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
     try:
-        table = json.loads(path.read_text())["techParams"]
+        return json.loads(path.read_text())["techParams"]
     except (OSError, KeyError, ValueError) as error:
         raise KitError(f"{path} does not give techParams ({error})") from None
+
+
+@cache
+def rules():
     values = {}
-    for name, value in table.items():
+    for name, value in _tech().items():
         try:
             values[name] = float(value)
         except (TypeError, ValueError):
@@ -64,6 +68,18 @@ def rule(name):
         return rules()[name]
     except KeyError:
         raise KitError(f"the kit gives no rule {name}") from None
+
+
+SCALE = {"m": 1e3, "u": 1.0, "n": 1e-3}
+
+
+def quantity(name):
+    """A device parameter that the kit writes with a unit, such as '0.18u', in um."""
+    try:
+        text = str(_tech()[name]).strip()
+        return float(text[:-1]) * SCALE[text[-1]] if text[-1] in SCALE else float(text) * 1e6
+    except (KeyError, ValueError, IndexError):
+        raise KitError(f"the kit gives no device value {name}") from None
 
 
 @cache

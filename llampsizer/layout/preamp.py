@@ -2,137 +2,21 @@
 #  preamp.py : preamplifier layout
 # ---------------------------------------------------------------------------
 
-import re
-from dataclasses import dataclass
-from pathlib import Path
-
 import klayout.db as db
 
-from llampsizer import channel
-from llampsizer.layout.devices import Capacitor, Device, InputDevice, Row, substrate_row, well_row
-from llampsizer.layout.draw import Canvas, Channel, LayoutError, Router, Terminal, around
+from llampsizer.layout import circuit as schematic
+from llampsizer.layout.devices import Capacitor, Device, InputDevice, Row, ring_foot, substrate_row, well_row
+from llampsizer.layout.draw import Canvas, Channel, LayoutError, Router
+from llampsizer.layout.resistors import Resistor, ResistorRow
 
 CELL   = "preamp"
 INPUT  = "IN"
 OUTPUT = "OUT"
-KINDS  = {model: kind for kind, model in channel.MODELS.items()}
-CAP    = "cap_cmim"
 
 # Input device rows, and gaps between the blocks of the floorplan
 INPUT_ROWS = 4
 BLOCK_GAP  = 1.5
 CLEAR      = 0.3
-
-
-@dataclass
-class Mos:
-    name: str
-    kind: str
-    nets: dict
-    w:    float
-    l:    float
-    ng:   int
-
-
-@dataclass
-class Cap:
-    name:  str
-    plus:  str
-    minus: str
-    w:     float
-    l:     float
-
-
-@dataclass
-class Circuit:
-    ports: list
-    mos:   list
-    caps:  list
-
-
-# ---------------------------------------------------------------------------
-#  Schematic and sizes
-# ---------------------------------------------------------------------------
-
-def _length(text, where):
-    match = re.fullmatch(r"([-+0-9.eE]+)(u|n|m)?", text)
-    if not match:
-        raise LayoutError(f"{where}: cannot read the value {text!r}")
-    scale = {"u": 1.0, "n": 1e-3, "m": 1e3, None: 1e6}[match.group(2)]
-    return float(match.group(1)) * scale
-
-
-def read_netlist(path, name=CELL):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LayoutError(f"{path} cannot be read ({error})") from None
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-
-    ports, body = None, []
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            ports = words[2:]
-            continue
-        if ports is not None:
-            if words[0].lower() == ".ends":
-                break
-            body.append(words)
-    if ports is None:
-        raise LayoutError(f"{path} holds no subcircuit {name}")
-
-    circuit = Circuit(ports, [], [])
-    for words in body:
-        label = words[0]
-        if not label.upper().startswith("X"):
-            raise LayoutError(f"{path}: {label} is not a subcircuit call")
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        plain  = [word for word in words[1:] if "=" not in word]
-        device = label[1:]
-        where  = f"{path}: {label}"
-        try:
-            if len(plain) == 5 and plain[4] in KINDS:
-                nets = dict(zip("dgsb", plain[:4]))
-                circuit.mos.append(Mos(device, KINDS[plain[4]], nets, _length(params["w"], where),
-                                       _length(params["l"], where), int(params.get("ng", "1"))))
-            elif len(plain) == 3 and plain[2] == CAP:
-                circuit.caps.append(Cap(device, plain[0], plain[1], _length(params["w"], where),
-                                        _length(params["l"], where)))
-            else:
-                raise LayoutError(f"{where}: the layout draws no {' '.join(plain[len(plain) - 1:])}")
-        except KeyError as error:
-            raise LayoutError(f"{where}: missing {error}") from None
-    return circuit
-
-
-def apply_sizes(circuit, sizes, block=CELL):
-    """Sizes come from the TOML file; a netlist that disagrees is stale."""
-    table = channel.load(sizes, block)
-    for item in circuit.mos + circuit.caps:
-        entry = (table.mos if isinstance(item, Mos) else table.cap).get(item.name)
-        if entry is None:
-            raise LayoutError(f"{sizes} gives no size for {item.name}")
-        pairs = [("w", item.w, entry.w), ("l", item.l, entry.l)]
-        if isinstance(item, Mos):
-            pairs.append(("ng", item.ng, entry.ng))
-            if entry.type != item.kind:
-                raise LayoutError(f"{item.name} is {item.kind} in the netlist and {entry.type} in {sizes}")
-        for key, drawn, sized in pairs:
-            if abs(drawn - sized) > 1e-6 * max(1.0, abs(sized)):
-                raise LayoutError(f"{item.name}: {key} = {drawn:g} in the netlist but {sized:g} in "
-                                  f"{sizes}; the netlist is stale (make netlist)")
-        item.w, item.l = entry.w, entry.l
-        if isinstance(item, Mos):
-            item.ng = entry.ng
-    return circuit
 
 
 # ---------------------------------------------------------------------------
@@ -160,7 +44,8 @@ def _nets(devices, rail):
     found = []
     for device in devices:
         nets = device.spec.nets
-        for net in (nets["d"], nets["g"]) + ((nets["s"],) if nets["s"] != rail else ()):
+        drain = () if device.tied else (nets["d"],)
+        for net in drain + (nets["g"],) + ((nets["s"],) if nets["s"] != rail else ()):
             if net not in found:
                 found.append(net)
     return found
@@ -183,9 +68,9 @@ class Preamp:
         self.input = max(gated, key=lambda mos: mos.w)
         self.ground = self.input.nets["b"]
         wells = {mos.nets["b"] for mos in circuit.mos if mos.kind == "pmos"}
-        bodies = {mos.nets["b"] for mos in circuit.mos if mos.kind == "nmos"}
+        bodies = {mos.nets["b"] for mos in circuit.mos if mos.kind == "nmos"} | {res.body for res in circuit.res}
         if len(wells) != 1 or bodies != {self.ground}:
-            raise LayoutError("every NMOS body must be one ground and every PMOS body one supply")
+            raise LayoutError("every NMOS and resistor body must be one ground and every PMOS body one supply")
         self.supply = wells.pop()
 
     def draw(self):
@@ -195,15 +80,7 @@ class Preamp:
         self._place()
         self._route()
         self._label()
-
-        faults = self.canvas.verify()
-        if faults:
-            raise LayoutError("the drawn metal has faults:\n  " + "\n  ".join(faults[:20]))
-
-        # origin at the lower left corner
-        box = self.canvas.cell.dbbox()
-        self.canvas.cell.transform(db.DTrans(-box.left, -box.bottom))
-        return self.canvas
+        return self.canvas.finish()
 
     # -----------------------------------------------------------------------
     #  Placement
@@ -250,6 +127,12 @@ class Preamp:
                         row.oxide(canvas).left + 0.5, rail + rules.tap / 2, self.ground)
             ceiling = floor - CLEAR
 
+        # resistors right of the NMOS rows, heads up under channel A
+        right = max(row.oxide(canvas).right for row in self.rows)
+        self.resistors = ResistorRow([Resistor(canvas, res, top - self.guard.bottom, facing="up")
+                                      for res in circuit.res])
+        self.resistors.place(canvas, right + BLOCK_GAP, top)
+
         # channel A, capacitors below it, well band above it
         self.main.bottom = top + CLEAR
         x = self.start + 0.5
@@ -266,6 +149,7 @@ class Preamp:
         drain = self.first.spec.nets["d"]
         main  = _nets(self.rows[0].devices, self.ground) + [drain, INPUT, self.ground]
         main += [cap.plus for cap in self.circuit.caps] + [cap.minus for cap in self.circuit.caps]
+        main += [res.plus for res in self.circuit.res] + [res.minus for res in self.circuit.res]
         lower = [_nets(row.devices, self.ground) for row in self.rows[1:]]
         if any(self.supply in nets for nets in [main] + lower):
             main.append(self.supply)
@@ -286,11 +170,10 @@ class Preamp:
         for number, row in enumerate(self.rows):
             lane = self.main if number == 0 else self.extra[number - 1]
             wanted += [(terminal, lane) for terminal in row.terminals(rules)]
+        wanted += [(terminal, self.main) for terminal in self.resistors.terminals(rules)]
         wanted += [(terminal, self.well) for terminal in self.upper.terminals(rules)]
         if self.supply in self.main.nets:
-            xs = around(self.ntap.center().x, self.ntap.left + 1.0, self.ntap.right - 1.0, 0.5)
-            tap = Terminal(self.supply, "Metal1", self.ntap.bottom + rules.tap / 2, xs, 1, "ntap")
-            wanted.append((tap, self.main))
+            wanted.append((ring_foot(self.ntap, self.supply, rules, "ntap"), self.main))
         for terminal, lane in sorted(wanted, key=lambda item: (len(item[0].xs) > 1, item[0].layer == "Metal1")):
             self.router.stub(terminal, lane)
 
@@ -303,15 +186,7 @@ class Preamp:
         for lane in self.extra:
             extents[lane.name] = (self.start, box.right)
         self.channels = [self.well, self.main] + self.extra
-        for net in sorted({net for lane in self.channels for net in lane.nets}):
-            holding = [lane for lane in self.channels if net in lane.nets]
-            if len(holding) < 2:
-                continue
-            low  = max(extents[lane.name][0] for lane in holding) + 0.5
-            high = min(extents[lane.name][1] for lane in holding) - 0.5
-            middles = [sum(lane.spans[net]) / 2 for lane in holding if net in lane.spans]
-            preferred = sum(middles) / len(middles) if middles else (low + high) / 2
-            self.router.riser(net, holding, around(min(max(preferred, low), high), low, high, 0.1))
+        self.router.join(self.channels, extents)
 
     # -----------------------------------------------------------------------
     #  Pins
@@ -320,20 +195,8 @@ class Preamp:
     def _label(self):
         """The input on the left edge, other signals on the right edge, supplies on their rings."""
         canvas, rules = self.canvas, self.rules
-        box  = canvas.cell.dbbox()
-        half = rules.pad / 2
-        for port in self.circuit.ports:
-            if port in (self.ground, self.supply):
-                continue
-            lane = next((each for each in [self.main] + self.extra if port in each.spans), None)
-            if lane is None:
-                raise LayoutError(f"port {port} reaches no channel")
-            low, high = lane.spans[port]
-            edge  = box.left if port == INPUT else box.right
-            inner = edge + (1.0 if port == INPUT else -1.0)
-            lane.ends[port] = (min(low, edge), max(high, edge))
-            y = lane.track(rules, port)
-            canvas.pin("Metal3", port, db.DBox(min(edge, inner), y - half, max(edge, inner), y + half))
+        signals = [port for port in self.circuit.ports if port not in (self.ground, self.supply)]
+        self.router.pins(signals, [self.main] + self.extra, left=(INPUT,))
         for lane in self.channels:
             self.router.tracks(lane)
 
@@ -347,20 +210,4 @@ class Preamp:
 # ---------------------------------------------------------------------------
 
 def build(sizes="design/channel.toml", netlist="netlist/preamp.spice", out="build/layout/preamp.gds"):
-    circuit = apply_sizes(read_netlist(netlist), sizes)
-    canvas  = Preamp(circuit).draw()
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-
-    # Write the PCells as plain cells, so that a reader holding SG13_dev never redraws them.
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    canvas.layout.write(str(out), options)
-    return out
-
-
-def size(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    box = layout.top_cell().dbbox()
-    return box.width(), box.height()
+    return Preamp(schematic.load(sizes, netlist, CELL)).draw().save(out)
