@@ -134,3 +134,27 @@ def test_cmim_capacitance_per_grade():
     assert kit.cmim_area_cap("bcs") == pytest.approx(0.9 * 1.5e-15)
     with pytest.raises(kit.KitError):
         kit.cmim_area_cap("nominal")
+
+
+# ---------------------------------------------------------------------------
+#  rppd resistance and body capacitance
+# ---------------------------------------------------------------------------
+
+def test_rppd_resistance_by_hand():
+    # 260 ohm/sq over 0.506 um for 0.5 um, and 35e-6 ohm m / 0.5 um = 70 ohm
+    # at each end: 257 + 140 = 397 ohm, as the PCell gives for 0.5 x 0.5
+    assert kit.rppd_ohms(0.5, 0.5) == pytest.approx(397.0, abs=0.5)
+    assert kit.rppd_ohms(0.5, 0.5, "wcs") > kit.rppd_ohms(0.5, 0.5) > kit.rppd_ohms(0.5, 0.5, "bcs")
+    with pytest.raises(kit.KitError):
+        kit.rppd_sheet("nominal")
+
+
+def test_rppd_body_capacitance_against_ngspice(tmp_path):
+    from llampsizer import ngspice
+    deck = "\n".join([
+        "rppd body capacitance", ".lib cornerRES.lib res_typ",
+        "Vin a 0 dc 0 ac 1", "XR a a 0 rppd w=0.5u l=486.3u",
+        ".control", "ac lin 1 1e7 1e7", "let body = -imag(i(vin)) / (2 * pi * 1e7)",
+        'echo "body = $&body"', ".endc", ".end", ""])
+    result = ngspice.run_batch([ngspice.Run("body", deck, ("body",))], tmp_path, 1)[0].check()
+    assert 2 * kit.rppd_end_cap(0.5, 486.3) == pytest.approx(result.figures["body"], rel=0.02)
