@@ -73,6 +73,15 @@ def command_predict(args):
             sys.exit(f"{label} off by {worst:.1f} %, over the {predict.GATE_PCT:g} % gate")
 
 
+def command_noise(args):
+    from llampsizer import noise
+    corners = {corner.name: corner for corner in kit.load_corners(args.limits)}
+    enc, parts = noise.run(args.netlist, corners[args.corner], args.vdd, args.runs)
+    print(f"enc_e = {enc:.0f} at {args.corner} {args.vdd:g} V")
+    for device, share in list(parts.items())[:args.top]:
+        print(f"{device:16s} {share * 100:5.1f} %  {enc * share ** 0.5:5.0f} e")
+
+
 # ---------------------------------------------------------------------------
 #  Parser
 # ---------------------------------------------------------------------------
@@ -114,6 +123,14 @@ def parser():
     item.add_argument("--runs", default="build/runs/predict")
     item.add_argument("--jobs", type=int, default=1)
     item.set_defaults(run=command_predict)
+    item = sub.add_parser("noise", help="noise of each device at the comparator input")
+    item.add_argument("--netlist", default="netlist/channel.spice")
+    item.add_argument("--corner", default="tt")
+    item.add_argument("--vdd", type=float, default=3.0)
+    item.add_argument("--top", type=int, default=12)
+    item.add_argument("--limits", default=kit.LIMITS)
+    item.add_argument("--runs", default="build/runs/noise")
+    item.set_defaults(run=command_noise)
     return top
 
 
