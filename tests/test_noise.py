@@ -9,7 +9,7 @@ import pytest
 
 from llampsizer import kit, noise
 
-SMALL = Path("tests/cases/noise/small.raw")
+SMALL = Path("tests/cases/noise/small_raw.txt")
 
 
 def test_shares_of_the_small_case():
