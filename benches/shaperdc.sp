@@ -11,18 +11,19 @@ Vddd  VDDD 0 {vdd}
 Iin   VDD IREF_IN 5u
 Ifb   VDD IREF_FB 1u
 Ish   VDD IREF_SH 5u
+Icmp  VDD IREF_CMP 5u
 .param supply = {vdd}
 Vthn  VTH_N 0 {supply - 0.3}
 Vthp  VTH_P 0 {supply - 0.3}
 Cdet  IN 0 20p
 
-Xdut  IN OUT VDD VDDD 0 IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N CMP_P CMP_N channel
+Xdut  IN OUT VDD VDDD 0 IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N channel
 Ioff  0 xdut.xsh.g8 dc 0
 
 .control
 set num_threads=1
 dc Ioff -50n 50n 100n
-let diff = v(cmp_p) - v(cmp_n)
+let diff = v(xdut.cmp_p) - v(xdut.cmp_n)
 let gate = v(xdut.xsh.g8)
 let change_diff = diff[1] - diff[0]
 let change_gate = gate[1] - gate[0]

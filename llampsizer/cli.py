@@ -9,7 +9,7 @@ from pathlib import Path
 
 from llampsizer import kit, netlist, ngspice
 
-BLOCKS = ("preamp", "shaper")
+BLOCKS = ("preamp", "shaper", "comparator")
 TOPS   = ("channel",)
 
 

@@ -109,10 +109,11 @@ Vddd  VDDD 0 {vdd}
 Iin   VDD IREF_IN 5u
 Ifb   VDD IREF_FB 1u
 Ish   VDD IREF_SH 5u
+Icmp  VDD IREF_CMP 5u
 Vthn  VTH_N 0 {threshold}
 Vthp  VTH_P 0 {threshold}
 Cdet  IN 0 20p
-Xdut  IN OUT VDD VDDD 0 IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N CMP_P CMP_N channel
+Xdut  IN OUT VDD VDDD 0 IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N channel
 """
 
 BLOCK = re.compile(r"^\.subckt (\S+) (.*?)^\.ends", re.M | re.S)

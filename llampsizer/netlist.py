@@ -44,7 +44,7 @@ def write_block(sizes="design/channel.toml", block="preamp", out="netlist"):
     return path
 
 
-def write_top(name="channel", out="netlist", blocks=("preamp", "shaper")):
+def write_top(name="channel", out="netlist", blocks=("preamp", "shaper", "comparator")):
     # the blocks are inlined, so the file stands alone for every simulator
     parts = []
     for block in blocks:

@@ -62,10 +62,10 @@ def test_charge_drives_the_m12_side_up_and_the_m13_side_down(tmp_path):
     deck = Path("benches/response.sp").read_text().replace(
         'echo "power_mw = $&power_mw"',
         'echo "power_mw = $&power_mw"\n'
-        "meas tran p_rest avg v(cmp_p) from=10n to=19n\n"
-        "meas tran p_top max v(cmp_p) from=20n to=100n\n"
-        "meas tran n_rest avg v(cmp_n) from=10n to=19n\n"
-        "meas tran n_low min v(cmp_n) from=20n to=100n\n"
+        "meas tran p_rest avg v(xdut.cmp_p) from=10n to=19n\n"
+        "meas tran p_top max v(xdut.cmp_p) from=20n to=100n\n"
+        "meas tran n_rest avg v(xdut.cmp_n) from=10n to=19n\n"
+        "meas tran n_low min v(xdut.cmp_n) from=20n to=100n\n"
         "let p_move = p_top - p_rest\nlet n_move = n_low - n_rest\n"
         'echo "p_move = $&p_move"\necho "n_move = $&n_move"')
     path = tmp_path / "sense.sp"
