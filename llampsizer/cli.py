@@ -95,7 +95,7 @@ def parser():
     item.add_argument("--out", default="netlist")
     item.set_defaults(run=command_netlist)
 
-    item = sub.add_parser("layout", help="draw the preamplifier and shaper layouts")
+    item = sub.add_parser("layout", help="draw the preamplifier, shaper and comparator layouts")
     item.add_argument("--sizes", default="design/channel.toml")
     item.add_argument("--netlist", default="netlist")
     item.add_argument("--out", default="build/layout")

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-#  test_layout.py : preamplifier and shaper layouts and their checks
+#  test_layout.py : preamplifier, shaper and comparator layouts and their checks
 # ---------------------------------------------------------------------------
 
 from pathlib import Path
@@ -8,13 +8,14 @@ import klayout.db as db
 import pytest
 
 from llampsizer import checks
-from llampsizer.layout import build_all, circuit, pcells, shaper
+from llampsizer.layout import build_all, circuit, comparator, pcells, shaper
 from llampsizer.layout.draw import size
 
-ROOT    = Path(__file__).parents[1]
-SIZES   = ROOT / "design" / "channel.toml"
-NETLIST = ROOT / "netlist" / "preamp.spice"
-SHAPER  = ROOT / "netlist" / "shaper.spice"
+ROOT       = Path(__file__).parents[1]
+SIZES      = ROOT / "design" / "channel.toml"
+NETLIST    = ROOT / "netlist" / "preamp.spice"
+SHAPER     = ROOT / "netlist" / "shaper.spice"
+COMPARATOR = ROOT / "netlist" / "comparator.spice"
 
 
 @pytest.fixture(scope="module")
@@ -30,6 +31,13 @@ def gds(cells):
 @pytest.fixture(scope="module")
 def drawing():
     drawn = shaper.Shaper(circuit.load(SIZES, SHAPER, "shaper"))
+    drawn.draw()
+    return drawn
+
+
+@pytest.fixture(scope="module")
+def sketch():
+    drawn = comparator.Comparator(circuit.load(SIZES, COMPARATOR, "comparator"))
     drawn.draw()
     return drawn
 
@@ -90,6 +98,61 @@ def test_matched_pairs_see_equal_gaps(drawing):
         assert names[at + 1] == second
         assert (one.width(), one.height(), one.bottom) == (other.width(), other.height(), other.bottom)
         assert one.left - before.right == pytest.approx(after.left - other.right, abs=1e-6)
+
+
+# ---------------------------------------------------------------------------
+#  Comparator
+# ---------------------------------------------------------------------------
+
+def test_every_comparator_port_labelled(cells):
+    assert checks.labels(cells["comparator"], COMPARATOR, "comparator") == []
+
+
+def test_comparator_fits_channel_pitch(cells):
+    assert size(cells["comparator"])[1] <= 80.0
+
+
+def test_each_well_in_its_own_ring(cells):
+    found = checks.Extraction(cells["comparator"], "comparator")
+    metal1 = found.l2n.layer_by_name("Metal1")
+    fingers = {}
+    for mos in circuit.read_netlist(COMPARATOR, "comparator").mos:
+        if mos.kind == "pmos":
+            fingers[mos.nets["b"]] = fingers.get(mos.nets["b"], 0) + mos.ng
+
+    # gates held by each closed ntap ring, by the ring's net
+    held, taps = {}, (found.activ & found.nwell) - found.psd
+    for ring in taps.each():
+        assert ring.holes() == 1
+        hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+        well = found.nwell.interacting(db.Region(ring))
+        assert well.count() == 1 and taps.interacting(well).count() == 1
+        corner = ring.bbox().p1
+        held[found.net_id(metal1, db.Point(corner.x + 2, corner.y + 2))] = (found.all_gates & hole).count()
+
+    # labelled supplies by name, the tail well's net by what is left
+    assert len(held) == len(fingers)
+    names = {name: count for (_, name), count in held.items() if name}
+    assert names == {net: fingers[net] for net in names}
+    assert sorted(count for (_, name), count in held.items() if not name) == \
+        sorted(count for net, count in fingers.items() if net not in names)
+
+
+def test_comparator_pairs_see_equal_gaps(sketch):
+    rows = [{device.spec.name: device.activ for device in row.devices}
+            for row in [sketch.lower] + [row for _, row in sketch.beside + sketch.wells]]
+    rows.append({resistor.spec.name: resistor.box for resistor in sketch.resistors.resistors})
+    for first, second in comparator.MATCHED:
+        row = next((row for row in rows if first in row), None)
+        if row is None:
+            continue
+        names, boxes = list(row), list(row.values())
+        at = names.index(first)
+        one, other = boxes[at], boxes[at + 1]
+        assert names[at + 1] == second
+        assert (one.width(), one.height(), one.bottom) == pytest.approx((other.width(), other.height(), other.bottom))
+        if 0 < at < len(names) - 2:
+            assert one.left - boxes[at - 1].right == pytest.approx(boxes[at + 2].left - other.right, abs=1e-6)
 
 
 # ---------------------------------------------------------------------------

@@ -4,11 +4,12 @@
 
 from pathlib import Path
 
-from llampsizer.layout import preamp, shaper
+from llampsizer.layout import comparator, preamp, shaper
+from llampsizer.layout.comparator import build as build_comparator
 from llampsizer.layout.preamp import build
 from llampsizer.layout.shaper import build as build_shaper
 
-CELLS = {"preamp": preamp.build, "shaper": shaper.build}
+CELLS = {"preamp": preamp.build, "shaper": shaper.build, "comparator": comparator.build}
 
 
 def build_all(sizes="design/channel.toml", netlist_dir="netlist", out_dir="build/layout", cells=None):
@@ -17,4 +18,4 @@ def build_all(sizes="design/channel.toml", netlist_dir="netlist", out_dir="build
             for cell in cells or CELLS}
 
 
-__all__ = ["CELLS", "build", "build_all", "build_shaper"]
+__all__ = ["CELLS", "build", "build_all", "build_comparator", "build_shaper"]

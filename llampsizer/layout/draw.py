@@ -54,6 +54,7 @@ class Rules:
         self.tgo_gap    = rule("TGO_b") + SLACK
         self.psd_over   = rule("pSD_c") + SLACK
         self.nwell_tap  = rule("NW_e") + 0.16
+        self.nwell_gap  = rule("NW_b1") + SLACK
 
         # contacted Metal1 strips and taps drawn beside a device
         self.strip      = _ceil(self.contact + 2 * (rule("M1_c1") + SLACK), self.grid)

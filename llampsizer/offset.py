@@ -1,0 +1,182 @@
+# ---------------------------------------------------------------------------
+#  offset.py : pulse peak from an AC sweep, and the offset referred to charge
+# ---------------------------------------------------------------------------
+# The offset bench (benches/offset.sp) prints the trip point of the threshold
+# at the pins and the follower gain A_f from one .dc sweep, and writes the
+# transfer function from IN to the comparator input from one linear AC
+# sweep. This module turns that sweep into the peak of the pulse that a
+# charge makes, by the inverse Fourier transform of H(f) times the spectrum
+# of the bench's charge pulse, and refers the trip point to the input:
+#
+#     offset_fc = -A_f * trip / gain
+#
+# which is the charge at which a channel with zero threshold at its pins
+# fires. The post script of the bench is `python -m llampsizer.offset`.
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# The bench's charge: a 1 ns trapezoid with 0.1 ns edges, as in the transient
+# benches (pulse 0.1n rise, 0.9n top, 0.1n fall carries the charge of 1.0 ns)
+CHARGE_C = 1e-15
+TOP_S    = 1.0e-9
+EDGE_S   = 0.1e-9
+
+# Time grids of the pulse, from the start of the charge: a coarse one over
+# the whole pulse, then a fine one round its largest coarse sample
+SPAN_S   = 400e-9
+COARSE_S = 0.5e-9
+FINE_S   = 0.02e-9
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+AC_FILE = "offset_ac.txt"
+
+
+class OffsetError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+#  Reading
+# ---------------------------------------------------------------------------
+
+def read_ac(path, least=100):
+    """Frequencies and complex transfer function from ngspice's wrdata of a
+    linear AC sweep that starts at one step above zero."""
+    path = Path(path)
+    if not path.is_file():
+        raise OffsetError(f"{path}: the AC sweep was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 3:
+            raise OffsetError(f"{path}:{number}: expected frequency, real and imaginary part")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise OffsetError(f"{path}:{number}: not a number: {line.strip()}") from None
+    if len(rows) < least:
+        raise OffsetError(f"{path}: {len(rows)} points, at least {least} needed")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise OffsetError(f"{path}: a value is not finite")
+    freq, h = data[:, 0], data[:, 1] + 1j * data[:, 2]
+    step = freq[0]
+    if step <= 0 or not np.allclose(np.diff(freq), step, rtol=1e-6, atol=0):
+        raise OffsetError(f"{path}: the sweep must be linear from one step above zero")
+    return freq, h
+
+
+def read_figures(path, names):
+    """Each named figure from the 'name = value' lines of a log, printed exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise OffsetError(f"{path}: no log")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise OffsetError(f"{path}: {name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise OffsetError(f"{path}: {name} is not a number: {value}") from None
+        if not math.isfinite(found[name]):
+            raise OffsetError(f"{path}: {name} is not finite")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise OffsetError(f"{path}: {', '.join(missing)} not printed")
+    return found
+
+
+# ---------------------------------------------------------------------------
+#  Pulse from the transfer function
+# ---------------------------------------------------------------------------
+
+def charge_spectrum(freq, charge=CHARGE_C, top=TOP_S, edge=EDGE_S):
+    """Fourier transform of a trapezoid current pulse that starts at zero:
+    a rectangle of width top convolved with one of width edge."""
+    rect = np.sinc(freq * top) * np.sinc(freq * edge)
+    return charge * rect * np.exp(-1j * math.pi * freq * (top + edge))
+
+
+def pulse(freq, h, times, charge=CHARGE_C):
+    """Response to the charge at the given times. The sweep has no point at
+    zero frequency, where an AC-coupled chain passes nothing, so the one-sided
+    sum runs over the swept points only."""
+    step = freq[0]
+    spectrum = h * charge_spectrum(freq, charge)
+    phase = np.exp(2j * math.pi * np.outer(times, freq))
+    return 2 * step * np.real(phase @ spectrum)
+
+
+def pulse_peak(freq, h, charge=CHARGE_C, span=SPAN_S, coarse=COARSE_S, fine=FINE_S):
+    """Largest value of the pulse and its time from the start of the charge,
+    refined by a parabola through the three fine samples round the largest."""
+    times = np.arange(0.0, span, coarse)
+    values = pulse(freq, h, times, charge)
+    index = int(np.argmax(values))
+    if index == 0 or index == len(values) - 1:
+        raise OffsetError("the pulse peaks at an end of its window")
+    times = np.arange(times[index - 1], times[index + 1] + fine / 2, fine)
+    values = pulse(freq, h, times, charge)
+    index = int(np.argmax(values))
+    if index == 0 or index == len(values) - 1:
+        raise OffsetError("the pulse has no single peak round its largest sample")
+    step = fine
+    left, top, right = values[index - 1:index + 2]
+    bend = left - 2 * top + right
+    shift = 0.5 * (left - right) / bend if bend < 0 else 0.0
+    return top - 0.25 * (left - right) * shift, times[index] + shift * step
+
+
+def offset_fc(trip_mv, follower_gain, gain_mv_fc):
+    """Charge at which the channel fires with zero threshold at its pins."""
+    if follower_gain <= 0:
+        raise OffsetError(f"follower gain {follower_gain:g} is not positive")
+    if gain_mv_fc <= 0:
+        raise OffsetError(f"pulse gain {gain_mv_fc:g} mV/fC is not positive")
+    return -follower_gain * trip_mv / gain_mv_fc
+
+
+def figures(folder, log):
+    """The post script's figures for one run folder."""
+    folder = Path(folder)
+    printed = read_figures(folder / log, ("trip_mv", "follower_gain"))
+    freq, h = read_ac(folder / AC_FILE)
+    peak_v, _ = pulse_peak(freq, h)
+    gain = peak_v / (CHARGE_C / 1e-15) * 1e3
+    return {"ac_gain_mv_fc": gain,
+            "offset_fc": offset_fc(printed["trip_mv"], printed["follower_gain"], gain)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m llampsizer.offset",
+                                     description="post script of benches/offset.sp")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--log", default="run.log", help="the deck's output in that folder")
+    args = parser.parse_args(argv)
+    if not args.folder:
+        sys.exit("no run folder: give --folder or set SIGNOFF_DIR")
+    try:
+        values = figures(args.folder, args.log)
+    except OffsetError as error:
+        sys.exit(f"offset: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
