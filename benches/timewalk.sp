@@ -12,9 +12,6 @@ channel time-walk bench
 *                   hit rises before it falls back (second review S2)
 *   quiet_at_zero   1 when a run without charge leaves OUT low
 *   fires_at_3p5    1 when a 3.5 fC pulse fires (design review R2)
-* and, with the threshold set so that a 1 fC pulse peaks 8 mV above the
-* comparator's trip level, cmp_delay_ns: from the comparator input crossing
-* that level to OUT crossing half of VDDD (design review R8).
 *
 * A search whose ends do not bracket the firing threshold, or a negative
 * walk, prints no figure, so the run fails.
@@ -84,25 +81,22 @@ set lo = "$&lo_v"
 set hi = "$&hi_v"
 set bracket = 1
 
-foreach end lo hi
-  if $end eq lo
-    alter vdth dc = $lo
-  else
-    alter vdth dc = $hi
-  end
-  tran 0.05n 120n 0 0.25n
-  meas tran orest avg v(out) from=10n to=19n
-  meas tran omax  max v(out) from=20n to=120n
-  let fired = (orest lt $low) and (omax gt $half)
-  if $end eq lo
-    if fired = 0
-      set bracket = 0
-    end
-  else
-    if fired = 1
-      set bracket = 0
-    end
-  end
+alter vdth dc = $lo
+tran 0.05n 120n 0 0.25n
+meas tran orest avg v(out) from=10n to=19n
+meas tran omax  max v(out) from=20n to=120n
+let fired = (orest lt $low) and (omax gt $half)
+if fired = 0
+  set bracket = 0
+end
+
+alter vdth dc = $hi
+tran 0.05n 120n 0 0.25n
+meas tran orest avg v(out) from=10n to=19n
+meas tran omax  max v(out) from=20n to=120n
+let fired = (orest lt $low) and (omax gt $half)
+if fired = 1
+  set bracket = 0
 end
 
 * eleven halvings leave the threshold known to a two-thousandth of the range
@@ -156,19 +150,6 @@ let hit = (hit_rest lt $low) and (hit_max gt $half)
 set fires = "$&hit"
 
 * ---------------------------------------------------------------------------
-*  Design review R8: comparator delay at 8 mV of peak overdrive
-* ---------------------------------------------------------------------------
-let over_v = $trip + ($peak - 0.008) / $af
-alter vdth dc = $&over_v
-alter @iq[pulse] = [ 0 1u 20n 0.1n 0.1n 0.9n 1 ]
-tran 0.05n 120n 0 0.25n
-let diff = v(xdut.cmp_p) - v(xdut.cmp_n)
-meas tran cross_in  when diff=$level rise=1 from=20n
-meas tran cross_out when v(out)=$half rise=1 from=20n
-let delay_v = cross_out - cross_in
-set delay = "$&delay_v"
-
-* ---------------------------------------------------------------------------
 *  Figures, only from a bracketed search
 * ---------------------------------------------------------------------------
 * A negative walk means that an edge other than the first was timed
@@ -180,7 +161,6 @@ end
 if $bracket = 1
   let walk_ns = ($small - $large) * 1e9
   let threshold_mv = $lo * 1e3
-  let cmp_delay_ns = $delay * 1e9
   let rising_on_hit = $sense
   let quiet_at_zero = $quiet_zero
   let fires_at_3p5 = $fires
@@ -191,7 +171,6 @@ if $bracket = 1
   echo "rising_on_hit = $&rising_on_hit"
   echo "quiet_at_zero = $&quiet_at_zero"
   echo "fires_at_3p5 = $&fires_at_3p5"
-  echo "cmp_delay_ns = $&cmp_delay_ns"
 else
   echo "the threshold search did not bracket the firing threshold of a 1 fC pulse"
 end

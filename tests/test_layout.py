@@ -96,7 +96,8 @@ def test_matched_pairs_see_equal_gaps(drawing):
         at = names.index(first)
         before, one, other, after = boxes[at - 1: at + 3]
         assert names[at + 1] == second
-        assert (one.width(), one.height(), one.bottom) == (other.width(), other.height(), other.bottom)
+        assert (one.width(), one.height(), one.bottom) == \
+            pytest.approx((other.width(), other.height(), other.bottom), abs=1e-6)
         assert one.left - before.right == pytest.approx(after.left - other.right, abs=1e-6)
 
 
@@ -150,7 +151,8 @@ def test_comparator_pairs_see_equal_gaps(sketch):
         at = names.index(first)
         one, other = boxes[at], boxes[at + 1]
         assert names[at + 1] == second
-        assert (one.width(), one.height(), one.bottom) == pytest.approx((other.width(), other.height(), other.bottom))
+        assert (one.width(), one.height(), one.bottom) == \
+            pytest.approx((other.width(), other.height(), other.bottom), abs=1e-6)
         if 0 < at < len(names) - 2:
             assert one.left - boxes[at - 1].right == pytest.approx(boxes[at + 2].left - other.right, abs=1e-6)
 

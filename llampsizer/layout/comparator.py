@@ -26,7 +26,7 @@ CLEAR     = 0.3
 
 # Taller resistor stripes need fewer PCells, and so fewer bends and contact ends that
 # LVS and the model count differently. The band grows from RESISTOR_BAND in steps
-# until every resistor can be drawn.
+# until every resistor can be drawn, at most to the channel pitch.
 RESISTOR_BAND = 12.0
 BAND_STEP     = 0.5
 BAND_LIMIT    = 80.0
@@ -62,25 +62,27 @@ class Comparator:
             raise LayoutError("every NMOS and resistor body must be one ground")
         self.ground = bodies.pop()
 
-        # one well for each PMOS body net, in the order of its first device
+        # one well for each PMOS body net
         pmos = _ordered([mos for mos in circuit.mos if mos.kind == "pmos"], PMOS_ORDER)
         self.bodies = _unique(mos.nets["b"] for mos in pmos)
         self.groups = {net: [mos for mos in pmos if mos.nets["b"] == net] for net in self.bodies}
         if self.ground in self.groups:
             raise LayoutError(f"a PMOS body is on the ground {self.ground}")
 
-        # matched pairs stand side by side in one row, flanked where asked
+        # matched pairs side by side
         rows = [[mos.name for mos in _ordered([mos for mos in circuit.mos if mos.kind == "nmos"], NMOS_ORDER)],
                 [res.name for res in _ordered(circuit.res, RESISTOR_ORDER)]]
         rows += [[mos.name for mos in group] for group in self.groups.values()]
         for pair in MATCHED:
             first, second = pair
-            row = next((row for row in rows if first in row), [])
-            if first in row and row[row.index(first) + 1: row.index(first) + 2] != [second]:
+            row = next((row for row in rows if first in row), None)
+            if row is None:
+                continue
+            at = row.index(first)
+            if row[at + 1: at + 2] != [second]:
                 raise LayoutError(f"{first} and {second} are matched but not placed side by side")
             left, right = FLANKS.get(pair, (None, None))
-            at = row.index(first) if first in row else 0
-            if left in row and (at == 0 or row[at - 1] != left or row[at + 2: at + 3] != [right]):
+            if left in row and row[max(at - 1, 0): at] + row[at + 2: at + 3] != [left, right]:
                 raise LayoutError(f"{left} and {right} must stand either side of {first} and {second}")
 
     def draw(self):
@@ -99,8 +101,8 @@ class Comparator:
     def _row(self, specs, supply):
         """Devices of one row, each matched pair given the same gap on both sides.
 
-        A device whose source leaves on its own stub has a lane's room on its
-        left, so a pair next to such a device, or before it, is given the room too."""
+        A device whose source leaves on its own stub keeps a lane's room on its left.
+        Where only one of a pair and the device after it has that lane, all three get the room."""
         names = [spec.name for spec in specs]
         lanes = [spec.nets["s"] != supply for spec in specs]
         spaced = set()
@@ -121,14 +123,14 @@ class Comparator:
         return nets
 
     def _channels(self):
-        """A over the NMOS row, the resistor and the wells beside it, B over the other wells."""
+        """A over the NMOS row, the resistors and the wells beside them, B over the other wells."""
         circuit = self.circuit
         main  = self._device_nets(self.lower.devices, self.ground)
         main += [net for res in circuit.res for net in (res.plus, res.minus)]
         main += [net for net, row in self.beside for net in self._device_nets(row.devices, net)]
         upper = [net for net, row in self.wells for net in self._device_nets(row.devices, net)]
 
-        # a body net that any device reaches joins the channel over its own ring
+        # body nets that devices reach
         used = set(main) | set(upper)
         main += [net for net, _ in self.beside if net in used]
         upper += [net for net, _ in self.wells if net in used]
@@ -151,13 +153,14 @@ class Comparator:
                 2 * margin + row.below() + row.above(rules))
 
     def _split(self, wells, lower, height):
-        """Wells for the space beside the resistor, narrowest first, while each narrows the cell."""
+        """Wells for the space beside the resistors, narrowest first, while each narrows the cell."""
         rules = self.rules
         extents = {net: self._extent(row) for net, row in wells}
         upper = sum(width for width, _ in extents.values()) + rules.nwell_gap * (len(wells) - 1)
         beside = []
         for net, row in sorted(wells, key=lambda pair: extents[pair[0]][0]):
             width, tall = extents[net]
+            # channel B needs one well at least under it
             if len(beside) + 1 == len(wells) or tall > height:
                 continue
             if max(upper - width - rules.nwell_gap, lower + BLOCK_GAP + width) < max(upper, lower):
@@ -206,7 +209,7 @@ class Comparator:
         oxide = self.lower.oxide(canvas)
         self.rail_box = db.DBox(oxide.left, self.rail - rules.tap / 2, oxide.right, self.rail + rules.tap / 2)
 
-        # resistors right of the NMOS row, heads up under channel A, in a band tall enough for each
+        # resistors beside it, heads up under channel A
         top, left = oxide.top, oxide.left - rules.psd_over
         band = self._band(max(top - floor, RESISTOR_BAND))
         specs = _ordered(circuit.res, RESISTOR_ORDER)
@@ -214,7 +217,7 @@ class Comparator:
         self.resistors.place(canvas, oxide.right + BLOCK_GAP, top)
         right = max([oxide.right + rules.psd_over] + [each.box.right for each in self.resistors.resistors])
 
-        # small wells beside the resistor, their tops level with the NMOS row
+        # small wells beside the resistors
         self.beside, self.wells = self._split(wells, right - left, band)
         self._channels()
         x = right + BLOCK_GAP
@@ -222,7 +225,7 @@ class Comparator:
             x = self._well(net, row, x, top, top=True).right + rules.nwell_gap
         self.main.bottom = top + CLEAR
 
-        # further wells side by side over channel A, channel B over them
+        # other wells over channel A
         floor = self.main.top(rules) + CLEAR
         x, ceiling = left, floor
         for net, row in self.wells:
@@ -243,8 +246,8 @@ class Comparator:
     def _terminals(self, row):
         """Row terminals, gates with places on a finer step.
 
-        A narrow PMOS with a lane needs its lane, gate and drain stubs within
-        about 1.3 um, and the usual 0.25 um step finds no gate place between them."""
+        A narrow device with a lane must fit its lane, gate and drain stubs into about
+        1.3 um, where the usual 0.25 um step can miss the one free gate place."""
         found = []
         for device in row.devices:
             middle = (device.gate_low + device.gate_high) / 2
@@ -257,12 +260,12 @@ class Comparator:
 
     def _route(self):
         canvas, rules = self.canvas, self.rules
-        wanted  = [(terminal, self.main) for terminal in self.lower.terminals(rules)]
+        wanted  = [(terminal, self.main) for terminal in self._terminals(self.lower)]
         wanted += [(terminal, self.main) for terminal in self.resistors.terminals(rules)]
         wanted += [(terminal, self.main) for _, row in self.beside for terminal in self._terminals(row)]
         wanted += [(terminal, self.well) for _, row in self.wells for terminal in self._terminals(row)]
 
-        # body nets from the upper side of their rings, ground from the rail
+        # body nets from their ring tops, ground from the rail
         lanes = {net: self.main for net, _ in self.beside} | {net: self.well for net, _ in self.wells}
         for net, ring in self.rings:
             if net in lanes[net].nets:

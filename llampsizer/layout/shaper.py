@@ -12,11 +12,13 @@ from llampsizer.layout.resistors import Resistor, ResistorRow
 CELL  = "shaper"
 INPUT = "IN"
 
-# Order from left to right, with twin neighbours round each matched pair
+# Order from left to right, with twin neighbours round each matched pair. RR8 only
+# carries bias, so it closes the resistor row and gives RD1 and RD2, which stand
+# over MT12 and M12, a neighbour on the right.
 NMOS_ORDER     = ("M8", "MN9", "MR8", "MCF", "MS0", "MFN", "MFP", "MS1", "MT12", "M12", "M13", "MT13")
 PMOS_ORDER     = ("MP8", "M9", "MSR8", "MSP")
-RESISTOR_ORDER = ("R4", "R3", "RR8", "RB1", "R11", "R12", "RF", "RD")
-MATCHED        = (("M12", "M13"), ("MFN", "MFP"), ("R11", "R12"))
+RESISTOR_ORDER = ("R4", "R3", "RB1", "R11", "R12", "RF", "RD1", "RD2", "RR8")
+MATCHED        = (("M12", "M13"), ("MFN", "MFP"), ("R11", "R12"), ("RD1", "RD2"))
 
 BLOCK_GAP = 1.5
 CLEAR     = 0.3

@@ -1,0 +1,138 @@
+# ---------------------------------------------------------------------------
+#  test_comparator.py : offset and time-walk benches against second runs
+# ---------------------------------------------------------------------------
+# Design review R3: the offset bench is compared at one point with a hand
+# calculation from its own sweep, and its AC gain with the transient gain of
+# the response bench; the time-walk bench's threshold is compared with a
+# threshold found by bisection on the input charge. All at tt and 3.3 V on
+# the schematic.
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from llampsizer import kit, netlist, ngspice, offset
+
+CHANNEL = Path("netlist/channel.spice")
+
+
+def corner(name="tt"):
+    return {c.name: c for c in kit.load_corners()}[name]
+
+
+def run(tmp_path, name, text, figures):
+    result = ngspice.run_batch([ngspice.Run(name, text, figures)], tmp_path, 1)[0]
+    result.check()
+    return result
+
+
+def offset_run(tmp_path, name, subcircuits=CHANNEL, extra=""):
+    deck = Path("benches/offset.sp").read_text()
+    # the sweep itself, for the hand calculation
+    deck = deck.replace('echo "follower_gain = $&follower_gain"',
+                        'echo "follower_gain = $&follower_gain"\n'
+                        'wrdata offset_dc.txt v(out) diff' + extra)
+    path = tmp_path / f"{name}.sp"
+    path.write_text(deck)
+    text = netlist.bench_deck(path, subcircuits, corner(), 3.3)
+    result = run(tmp_path, name, text, ("trip_mv", "follower_gain"))
+    return result, offset.figures(result.folder, ngspice.LOG)
+
+
+# ---------------------------------------------------------------------------
+#  Offset: hand calculation from the sweep's own numbers
+# ---------------------------------------------------------------------------
+
+def test_offset_by_hand_from_the_sweep(tmp_path):
+    result, values = offset_run(tmp_path, "offset_hand")
+    # wrdata repeats the sweep variable before each vector
+    data = np.loadtxt(result.folder / "offset_dc.txt")
+    dth, out, diff = data[:, 0], data[:, 1], data[:, 3]
+    half = 3.3 / 2
+    falls = np.nonzero((out[:-1] >= half) & (out[1:] < half))[0]
+    assert len(falls) == 1
+    k = falls[0]
+    trip = dth[k] + (half - out[k]) * (dth[k + 1] - dth[k]) / (out[k + 1] - out[k])
+    gain_f = -(diff[-1] - diff[0]) / (dth[-1] - dth[0])
+    assert result.figures["trip_mv"] == pytest.approx(trip * 1e3, abs=0.01)
+    assert result.figures["follower_gain"] == pytest.approx(gain_f, rel=1e-4)
+    # the charge at which a channel with zero threshold fires
+    by_hand = -gain_f * trip * 1e3 / values["ac_gain_mv_fc"]
+    assert values["offset_fc"] == pytest.approx(by_hand, rel=1e-3)
+
+
+def test_a_planted_input_offset_moves_the_trip_by_its_size_and_sense(tmp_path):
+    # 2 mV in series with the comparator's INP: the comparator sees its M12
+    # side 2 mV higher, fires 2 mV earlier, and the channel's threshold in
+    # charge falls by 2 mV over the gain
+    text = CHANNEL.read_text()
+    planted = text.replace("XCMP CMP_P   CMP_N", "VPLANT CMP_P CMP_PX dc -2m\nXCMP CMP_PX  CMP_N")
+    assert planted != text
+    path = tmp_path / "planted.spice"
+    path.write_text(planted)
+    _, clean = offset_run(tmp_path, "offset_clean")
+    _, moved = offset_run(tmp_path, "offset_planted", path)
+    expected = -2.0 / clean["ac_gain_mv_fc"]
+    assert moved["offset_fc"] - clean["offset_fc"] == pytest.approx(expected, rel=0.05)
+
+
+# ---------------------------------------------------------------------------
+#  Offset: AC pulse gain against the transient gain of the response bench
+# ---------------------------------------------------------------------------
+
+def test_ac_gain_matches_the_transient_gain(tmp_path):
+    _, values = offset_run(tmp_path, "offset_gain")
+    text = netlist.bench_deck(Path("benches/response.sp"), CHANNEL, corner(), 3.3)
+    response = run(tmp_path, "response", text, ("gain_mv_fc", "peaking_ns", "power_mw"))
+    assert values["ac_gain_mv_fc"] == pytest.approx(response.figures["gain_mv_fc"], rel=0.02)
+
+
+# ---------------------------------------------------------------------------
+#  Time walk: the searched threshold against a bisection on the charge
+# ---------------------------------------------------------------------------
+
+CHARGE_SEARCH = """\
+.control
+set num_threads=1
+set lo = 0.7
+set hi = 1.3
+foreach halving 1 2 3 4 5 6 7 8 9 10
+  let mid_v = ($lo + $hi) / 2
+  set mid = "$&mid_v"
+  let amp = $mid * 1e-6
+  alter @iq[pulse] = [ 0 $&amp 20n 0.1n 0.1n 0.9n 1 ]
+  tran 0.05n 120n 0 0.25n
+  meas tran orest avg v(out) from=10n to=19n
+  meas tran omax  max v(out) from=20n to=120n
+  let fired = (orest lt 0.33) and (omax gt 1.65)
+  if fired = 1
+    set hi = "$mid"
+  else
+    set lo = "$mid"
+  end
+end
+let fire_fc = ($lo + $hi) / 2
+echo "fire_fc = $&fire_fc"
+.endc
+.end
+"""
+
+
+def test_walk_threshold_matches_a_charge_bisection(tmp_path):
+    text = netlist.bench_deck(Path("benches/timewalk.sp"), CHANNEL, corner(), 3.3)
+    walk = run(tmp_path, "timewalk", text, ("threshold_mv", "walk_ns", "rising_on_hit",
+                                            "quiet_at_zero", "fires_at_3p5", "follower_gain"))
+    threshold = walk.figures["threshold_mv"] * 1e-3
+    deck = Path("benches/timewalk.sp").read_text()
+    deck = deck[:deck.index("\n.control\n") + 1] + CHARGE_SEARCH
+    deck = re.sub(r"^Vdth  DTH  0 0$", f"Vdth  DTH  0 {threshold:.6g}", deck, flags=re.M)
+    path = tmp_path / "charge.sp"
+    path.write_text(deck)
+    search = run(tmp_path, "charge", netlist.bench_deck(path, CHANNEL, corner(), 3.3), ("fire_fc",))
+    # the charge that just fires at the walk bench's threshold is 1 fC; a
+    # bench that set the 1 fC amplitude as the pin threshold would find
+    # about A_f = 0.83 fC here
+    assert search.figures["fire_fc"] == pytest.approx(1.0, abs=0.02)
+    assert 0 < walk.figures["walk_ns"] < 16

@@ -1,0 +1,152 @@
+# ---------------------------------------------------------------------------
+#  test_offset.py : pulse peak from an AC sweep, and the offset in charge
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from llampsizer import offset
+
+TAU_S = 10e-9
+OHMS  = 1e5
+
+
+def cr_rc2(freq, tau=TAU_S, ohms=OHMS):
+    s = 2j * math.pi * freq
+    return ohms * s * tau / (1 + s * tau) ** 3
+
+
+def write_ac(path, freq, h):
+    rows = [f" {f:.8e} {v.real:.8e} {v.imag:.8e} " for f, v in zip(freq, h)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def sweep(points=2000, step=0.25e6):
+    return step * np.arange(1, points + 1)
+
+
+# ---------------------------------------------------------------------------
+#  Pulse peak, against the CR-RC^2 pulse worked by hand
+# ---------------------------------------------------------------------------
+# H(s) = R s tau / (1 + s tau)^3 answers a charge Q at t = 0 with
+#     v(t) = (Q R / tau) x (1 - x / 2) exp(-x),  x = t / tau,
+# whose slope is zero where 1 - 2x + x^2 / 2 = 0, at x = 2 - sqrt(2) = 0.586:
+#     v = 0.586 * 0.707 * exp(-0.586) = 0.2306 Q R / tau.
+# With Q = 1 fC, R = 100 kOhm and tau = 10 ns that is 2.306 mV at 5.86 ns.
+# The 1 ns charge pulse of the bench moves the peak about 0.55 ns later and
+# lowers it by well under 1 %.
+
+def test_peak_of_a_cr_rc2_pulse_by_hand():
+    freq = sweep()
+    peak, time = offset.pulse_peak(freq, cr_rc2(freq))
+    assert peak == pytest.approx(2.306e-3, rel=0.01)
+    assert time == pytest.approx(5.86e-9 + 0.55e-9, abs=0.15e-9)
+
+
+def test_peak_scales_with_the_charge_and_not_the_grid():
+    freq = sweep()
+    one, _ = offset.pulse_peak(freq, cr_rc2(freq))
+    three, _ = offset.pulse_peak(freq, cr_rc2(freq), charge=3e-15)
+    assert three == pytest.approx(3 * one, rel=1e-9)
+    finer = sweep(points=4000, step=0.125e6)
+    again, _ = offset.pulse_peak(finer, cr_rc2(finer))
+    assert again == pytest.approx(one, rel=0.005)
+
+
+def test_a_pulse_that_peaks_at_the_window_end_fails():
+    freq = sweep()
+    slow = cr_rc2(freq, tau=2e-6)
+    with pytest.raises(offset.OffsetError):
+        offset.pulse_peak(freq, slow, span=100e-9)
+
+
+# ---------------------------------------------------------------------------
+#  Offset in charge: sense and limits
+# ---------------------------------------------------------------------------
+# A trip at +5 mV at the pins means that the channel at zero threshold
+# already fires: its threshold lies below zero charge.
+
+def test_offset_sense_and_size():
+    assert offset.offset_fc(5.0, 0.8, 60.0) == pytest.approx(-4.0 / 60.0)
+    assert offset.offset_fc(-5.0, 0.8, 60.0) == pytest.approx(4.0 / 60.0)
+    assert offset.offset_fc(5.0, 0.8, 40.0) < offset.offset_fc(5.0, 0.8, 60.0)
+
+
+@pytest.mark.parametrize("gain_f, gain", [(0.0, 60.0), (-0.8, 60.0), (0.8, 0.0), (0.8, -60.0)])
+def test_a_gain_that_is_not_positive_fails(gain_f, gain):
+    with pytest.raises(offset.OffsetError):
+        offset.offset_fc(1.0, gain_f, gain)
+
+
+# ---------------------------------------------------------------------------
+#  Reading the sweep and the log
+# ---------------------------------------------------------------------------
+
+def test_read_ac_round_trip(tmp_path):
+    freq = sweep(200)
+    write_ac(tmp_path / "ac.txt", freq, cr_rc2(freq))
+    read_freq, read_h = offset.read_ac(tmp_path / "ac.txt")
+    assert np.allclose(read_freq, freq)
+    assert np.allclose(read_h, cr_rc2(freq), rtol=1e-6)
+
+
+@pytest.mark.parametrize("case", ["missing", "columns", "word", "nan", "short", "uneven", "zero"])
+def test_bad_ac_sweeps_fail(tmp_path, case):
+    path = tmp_path / "ac.txt"
+    freq = sweep(200)
+    h = cr_rc2(freq)
+    if case != "missing":
+        write_ac(path, freq, h)
+        lines = path.read_text().splitlines()
+        if case == "columns":
+            lines[5] = " ".join(lines[5].split()[:2])
+        elif case == "word":
+            lines[5] = lines[5].replace(lines[5].split()[1], "garbled")
+        elif case == "nan":
+            lines[5] = lines[5].replace(lines[5].split()[1], "nan")
+        elif case == "short":
+            lines = lines[:50]
+        elif case == "uneven":
+            del lines[7]
+        elif case == "zero":
+            lines[0] = " 0.0 0.0 0.0"
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(offset.OffsetError):
+        offset.read_ac(path)
+
+
+def test_read_figures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("trip_v = 1e-3 from=0\ntrip_mv = 1.5\nfollower_gain = 0.82\n")
+    assert offset.read_figures(log, ("trip_mv", "follower_gain")) == {"trip_mv": 1.5, "follower_gain": 0.82}
+
+
+@pytest.mark.parametrize("text", ["trip_mv = 1.5\n",
+                                  "trip_mv = 1.5\ntrip_mv = 1.6\nfollower_gain = 0.8\n",
+                                  "trip_mv = 1.5x\nfollower_gain = 0.8\n",
+                                  "trip_mv = nan\nfollower_gain = 0.8\n"])
+def test_bad_logs_fail(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(offset.OffsetError):
+        offset.read_figures(log, ("trip_mv", "follower_gain"))
+
+
+def test_post_script_prints_both_figures(tmp_path, capsys):
+    freq = sweep()
+    write_ac(tmp_path / offset.AC_FILE, freq, cr_rc2(freq))
+    (tmp_path / "run.log").write_text("trip_mv = 2.0\nfollower_gain = 0.8\n")
+    offset.main(["--folder", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    gain = float(printed["ac_gain_mv_fc"])
+    assert gain == pytest.approx(2.306, rel=0.01)
+    assert float(printed["offset_fc"]) == pytest.approx(-0.8 * 2.0 / gain, rel=1e-4)
+
+
+def test_post_script_without_a_sweep_fails(tmp_path):
+    (tmp_path / "run.log").write_text("trip_mv = 2.0\nfollower_gain = 0.8\n")
+    with pytest.raises(SystemExit) as stop:
+        offset.main(["--folder", str(tmp_path)])
+    assert stop.value.code != 0
