@@ -25,17 +25,17 @@ The plan was read by three reviewers before any design work, and their findings 
      - Shaper stage 1 as two common-source stages latches when its feedback returns to the gate of M8, and a threshold on the wrong side never fires or fires at zero charge.
      - high
      - Stage 1 is non-inverting with R3 parallel C3 to the source of M8 and R4 to ground. A sign table fixes every node, and VTH_N drives the M12 side.
-     - Now: tests/test_shaper.py holds every transistor of the preamplifier and shaper 100 mV beyond VDSAT and every shaper node 0.2 V from the rails at every corner and supply and at ss, -30 C and 3.0 V, and shows a 3.5 fC pulse driving the M12 side up and the M13 side down. Step 4: zero-charge and 3.5 fC runs at a 1 fC threshold.
+     - Now: tests/test_shaper.py holds every transistor of the preamplifier and shaper 100 mV beyond VDSAT and every shaper node 0.2 V from the rails at every corner and supply and at ss, -30 C and 3.0 V, and shows a 3.5 fC pulse driving the M12 side up and the M13 side down. benches/timewalk.sp runs no charge and 3.5 fC at the searched 1 fC threshold at every corner and supply, and the project's rows quiet_at_zero and fires_at_3p5 hold them (met on the schematic; doc/comparator.rst, table 4).
    * - R3
      - The threshold followers have a gain near 0.85, so a bench that ignores it reads the offset 18 % high and the time walk 1.4 ns to 3 ns low.
      - high
      - A_f is measured on the same netlist and sample, and the walk bench searches for the threshold at which the 1 fC pulse just fires. A measurement that never triggers fails the run.
-     - Step 4: offset bench against a hand calculation from its own sweep, walk bench against a charge bisection at tt. Now: the runner fails a run with a measurement that never triggers (tests/test_ngspice.py).
+     - tests/test_comparator.py at tt and 3.3 V: the offset bench against a hand calculation from its own written sweep and against a planted 2 mV input offset, its AC pulse gain against the transient gain of the response bench, and the walk bench's searched threshold against a bisection on the charge, which finds 1 fC within 0.02 fC. The runner fails a run with a measurement that never triggers (tests/test_ngspice.py), and the walk bench prints nothing when its search does not bracket the threshold.
    * - R4
      - The quarter-area comparator fault sat inside the 11 % scatter of a 40-sample sigma and escaped for a quarter to a half of seed sets.
      - high
      - The comparator pair carries about two thirds of the offset variance, so the faulty copy reads 0.136 fC. The prediction is also held against a deterministic sensitivity run.
-     - Step 4: the quarter-area fault on spec:offset_spread and the offset prediction test.
+     - The [[fault]] comparator_quarter_area shrinks M17 and M18 to a quarter of their area (the width quartered, because half of their 0.5 um length is under the kit's minimum) and must fail spec:offset_spread at 40 samples, five corners and two supplies. In the sign-off run of 2026-12-23 (comparator notes, table 4) it was caught at all ten: the faulty copy read 0.103 fC rms at ff_cold to 0.126 fC rms at ss_hot and 3.0 V, against 0.1 fC, where the design reads 0.066 fC to 0.080 fC. The pair carries about half of the offset variance in this design, not two thirds, so the fault's margin at ff_cold is small. The offset prediction is held within 20 % of the deterministic sensitivity run at every corner and supply in tests/test_offset_budget.py.
    * - R5
      - One deck holding a whole refinement batch loses the batch to one non-converging candidate, and a transient that stops early still prints the figures of earlier events.
      - medium
@@ -55,12 +55,12 @@ The plan was read by three reviewers before any design work, and their findings 
      - Peaking time and walk were budgeted at tt only, so ss_hot stretches the walk past 16 ns and ff_cold shortens the peaking under 15 ns.
      - medium
      - The refinement holds peaking time and walk at their worst corners, shaper time constants use rppd, and the comparator delay at 8 mV overdrive has its own 3 ns line.
-     - Now: the peaking_time row runs at five corners and two supplies on the schematic (longest 23.4 ns at ss_hot and 3.0 V, shortest 19.1 ns at ff_cold and 3.3 V), and so does the preamplifier's own peaking row on its extracted netlist. Step 4: the walk row and the comparator delay row at ss_hot and 3.0 V.
+     - Now: the peaking_time row runs at five corners and two supplies on the schematic (longest 23.4 ns at ss_hot and 3.0 V, shortest 19.1 ns at ff_cold and 3.3 V), and so does the preamplifier's own peaking row on its extracted netlist. The walk row runs at five corners and two supplies on the schematic. The comparator delay row at ss_hot and 3.0 V (benches/cmpdelay.sp) is not met: 10.1 ns against 3 ns, out of reach with the offset budget's device sizes after the attempts of doc/comparator.rst (section 4), and it stays in signoff/pending.
 
 2 Cases of the second review
 ============================
 
-A second reading of the plan and the specification gave the four cases below. S2 and S4 concern blocks or benches that are not built yet and were not simulated, so each rule is written here for the step that builds the part, and each stands in signoff/pending as its own row. S1 is built into the shaper and measured by benches/shaperdc.sp. S3 concerns the preamplifier and was run on its schematic at tt with doc/probes/loop_peaking.py (table 2).
+A second reading of the plan and the specification gave the four cases below. S4 concerns a bench that is not built yet, so its rule is written here for the step that builds it, and it stands in signoff/pending as its own row. S1 is built into the shaper and measured by benches/shaperdc.sp, and S2 into the comparator and benches/timewalk.sp. S3 concerns the preamplifier and was run on its schematic at tt with doc/probes/loop_peaking.py (table 2).
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +77,7 @@ A second reading of the plan and the specification gave the four cases below. S2
    * - S2
      - The sense of OUT is not given. If OUT idles high and falls on a hit while the bench times a rising edge, the walk bench reads the trailing edges, near -64 ns, and a walk of 20 ns passes.
      - OUT is low at rest and rises on a hit. The walk bench checks the resting level and times the first rising edge after the injection, and the project's row out_polarity holds it. A negative walk fails, because the sign-off command refuses a figure that meets a lone maximum only by being negative.
-     - Step 4, channel:spec:out_polarity.
+     - Built in benches/timewalk.sp and measured by the row out_polarity at every corner and supply on the schematic (met); channel:spec:out_polarity until the channel is laid out.
    * - S3
      - On the extracted netlist the closed-loop peaking at the preamplifier output is multiplied by the feedback roll-off 1/(1 + s Cf1/gm), which hides the peaking of a loop with 45 degrees or even 30 degrees of margin.
      - The extracted method divides the output response by the same netlist's feedback roll-off before reading the peaking, and both methods are also compared on a schematic copy set near 45 degrees, within 5 degrees (the project's row loopgain_methods).

@@ -28,29 +28,62 @@ The peak time is read where the slope of the output turns, interpolated between 
 2 Tables and sign-off run
 =========================
 
-The runs below were made at commit 74b8664 under `taskset -c 0,1`, which stands for the 2-core CI machine.
+The runs below were made on 2026-12-23 under `taskset -c 0,1`, which stands for the 2-core CI machine: `make test` on the design of commit 7466bc5 with the offset budget code that the next commit holds. The table times are from commit 74b8664; the tables have not changed since.
 
 .. list-table:: Table 2. Build and sign-off on two cores
    :header-rows: 1
 
    * - Step
      - Wall time
-   * - `python -m llampsizer.tables --jobs 2`, five corners
+   * - `python -m llampsizer.tables --jobs 2`, five corners (commit 74b8664)
      - 16 s
+   * - pytest, 190 tests
+     - 112 s
    * - `signoff run signoff/channel.toml`, whole run
-     - 30 s
+     - 724 s
    * - of which drc
-     - 14 s
+     - 12 s
    * - of which lvs and pex
      - 2 s each
-   * - of which spec (10 extracted transients)
-     - 20 s
-   * - of which faults (the strong-inversion fault, a copy of the project twice)
-     - 9 s
+   * - of which spec: the preamplifier rows on its extracted netlist, the channel rows on the schematic, 400 offset samples among them
+     - 272 s
+   * - of which faults: the strong-inversion fault, and the quarter-area fault with its 400 offset samples again
+     - 452 s
 
 The checks overlap in time, so the parts do not add up to the whole. .ci/run prints the time of each of its stages, and of pytest and `signoff run` inside `make test`.
 
 3 Budget
 ========
 
-The extracted transient of the preamplifier alone costs about 2 s of one core with the step limit, against the plan's 3 s for one offset run of the whole channel. The whole channel adds the shaper and comparator, so the offset bench keeps to one .dc sweep and one AC sweep, as planned, and its time is measured again when the comparator is in. Each [[fault]] entry copies the project with its .venv (about 400 MB) and build/tables (about 80 MB), which costs a few seconds per fault.
+The plan gives `signoff run` 40 minutes on two cores, about 3 s of one core for each offset run. On the schematic, one offset run takes 0.6 s of ngspice and 0.2 s of the post script at tt and 3.3 V on one core (2026-12-23), and the whole run above took 12 minutes.
+
+The channel is not laid out yet. To see what its extracted netlist will cost, the three extracted cells that `signoff run` wrote (build/signoff/channel/netlists/preamp.spice, shaper.spice and comparator.spice) were joined by the channel subcircuit of netlist/channel.spice, without the wiring between the cells, and benches/offset.sp was run on them at tt and 3.3 V on one core (2026-12-23):
+
+.. list-table:: Table 3. One offset run, tt, 3.3 V, one core
+   :header-rows: 1
+
+   * - Netlist and deck
+     - ngspice CPU time
+     - trip_mv
+   * - schematic
+     - 0.60 s
+     - 0.760
+   * - joined extracted cells
+     - 4.97 s
+     - 0.785
+   * - joined extracted cells, the .dc sweep cut to three points
+     - 3.42 s
+     -
+   * - joined extracted cells, the AC sweep cut to two points
+     - 3.58 s
+     -
+   * - joined extracted cells, both cut
+     - 2.06 s
+     -
+   * - joined extracted cells with `.option rshunt=1e12` (a scratch deck)
+     - 2.63 s
+     - 0.730
+
+About 2.3 s of each run on the extracted cells (the first row of the extracted cells less the last) is the cost of their operating points: the extracted rppd segments start ngspice on a singular matrix (at a node between two segments of RA2), and dynamic gmin stepping then solves it. A shunt of 1 TOhm on every node avoids the stepping and brings the run to 2.6 s, but it moves the trip point by 0.05 mV at the pins, which is 1 % of the offset sigma; it is not in the committed bench. At 5.0 s, 800 offset runs on the extracted channel would take about 33 minutes of the two cores, most of the 40-minute budget, so the cost of the first operating point is an open item of the channel's layout (signoff/pending, cell:channel).
+
+Each [[fault]] entry copies the project with its .venv (about 400 MB) and build/tables (about 80 MB), which costs a few seconds per fault.

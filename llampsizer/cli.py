@@ -5,6 +5,7 @@
 import argparse
 import resource
 import sys
+import time
 from pathlib import Path
 
 from llampsizer import kit, netlist, ngspice
@@ -67,10 +68,32 @@ def command_predict(args):
     from llampsizer import predict
     rows = predict.compare(tables=args.tables, root=args.runs, jobs=args.jobs, limits=args.limits)
     print(predict.report(rows))
+
+    start = time.monotonic()
+    offsets = predict.compare_offset(tables=args.tables, root=args.runs, jobs=args.jobs,
+                                     limits=args.limits)
+    times = [f"sensitivity runs {time.monotonic() - start:.0f} s"]
+    if args.offset_samples:
+        start = time.monotonic()
+        try:
+            predict.attach_samples(offsets, args.offset_samples, args.runs, args.jobs, args.limits)
+        except ValueError as error:
+            sys.exit(str(error))
+        times.append(f"{args.offset_samples} samples a case {time.monotonic() - start:.0f} s")
+    print()
+    print(predict.report_offset(offsets))
+    print(f"{', '.join(times)}, on {args.jobs} workers")
+
+    misses = []
     for name, label in (("gm_m1", "gm of M1"), ("gain_mv_fc", "chain gain")):
         worst = max(abs(row.error_pct(name)) for row in rows)
         if worst > predict.GATE_PCT:
-            sys.exit(f"{label} off by {worst:.1f} %, over the {predict.GATE_PCT:g} % gate")
+            misses.append(f"{label} off by {worst:.1f} %, over the {predict.GATE_PCT:g} % gate")
+    for row in predict.offset_misses(offsets):
+        misses.append(f"offset spread off by {row.error_pct:.1f} % at {row.corner} {row.vdd:g} V, "
+                      f"over the {predict.GATE_PCT:g} % gate")
+    if misses:
+        sys.exit("\n".join(misses))
 
 
 def command_noise(args):
@@ -117,11 +140,13 @@ def parser():
     item.add_argument("--runs", default="build/runs")
     item.add_argument("--jobs", type=int, default=1)
     item.set_defaults(run=command_headroom)
-    item = sub.add_parser("predict", help="predicted preamplifier figures against ngspice")
+    item = sub.add_parser("predict", help="predicted channel figures against ngspice")
     item.add_argument("--tables", default="build/tables")
     item.add_argument("--limits", default=kit.LIMITS)
     item.add_argument("--runs", default="build/runs/predict")
     item.add_argument("--jobs", type=int, default=1)
+    item.add_argument("--offset-samples", type=int, default=0,
+                      help="mismatch samples of the offset bench at each corner and supply")
     item.set_defaults(run=command_predict)
     item = sub.add_parser("noise", help="noise of each device at the comparator input")
     item.add_argument("--netlist", default="netlist/channel.spice")

@@ -252,3 +252,215 @@ def chain_pulse(model, stages, charge=1e-15, width=1e-9, stop=600e-9, step=0.05e
     if peak_index in (0, len(wave) - 1):
         raise EquationError("the chain pulse has no peak inside the window")
     return wave[peak_index], times[peak_index]
+
+
+# ---------------------------------------------------------------------------
+#  Local mismatch of one device
+# ---------------------------------------------------------------------------
+
+def mos_sigma(coefficients, device, w, l):
+    # threshold sigma in V, w the total width in um
+    return coefficients.delvto[device] / math.sqrt(w * l)
+
+
+def rppd_sigma(coefficients, w, l):
+    # relative sigma of the body resistance from rsh, width and length
+    width = w + coefficients.growth
+    return math.sqrt((0.01 * coefficients.rsh_pct / math.sqrt(l * width)) ** 2
+                     + (coefficients.width / (math.sqrt(l) * width)) ** 2
+                     + (coefficients.length / (l * math.sqrt(width))) ** 2)
+
+
+# ---------------------------------------------------------------------------
+#  Offset budget at the comparator input
+# ---------------------------------------------------------------------------
+# Every share is one device's sigma times its gain to the comparator input,
+# and the shares add in quadrature. The comparator trips where stage C
+# balances, which pins B1, so the stage-B mirror is referred through RB as
+# well as through its own gm, and M27 through RB alone.
+
+OFFSET_GROUPS = {
+    "comparator pair M17, M18":  ("M17", "M18"),
+    "stage-A loads RA1, RA2":    ("RA1", "RA2"),
+    "stage-B pair M23, M24":     ("M23", "M24"),
+    "stage-B mirror M25, M26":   ("M25", "M26"),
+    "stage C M27, MT27":         ("M27", "MT27"),
+    "stage-2 pair M12, M13":     ("M12", "M13"),
+    "stage-2 loads R11, R12":    ("R11", "R12"),
+    "degeneration RD1, RD2":     ("RD1", "RD2"),
+    "threshold followers":       ("MFN", "MFP"),
+}
+OP_PASSES = 12
+
+
+@dataclass
+class OffsetPoint:
+    # stage 2: pair current, pair gm and gmb, load and degeneration resistance,
+    # follower gm, gmb and gds
+    i2:        float
+    gm12:      float
+    gmb12:     float
+    r_load:    float
+    r_degen:   float
+    gm_f:      float
+    gmb_f:     float
+    gds_f:     float
+    # comparator: pair current, stage-A gm and gds with its loads, stage-B
+    # pair and mirror gm, RB, stage-C gm and that of its current source
+    i17:       float
+    gm17:      float
+    gds17:     float
+    r_a:       float
+    gm23:      float
+    gm25:      float
+    r_b:       float
+    gm27:      float
+    gm_t27:    float
+
+    @property
+    def follower_gain(self):
+        return self.gm_f / (self.gm_f + self.gmb_f + self.gds_f)
+
+    @property
+    def stage2_gain(self):
+        # the follower's source resistance is in series with each load
+        load = self.r_load + 1 / (self.gm_f + self.gmb_f + self.gds_f)
+        return self.gm12 * load / (1 + (self.gm12 + self.gmb12) * self.r_degen)
+
+    @property
+    def stage_a_gain(self):
+        return self.gm17 / (1 / self.r_a + self.gds17)
+
+
+def offset_coefficients(point):
+    """Gain of each device to the comparator input: per volt of threshold
+    for a MOS, per ohm of body resistance for an rppd."""
+    g2 = point.stage2_gain
+    to_b = point.stage_a_gain * point.gm23
+    g_rb = 1 / point.r_b
+    source = (point.gm12 + point.gmb12) / point.gm12
+    load_a = point.i17 / (point.gm17 * point.r_a)
+    return {
+        "M17": 1.0, "M18": 1.0,
+        "RA1": load_a, "RA2": load_a,
+        "M23": 1 / point.stage_a_gain, "M24": 1 / point.stage_a_gain,
+        "M25": (point.gm25 - g_rb) / to_b, "M26": (point.gm25 + g_rb) / to_b,
+        "M27": 2 * g_rb / to_b, "MT27": 2 * g_rb * point.gm_t27 / point.gm27 / to_b,
+        "M12": g2, "M13": g2,
+        "R11": point.i2, "R12": point.i2,
+        "RD1": g2 * source * point.i2, "RD2": g2 * source * point.i2,
+        "MFN": point.follower_gain, "MFP": point.follower_gain,
+    }
+
+
+def _point(table, mos, current, vds, vsb=0.0):
+    def get(quantity):
+        return table.at_density(mos.type, quantity, mos.l, current / (mos.w * UM), vds, vsb)
+    width = mos.w * UM
+    return {"vgs": get("vgs"), "gm": get("gm_id") * current, "gmb": get("gmb_w") * width,
+            "gds": get("gds_w") * width}
+
+
+def offset_point(table, shaper, comparator, ohms, vdd, v_gate, v_threshold):
+    """Small-signal values from the tables at each device's current density.
+    v_gate is the DC level on the gates of M12 and M13, v_threshold the
+    common mode on VTH_P and VTH_N."""
+    iref_sh = shaper.bias["iref_sh_ua"] * 1e-6
+    i2 = (mirrored(iref_sh, shaper.mos["MS0"], shaper.mos["MT12"])
+          + mirrored(iref_sh, shaper.mos["MS0"], shaper.mos["MT13"])) / 2
+    r_load = (ohms["R11"] + ohms["R12"]) / 2
+
+    # stage-2 levels
+    v_tn = v_threshold - 1.0
+    for _ in range(OP_PASSES):
+        follower = _point(table, shaper.mos["MFN"], i2, vdd - v_tn, v_tn)
+        v_tn = v_threshold - follower["vgs"]
+    v_outp = v_tn - i2 * r_load
+    v_s12 = v_gate - 1.0
+    for _ in range(OP_PASSES):
+        pair2 = _point(table, shaper.mos["M12"], i2, v_outp - v_s12, v_s12)
+        v_s12 = v_gate - pair2["vgs"]
+
+    # comparator currents
+    mos = comparator.mos
+    iref = comparator.bias["iref_cmp_ua"] * 1e-6
+    i_p = mirrored(iref, mos["MC0"], mos["MC1"])
+    i_a = mirrored(i_p, mos["MCP"], mos["MT17"])
+    i_b = mirrored(i_p, mos["MCP"], mos["MT23"])
+    i_c = mirrored(i_p, mos["MCP"], mos["MT27"])
+    r_a = (ohms["RA1"] + ohms["RA2"]) / 2
+
+    # comparator levels; stage C is taken at half the supply, where it trips
+    v_k = 0.7
+    for _ in range(OP_PASSES):
+        v_k = _point(table, mos["MK"], i_a, v_k)["vgs"]
+    v_a = v_k + i_a / 2 * r_a
+    v_sa = v_outp + 1.0
+    for _ in range(OP_PASSES):
+        pair_a = _point(table, mos["M17"], i_a / 2, v_sa - v_a)
+        v_sa = v_outp + pair_a["vgs"]
+    v_d23 = 0.7
+    for _ in range(OP_PASSES):
+        mirror = _point(table, mos["M25"], i_b / 2, v_d23)
+        v_d23 = mirror["vgs"]
+    v_sb = v_a + 1.0
+    for _ in range(OP_PASSES):
+        pair_b = _point(table, mos["M23"], i_b / 2, v_sb - v_d23, vdd - v_sb)
+        v_sb = v_a + pair_b["vgs"]
+    stage_c = _point(table, mos["M27"], i_c, vdd / 2)
+    source_c = _point(table, mos["MT27"], i_c, vdd / 2)
+
+    return OffsetPoint(
+        i2=i2, gm12=pair2["gm"], gmb12=pair2["gmb"], r_load=r_load,
+        r_degen=(ohms["RD1"] + ohms["RD2"]) / 2,
+        gm_f=follower["gm"], gmb_f=follower["gmb"], gds_f=follower["gds"],
+        i17=i_a / 2, gm17=pair_a["gm"], gds17=pair_a["gds"], r_a=r_a,
+        gm23=pair_b["gm"], gm25=mirror["gm"], r_b=ohms["RB"],
+        gm27=stage_c["gm"], gm_t27=source_c["gm"])
+
+
+@dataclass
+class OffsetBudget:
+    shares: dict    # V at the comparator input, by device
+    point:  OffsetPoint
+
+    def group_mv(self, devices):
+        return 1e3 * math.sqrt(sum(self.shares[name] ** 2 for name in devices))
+
+    @property
+    def groups_mv(self):
+        return {label: self.group_mv(devices) for label, devices in OFFSET_GROUPS.items()}
+
+    @property
+    def total_mv(self):
+        return self.group_mv(self.shares)
+
+
+def offset_shares(point, sigmas):
+    """sigmas: threshold sigma in V of each MOS and body-resistance sigma in
+    ohm of each rppd, by device name."""
+    coefficients = offset_coefficients(point)
+    missing = sorted(set(coefficients) - set(sigmas))
+    if missing:
+        raise EquationError(f"no sigma for {', '.join(missing)}")
+    for name in coefficients:
+        if not math.isfinite(sigmas[name]) or sigmas[name] < 0:
+            raise EquationError(f"sigma of {name} is {sigmas[name]!r}")
+    return {name: factor * sigmas[name] for name, factor in coefficients.items()}
+
+
+def offset_budget(table, shaper, comparator, ohms, contacts, coefficients, vdd, v_gate,
+                  v_threshold):
+    """ohms and contacts hold the rppd values of both blocks by name; the
+    mismatch moves the body part alone."""
+    point = offset_point(table, shaper, comparator, ohms, vdd, v_gate, v_threshold)
+    mos = {**shaper.mos, **comparator.mos}
+    res = {**shaper.res, **comparator.res}
+    sigmas = {}
+    for name in offset_coefficients(point):
+        if name in mos:
+            sigmas[name] = mos_sigma(coefficients, mos[name].type, mos[name].w, mos[name].l)
+        else:
+            body = ohms[name] - contacts[name]
+            sigmas[name] = rppd_sigma(coefficients, res[name].w, res[name].l) * body
+    return OffsetBudget(offset_shares(point, sigmas), point)

@@ -182,9 +182,12 @@ def rppd_sheet(grade):
     return float(value[1])
 
 
+def rppd_contact_ohms(w):
+    return 2 * RPPD_CONTACT / (w * 1e-6)
+
+
 def rppd_ohms(w, l, grade="typ"):
-    return (rppd_sheet(grade) * l / (w + RPPD_WIDTH_GROWTH)
-            + 2 * RPPD_CONTACT / (w * 1e-6))
+    return rppd_sheet(grade) * l / (w + RPPD_WIDTH_GROWTH) + rppd_contact_ohms(w)
 
 
 def rppd_model():
@@ -209,3 +212,77 @@ def rppd_end_cap(w, l):
     length = l + model["lhead"] * 1e6
     area = 0.5 * length * (w + RPPD_WIDTH_GROWTH)
     return model["cax"] * area + model["cpx"] * (length + w)
+
+
+# ---------------------------------------------------------------------------
+#  Local mismatch
+# ---------------------------------------------------------------------------
+# The HV devices draw delvto with sigma delvto_mm / sqrt(m w l), w the total
+# width in um. r3_cmc draws rsh, w and l of each rppd with sigmas of
+# smm_rsh / sqrt(w l) (in %), smm_w / sqrt(l) and smm_l / sqrt(w), on the
+# effective width that the subcircuit and the model widen twice.
+
+@dataclass(frozen=True)
+class Mismatch:
+    delvto:    dict    # V um, by device type
+    rsh_pct:   float   # % um
+    width:     float   # um^1.5
+    length:    float   # um^1.5
+    growth:    float   # um, effective minus drawn width of rppd
+
+
+def _model_text(path, name):
+    path = Path(path) if path else ngspice_folder() / "models" / name
+    if not path.is_file():
+        raise KitError(f"{path} is missing")
+    return path, path.read_text(errors="replace")
+
+
+def _number(text, pattern, where):
+    found = re.findall(pattern, text, re.M)
+    if len(found) != 1:
+        raise KitError(f"{where}: expected one match of {pattern!r}, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise KitError(f"{where}: {found[0]!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise KitError(f"{where}: {found[0]!r} is not a positive number")
+    return value
+
+
+def mos_delvto_mm(device, path=None):
+    if device not in ("nmos", "pmos"):
+        raise KitError(f"no mismatch for device type {device!r}")
+    path, text = _model_text(path, "sg13g2_moshv_mismatch.lib")
+    return _number(text, rf"^\.param\s+sg13g2_hv_{device}_delvto_mm\s*=\s*(\S+)\s*$", path)
+
+
+def check_delvto_scaling(path=None):
+    # the sigmas above hold only while the model divides by sqrt(m l w)
+    path, text = _model_text(path, "sg13g2_moshv_mod_mismatch.lib")
+    for device in ("nmos", "pmos"):
+        form = f"agauss(0, sg13g2_hv_{device}_delvto_mm/sqrt(m*l*w*1e12)"
+        if form not in text:
+            raise KitError(f"{path}: sg13_hv_{device} does not draw delvto as {form}")
+
+
+def rppd_mismatch(path=None):
+    path, text = _model_text(path, "resistors_mod_mismatch.lib")
+    body = re.search(r"^\.subckt rppd .*?^\.ends rppd", text, re.M | re.S)
+    if body is None:
+        raise KitError(f"{path} has no rppd subcircuit")
+    text = body[0]
+    if not re.search(r"^\+sw_mman=1\s*$", text, re.M):
+        raise KitError(f"{path}: rppd has no mismatch switched on")
+    values = {name: _number(text, rf"^\+{name}=(\S+)", f"{path} rppd")
+              for name in ("smm_rsh", "smm_w", "smm_l", "xw")}
+    offset = _number(text, r"^\+weff=w\+(\S+)\s*$", f"{path} rppd")
+    return values["smm_rsh"], values["smm_w"], values["smm_l"], offset * 1e6 + values["xw"]
+
+
+def mismatch():
+    check_delvto_scaling()
+    rsh, width, length, growth = rppd_mismatch()
+    return Mismatch({device: mos_delvto_mm(device) for device in ("nmos", "pmos")},
+                    rsh, width, length, growth)

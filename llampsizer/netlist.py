@@ -63,7 +63,10 @@ def write_top(name="channel", out="netlist", blocks=("preamp", "shaper", "compar
 #  Bench decks for the project's own runs
 # ---------------------------------------------------------------------------
 
-def bench_deck(deck, subcircuits, corner, vdd):
+def bench_deck(deck, subcircuits, corner, vdd, seed=None):
+    # a seed draws one mismatch sample, as signoff does
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise ValueError(f"seed must be a whole number of at least 1, not {seed!r}")
     lines = deck.read_text().splitlines()
     if not lines:
         raise ValueError(f"{deck} is empty")
@@ -80,6 +83,8 @@ def bench_deck(deck, subcircuits, corner, vdd):
             control = False
         rendered.append(line)
 
-    head = [title, *kit.library_lines(corner), f".temp {corner.temp:g}",
-            f".include {Path(subcircuits).resolve()}"]
+    models = kit.library_lines(corner, mismatch=seed is not None)
+    if seed is not None:
+        models.append(f".option seed={seed}")
+    head = [title, *models, f".temp {corner.temp:g}", f".include {Path(subcircuits).resolve()}"]
     return "\n".join(head + rendered) + "\n"

@@ -31,6 +31,15 @@ TROUBLE = re.compile(r"\berror\b|\baborted\b|timestep too small|doAnalyses"
                      re.IGNORECASE)
 STEPPING = re.compile(r"^\s*Warning: (?:Dynamic |True )?gmin stepping failed\s*$"
                       r"|^\s*Warning: source stepping failed\s*$")
+# A singular matrix at the first iterations of an operating point, which the
+# next stepping method then solves, is ngspice's start from a poor guess (seen
+# on rppd chains and PSP gate nodes under mismatch). It spoils the run unless a
+# "stepping completed" note follows it, with nothing between but blank lines,
+# more such warnings and the stepping notes.
+SINGULAR  = re.compile(r"^\s*Warning: singular matrix:", re.IGNORECASE)
+STARTING  = re.compile(r"^\s*Note: Starting [\w ]*stepping\s*$", re.IGNORECASE)
+RECOVERED = re.compile(r"^\s*(?:Note:\s*)?(?:(?:Dynamic|True|spice3) gmin|Source) stepping "
+                       r"completed\s*$", re.IGNORECASE)
 SHOWN    = 5
 
 
@@ -84,7 +93,17 @@ def parse_log(text, expected):
     figures  = {}
     garbled  = []
     trouble  = []
+    unsettled = []
     for line in text.splitlines():
+        if SINGULAR.match(line):
+            unsettled.append(line.strip())
+            continue
+        if RECOVERED.match(line):
+            unsettled = []
+            continue
+        if unsettled and not (line.strip() == "" or STARTING.match(line) or STEPPING.match(line)):
+            trouble += [item for item in unsettled if item not in trouble]
+            unsettled = []
         match = FIGURE.match(line)
         if match and match["name"] in counts:
             name = match["name"]
@@ -97,6 +116,9 @@ def parse_log(text, expected):
             continue
         if TROUBLE.search(line) and not STEPPING.match(line) and line.strip() not in trouble:
             trouble.append(line.strip())
+    for line in unsettled:
+        if line not in trouble:
+            trouble.append(line)
 
     problems = [f"log says {line!r}" for line in trouble[:SHOWN]]
     if len(trouble) > SHOWN:

@@ -2,10 +2,11 @@
 #  predict.py : predicted channel figures against ngspice
 # ---------------------------------------------------------------------------
 
+import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from llampsizer import channel, equations, headroom, kit, netlist, ngspice
+from llampsizer import channel, equations, headroom, kit, netlist, ngspice, offset, sensitivity
 from llampsizer.equations import UM, PreampModel
 from llampsizer.tables import Table
 
@@ -107,6 +108,34 @@ def predicted_chain(table, preamp, shaper, corner, vdd):
 
 
 # ---------------------------------------------------------------------------
+#  Offset spread from the budget
+# ---------------------------------------------------------------------------
+
+# The offset bench holds the threshold common mode this far under the supply
+THRESHOLD_DROP = 0.3
+
+
+def resistor_values(blocks, corner):
+    ohms, contacts = {}, {}
+    for block in blocks:
+        for name, item in (block.res or {}).items():
+            if name in ohms:
+                raise ValueError(f"resistor {name} is in two blocks")
+            ohms[name] = kit.rppd_ohms(item.w, item.l, corner.res)
+            contacts[name] = kit.rppd_contact_ohms(item.w)
+    return ohms, contacts
+
+
+def predicted_offset(table, preamp, shaper, comparator, corner, vdd, coefficients):
+    ohms, contacts = resistor_values((shaper, comparator), corner)
+    _, v_out1 = stage1_levels(shaper_currents(shaper), ohms)
+    budget = equations.offset_budget(table, shaper, comparator, ohms, contacts, coefficients,
+                                     vdd, v_out1, vdd - THRESHOLD_DROP)
+    gain = predicted_chain(table, preamp, shaper, corner, vdd)["gain_mv_fc"]
+    return budget, budget.total_mv / gain
+
+
+# ---------------------------------------------------------------------------
 #  Shaper stages from the tables
 # ---------------------------------------------------------------------------
 
@@ -122,6 +151,11 @@ def shaper_currents(block):
     }
 
 
+def stage1_levels(amps, ohms):
+    v_s8 = amps["MR8"] * ohms["RR8"]
+    return v_s8, v_s8 * (1 + ohms["R3"] / ohms["R4"]) - amps["M8"] * ohms["R3"]
+
+
 def shaper_stages(table, block, corner, vdd):
     mos = {name: Device(table, item) for name, item in block.mos.items()}
     amps = shaper_currents(block)
@@ -129,9 +163,8 @@ def shaper_stages(table, block, corner, vdd):
     area = kit.cmim_area_cap(corner.cap)
 
     # stage-1 source and output from the replica bias, then the pair's sources
-    v_s8 = amps["MR8"] * ohms["RR8"]
+    v_s8, v_out1 = stage1_levels(amps, ohms)
     ratio = ohms["R3"] / ohms["R4"]
-    v_out1 = v_s8 * (1 + ratio) - amps["M8"] * ohms["R3"]
     v_s12 = 0.5
     for _ in range(PASSES):
         v_s12 = v_out1 - mos["M12"].at("vgs", amps["M12"], 0.6, v_s12)
@@ -152,7 +185,7 @@ def shaper_stages(table, block, corner, vdd):
     gmb12 = mos["M12"].per_width("gmb_w", *args12)
 
     # stage 2: degenerated pair, M13 side low-passed by RF and the MOS capacitor
-    transconductance = gm12 / (1 + (gm12 + gmb12) * ohms["RD"] / 2)
+    transconductance = gm12 / (1 + (gm12 + gmb12) * (ohms["RD1"] + ohms["RD2"]) / 2)
     cap_mos = block.mos["MCF"]
     c_filter = table.lookup("nmos", "cgg_w", cap_mos.l, 3.0, 0.2, 0.0) * cap_mos.w * UM
     c_load = (mos["M12"].per_width("cdb_w", *args12) + mos["M12"].per_width("cgd_w", *args12)
@@ -279,4 +312,103 @@ def report(rows):
             f"{row.predicted['gain_mv_fc']:5.1f} / {row.simulated['gain_mv_fc']:5.1f} {gain:6.1f}  "
             f"{row.predicted['chain_peaking_ns']:5.1f} / {row.simulated['chain_peaking_ns']:5.1f}"
             f"{flag}")
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+#  Offset spread: budget, sensitivity run and mismatch samples
+# ---------------------------------------------------------------------------
+
+@dataclass
+class OffsetRow:
+    corner:      str
+    vdd:         float
+    budget:      equations.OffsetBudget
+    predicted:   float          # fC rms
+    stepped:     sensitivity.Sensitivity
+    sampled:     float = None   # fC rms, when samples were run
+
+    @property
+    def ratio(self):
+        return self.predicted / self.stepped.spread_fc
+
+    @property
+    def error_pct(self):
+        return 100.0 * (self.ratio - 1.0)
+
+
+def sample_spread(values):
+    # sample sigma about the mean, the statistic of the offset_spread row
+    if len(values) < 2:
+        raise ValueError(f"a spread needs two samples or more, not {len(values)}")
+    return statistics.stdev(values)
+
+
+def sampled_offset(corners, netlist_path, bench, root, jobs, samples, supplies=SUPPLIES):
+    runs, keys = [], []
+    for corner in corners:
+        for vdd in supplies:
+            for seed in range(1, samples + 1):
+                deck = netlist.bench_deck(Path(bench), Path(netlist_path), corner, vdd, seed=seed)
+                runs.append(ngspice.Run(f"offset_{corner.name}_{vdd:g}_{seed}", deck,
+                                        ("trip_mv", "follower_gain")))
+                keys.append((corner.name, vdd))
+    values = {}
+    for key, result in zip(keys, ngspice.run_batch(runs, root, jobs, check=True)):
+        values.setdefault(key, []).append(offset.figures(result.folder, ngspice.LOG)["offset_fc"])
+    return {key: sample_spread(found) for key, found in values.items()}
+
+
+def compare_offset(tables="build/tables", sizes="design/channel.toml",
+                   root="build/runs/predict", jobs=1, limits=kit.LIMITS,
+                   bench="benches/offset.sp"):
+    corners = kit.load_corners(limits)
+    coefficients = kit.mismatch()
+    blocks = [channel.load(sizes, name) for name in ("preamp", "shaper", "comparator")]
+    runs = sensitivity.run(corners, SUPPLIES, Path(root) / "sensitivity", jobs, sizes, bench,
+                           sensitivity.steps(sizes, coefficients))
+    rows = []
+    for corner in corners:
+        table = Table.load(Path(tables) / f"{corner.name}.npz")
+        for vdd in SUPPLIES:
+            budget, spread = predicted_offset(table, *blocks, corner, vdd, coefficients)
+            rows.append(OffsetRow(corner.name, vdd, budget, spread, runs[(corner.name, vdd)]))
+    return rows
+
+
+def attach_samples(rows, samples, root="build/runs/predict", jobs=1, limits=kit.LIMITS,
+                   chain_path="netlist/channel.spice", bench="benches/offset.sp"):
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise ValueError(f"offset samples must be at least 2, not {samples!r}")
+    corners = {corner.name: corner for corner in kit.load_corners(limits)}
+    chosen = [corners[name] for name in dict.fromkeys(row.corner for row in rows)]
+    supplies = tuple(dict.fromkeys(row.vdd for row in rows))
+    spreads = sampled_offset(chosen, chain_path, bench, Path(root) / "samples", jobs, samples,
+                             supplies)
+    for row in rows:
+        row.sampled = spreads[(row.corner, row.vdd)]
+    return rows
+
+
+def offset_misses(rows, gate_pct=GATE_PCT):
+    return sorted((row for row in rows if abs(row.error_pct) > gate_pct),
+                  key=lambda row: -abs(row.error_pct))
+
+
+def report_offset(rows):
+    sampled = any(row.sampled is not None for row in rows)
+    lines = ["offset spread at the comparator input and referred to the charge; budget over "
+             "the predicted gain, sensitivity run over the AC gain",
+             f"{'corner':8s} {'vdd':>4s}  {'budget mV':>9s} {'sens mV':>8s}  "
+             f"{'gain mV/fC':>13s}  {'budget fC':>9s} {'sens fC':>8s} {'ratio':>6s}"
+             + (f" {'sampled fC':>10s}" if sampled else "")]
+    for row in rows:
+        run = row.stepped
+        flag = "  over the gate" if abs(row.error_pct) > GATE_PCT else ""
+        lines.append(
+            f"{row.corner:8s} {row.vdd:4.1f}  {row.budget.total_mv:9.2f} {run.total_mv:8.2f}  "
+            f"{row.budget.total_mv / row.predicted:5.1f} / {run.gain_mv_fc:5.1f}  "
+            f"{row.predicted:9.4f} {run.spread_fc:8.4f} {row.ratio:6.3f}"
+            + (f" {row.sampled:10.4f}" if row.sampled is not None else
+               f" {'':10s}" if sampled else "") + flag)
     return "\n".join(lines)

@@ -136,3 +136,51 @@ def test_bad_batches(tmp_path):
         ngspice.run_batch([ngspice.Run("a", RC), ngspice.Run("a", RC)], tmp_path, jobs=1)
     with pytest.raises(ValueError):
         ngspice.run_batch([ngspice.Run("a", RC)], tmp_path, jobs=0)
+
+
+# ---------------------------------------------------------------------------
+#  Singular matrix at the start of an operating point
+# ---------------------------------------------------------------------------
+# singular_recovered.out is the head of the log of one offset sample (tt,
+# 3.0 V, seed 28) in which ngspice met a singular matrix on the first guess and
+# dynamic gmin stepping then solved the operating point.
+
+RECOVERED = (CASES / "singular_recovered.out").read_text()
+
+
+def test_singular_matrix_solved_by_stepping_passes():
+    figures, problems = ngspice.parse_log(RECOVERED + "trip_mv = 0.5\n", ("trip_mv",))
+    assert problems == [] and figures == {"trip_mv": 0.5}
+    text = ("Warning: singular matrix:  check node x\n"
+            "Note: Starting dynamic gmin stepping\n"
+            "Warning: Dynamic gmin stepping failed\n"
+            "Note: Starting source stepping\n"
+            "Note: Source stepping completed\n"
+            "trip_mv = 0.5\n")
+    assert ngspice.parse_log(text, ("trip_mv",))[1] == []
+
+
+@pytest.mark.parametrize("text", [
+    # no stepping note at all
+    "Warning: singular matrix:  check node x\ntrip_mv = 0.5\n",
+    # stepping started but never completed
+    "Warning: singular matrix:  check node x\nNote: Starting dynamic gmin stepping\n"
+    "trip_mv = 0.5\n",
+    # another line between the warning and the completed note
+    "Warning: singular matrix:  check node x\nReference value : 1\n"
+    "Note: Dynamic gmin stepping completed\ntrip_mv = 0.5\n",
+    # the warning last in the log
+    "trip_mv = 0.5\nWarning: singular matrix:  check node x\n",
+])
+def test_singular_matrix_left_alone_fails(text):
+    problems = ngspice.parse_log(text, ("trip_mv",))[1]
+    assert problems == ["log says 'Warning: singular matrix:  check node x'"]
+
+
+def test_a_floating_node_fails(tmp_path):
+    # every stepping method fails on node c, and ngspice 45 then falls back to
+    # a transient operating point that prints a value; the run must fail
+    deck = (CASES / "floating.cir").read_text()
+    result = ngspice.run_batch([ngspice.Run("floating", deck, ("vc",))], tmp_path, jobs=1)[0]
+    assert not result.ok
+    assert "singular matrix" in result.reason

@@ -1,0 +1,295 @@
+==========
+Comparator
+==========
+
+1 Circuit
+=========
+
+The comparator follows section II.C of "Fast CMOS Transimpedance Amplifier and Comparator circuit for readout of silicon strip detectors at LHC experiments", ported to sg13_hv devices and drawn again. Its inputs INP and INN are the drains of M12 (CMP_P) and M13 (CMP_N), which sit between 1.09 V (ss_hot, 3.0 V) and 1.51 V (ff_cold, 3.3 V), so the input pair is PMOS, as section 4.4 of the plan asks. OUT rests low and rises while the M12 side is above the M13 side. The netlist is netlist/comparator.spice, generated from templates/comparator.spice.j2 and design/channel.toml.
+
+.. list-table:: Table 1. Stages
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Stage
+     - Devices
+     - Current
+   * - A
+     - PMOS pair M17 and M18, 8 um / 0.5 um (4 um2 each), in one well on their tail node SA; rppd loads RA1 and RA2 (60 kOhm) that return to the diode MK, which lifts A1 and A2 to about 1.15 V for stage B; PMOS swing limiter ML1 and ML2 across the loads
+     - 20 uA (MT17)
+   * - B
+     - PMOS pair M23 and M24, 6 um / 1 um, into the NMOS mirror M25 and M26, with RB (30 kOhm) across the mirror so that B1 swings about the diode voltage and never rests at a rail
+     - 20 uA (MT23)
+   * - C
+     - NMOS common source M27 with a current-source pull-up MT27, which limits the current switched
+     - 10 uA
+   * - output
+     - inverter MIP and MIN on VDDD, MIP in its own well on VDDD
+     - none at rest
+   * - bias
+     - IREF_CMP (5 uA) into MC0, MC1 and the PMOS diode MCP
+     - 10 uA
+
+The comparator draws 60 uA with its reference, the plan's budget line. `doc/probes/comparator_gain.py` sweeps the threshold of the whole channel and reads the stage gains round the trip point: stage A gains 5.2 at tt and 3.3 V (4.9 at ss_hot and 3.0 V), B1 moves 8.6 times the input and B2 853 times (756 at ss_hot), and the limiter holds stage A within plus or minus 0.98 V (0.87 V at ss_hot) for half a volt at the input. Stage A thus gains 14 dB, not the plan's 28 dB, and the second section about 44 dB before the inverter, not 70 dB: the higher gains cost either the offset or the speed below, and the total still switches OUT within a few tens of microvolts at DC.
+
+The limiter's PMOS devices sit in the pair's well on SA, so their threshold carries body effect and they conduct only once the loads are near 1 V apart. With all of the tail current in one 60 kOhm load the swing would reach 1.2 V, so the limiter bounds the last fifth of it. It does not act at the thresholds of the specification.
+
+2 Layout
+========
+
+The cell (llampsizer/layout/comparator.py) is 58.5 um wide and 36.8 um high. The NMOS row and the resistors sit on the substrate with ptap taps, the SA well (ML1, M17, M18, ML2) and the VDD well each have an ntap ring on their own body net, and the VDDD well holds MIP. Matched pairs (M17 and M18 between ML1 and ML2, M23 and M24, M25 and M26, RA1 and RA2) sit side by side with equal neighbours. Every port is labelled in the top cell. `signoff run` passes its drc, lvs (21 devices, 7 ports) and pex (161 fF of wiring).
+
+3 Offset
+========
+
+The offset at the comparator input is the spread of the trip point over mismatch samples, from benches/offset.sp. `doc/probes/offset_groups.py` runs that bench with the mismatch of only one group of devices switched on at a time (the kit's instance parameter mm_ok=0 switches it off on every other device) and prints each group's share. The groups add in quadrature to the whole within the scatter of 20 samples.
+
+.. list-table:: Table 2. Offset at the comparator input by groups of devices, tt, 3.3 V, in mV rms. Sampled: `doc/probes/offset_groups.py --samples 20` (seeds 1 to 20), run on 2026-12-23 on the design of commit 7466bc5. Budget and sensitivity run: `llampsizer.predict.predicted_offset` and `llampsizer.sensitivity.run`, same day and design.
+   :header-rows: 1
+
+   * - Group
+     - Sampled
+     - Budget
+     - Sensitivity run
+   * - comparator pair M17, M18
+     - 3.14
+     - 3.18
+     - 3.17
+   * - stage-A loads RA1, RA2 (the probe adds MK, ML1, ML2)
+     - 0.53
+     - 0.43
+     - 0.40
+   * - stage B, M23 to M26 and RB (the budget leaves RB out)
+     - 1.68
+     - 1.65
+     - 1.67
+   * - stage C M27, MT27 (the probe adds the tails, the bias and the inverter)
+     - 0.63
+     - 0.58
+     - 0.61
+   * - stage-2 pair M12, M13
+     - 1.37
+     - 1.48
+     - 1.50
+   * - stage-2 tails MT12, MT13
+     - 0.00
+     - not in the budget
+     - 0.00
+   * - R11, R12, RD1, RD2
+     - 2.67
+     - 2.21
+     - 2.11
+   * - threshold followers MFN, MFP
+     - 0.61
+     - 0.66
+     - 0.62
+   * - every device
+     - 4.61
+     - 4.57
+     - 4.52
+
+The sample sigma of 20 samples scatters by about 16 %, which covers the differences in the sampled column. In the budget, R11 and R12 give 0.69 mV and RD1 and RD2 2.10 mV: with the tails on the node between the halves of the degeneration, each half carries its side's current, and a mismatch of the halves unbalances stage 2 directly. A wider RD would lower that share; it was not done, because the row is met.
+
+The offset budget of the plan's section 4.5 is in llampsizer.equations: each device's threshold or resistance sigma, read from the kit's mismatch libraries, times its gain to the comparator input from the tables, added in quadrature and divided by the predicted chain gain. The sensitivity run (llampsizer.sensitivity) moves each MOS of the comparator and of shaper stage 2 by one threshold sigma (a gate source) and each rppd by one sigma of its length, one at a time in one deck with the offset bench's own sweep, and adds the shifts in quadrature. `llampsizer predict --offset-samples 40 --jobs 2` sets both beside the sampled spread of the offset bench (seeds 1 to 40, the seeds of the sign-off run, whose figures it repeats to the fourth digit). tests/test_offset_budget.py holds the budget within 20 % of the sensitivity run at every corner and supply.
+
+.. list-table:: Table 2a. Offset spread, budget against sensitivity run and samples, from `llampsizer predict --offset-samples 40 --jobs 2` on 2026-12-23 (design of commit 7466bc5)
+   :header-rows: 1
+
+   * - Corner
+     - Supply (V)
+     - Budget (mV)
+     - Sensitivity run (mV)
+     - Budget (fC)
+     - Sensitivity run (fC)
+     - Ratio
+     - 40 samples (fC)
+   * - tt
+     - 3.0
+     - 4.59
+     - 4.57
+     - 0.0681
+     - 0.0714
+     - 0.954
+     - 0.0731
+   * - tt
+     - 3.3
+     - 4.57
+     - 4.52
+     - 0.0678
+     - 0.0701
+     - 0.967
+     - 0.0727
+   * - ss_hot
+     - 3.0
+     - 4.71
+     - 4.65
+     - 0.0761
+     - 0.0786
+     - 0.967
+     - 0.0801
+   * - ss_hot
+     - 3.3
+     - 4.69
+     - 4.65
+     - 0.0755
+     - 0.0775
+     - 0.975
+     - 0.0787
+   * - ff_cold
+     - 3.0
+     - 4.46
+     - 4.43
+     - 0.0591
+     - 0.0632
+     - 0.935
+     - 0.0664
+   * - ff_cold
+     - 3.3
+     - 4.46
+     - 4.44
+     - 0.0590
+     - 0.0629
+     - 0.937
+     - 0.0662
+   * - sf
+     - 3.0
+     - 4.57
+     - 4.52
+     - 0.0680
+     - 0.0710
+     - 0.958
+     - 0.0738
+   * - sf
+     - 3.3
+     - 4.55
+     - 4.48
+     - 0.0676
+     - 0.0698
+     - 0.969
+     - 0.0734
+   * - fs
+     - 3.0
+     - 4.61
+     - 4.58
+     - 0.0682
+     - 0.0711
+     - 0.960
+     - 0.0724
+   * - fs
+     - 3.3
+     - 4.60
+     - 4.55
+     - 0.0680
+     - 0.0701
+     - 0.969
+     - 0.0722
+
+The budget reads 2.5 % to 6.5 % under the sensitivity run, most of it from the predicted gain, which is 3.5 % to 7.5 % over the AC gain; at the comparator input the two agree within 2 %. The samples read 1.8 % to 5.2 % over the sensitivity run, within the 11 % scatter of a 40-sample sigma.
+
+The first comparator of this work, with the smallest stage B and stage C devices, had 9.5 mV rms from those stages alone (section 4, attempt 5), because stage A's gain near 2 divided them too little. The stage-B devices were made larger and stage A's gain raised with resistive loads. The tails of the shaper's stage 2 sat on the sources of M12 and M13 and gave 1.3 mV rms; they now share one node between the two halves of the degeneration (doc/shaper.rst), and their share falls to the scatter of the probe.
+
+4 Delay, and the attempts at the 3 ns line
+==========================================
+
+The first design review gives the comparator 3 ns of the walk budget at 8 mV of peak overdrive at ss_hot and 3.0 V (R8). benches/cmpdelay.sp sets the threshold so that a 1 fC pulse peaks 8 mV above the comparator's static trip level and times from the input crossing that level to OUT at half VDDD. The row comparator_delay holds it at 3 ns or less and is not met.
+
+The overdrive of such a pulse grows slowly: the shaper's pulse crosses a level 8 mV under its peak about 12 ns before the peak, so the overdrive is about 1.3 mV/ns at first and 3.5 mV after 3 ns. A comparator that answers within 3 ns must amplify about 2 mV to a logic swing in one or two nanoseconds. The HV devices are slow at the currents of the budget: the tables give a transit frequency of 0.53 GHz for an sg13_hv_pmos of 0.5 um at gm/ID 12 at ss_hot, and 0.13 GHz at 1 um. The pair's area is fixed by the offset budget, and each later stage must be large enough that its mismatch, divided by the gain ahead of it, stays small, which adds gate capacitance to the nodes that set the speed.
+
+.. list-table:: Table 3. Attempts, at tt and ss_hot at 3.0 V on the schematic
+   :header-rows: 1
+   :widths: 6 44 25 25
+
+   * - No.
+     - Comparator
+     - Delay of a 1.2 fC pulse at a 70 mV threshold (tt / ss_hot)
+     - cmp_delay_ns at 8 mV (tt / ss_hot), and offset
+   * - 1
+     - pair 4 um / 1 um on 60 kOhm rppd loads to ground, stage B at 10 uA
+     - 9.9 ns / 12.5 ns
+     - not measured; a 1 fC pulse 7.4 mV over the threshold did not fire
+   * - 2
+     - pair 8 um / 0.5 um, stage B at 20 uA with devices of 0.4 um to 0.5 um
+     - 4.8 ns / 5.7 ns
+     - not measured
+   * - 3
+     - stage A on NMOS diode loads with current sinks
+     - 4.4 ns / 5.2 ns
+     - not measured
+   * - 4
+     - RB across the stage-B mirror
+     - 4.1 ns / 4.7 ns
+     - not measured
+   * - 5
+     - larger stage-A loads, pair and limiter in the SA well (commit f4a62da)
+     - 3.9 ns / 4.5 ns
+     - 5.6 ns / 6.1 ns; 11 mV rms at the comparator input, 0.17 fC, over the offset row
+   * - 6
+     - attempt 5 with every comparator current doubled (0.2 mW more)
+     - not measured
+     - 5.0 ns / 5.5 ns; offset as attempt 5
+   * - 7
+     - as committed: stage A on rppd loads to MK, stage-B and stage-C devices sized for the offset budget
+     - 6.4 ns / 8.0 ns
+     - see table 4
+
+The third column comes from a scratch deck that is not kept: a 1.2 fC pulse into the channel with 70 mV at the pins, timed from the comparator input crossing zero to OUT at 1.5 V. The fourth comes from benches/cmpdelay.sp. The sizes of attempts 1 to 4 and 6 were scratch edits of design/channel.toml that are not kept; attempts 5 and 7 are committed. Doubling the current bought 0.5 ns, and the devices that keep the offset under the row cost about 4 ns. The row stays in signoff/pending as out of reach with its figure, and the walk row, which the delay serves, holds with 4 ns or more to spare (table 4).
+
+5 Benches
+=========
+
+benches/offset.sp runs one mismatch sample: a .dc sweep of the threshold VTH_P minus VTH_N at zero charge, from -40 mV to 40 mV in 0.2 mV steps, gives the trip point at the pins and the follower gain A_f; an AC sweep from IN to the comparator input, 0.25 MHz to 500 MHz in 0.25 MHz steps, gives the transfer function. The post script (`python -m llampsizer.offset`) takes the inverse Fourier transform of that function times the spectrum of the bench's 1 ns charge pulse, reads the pulse peak as the gain of the same sample, and prints offset_fc = -A_f trip / gain, the charge at which the channel fires with zero threshold at its pins. At tt and 3.3 V on one core, one run takes 0.6 s of ngspice and 0.2 s of the post script on the schematic, and 5.0 s of ngspice on the three extracted cells joined by the channel netlist, against the plan's 3 s (timing notes, section 3). The runner accepts a singular matrix at the first guess of an operating point only when a stepping method then completes it; 8 of the 400 samples of `llampsizer predict --offset-samples 40` met one on the gate of M13, and the joined extracted cells meet one in every run.
+
+benches/timewalk.sp searches, by bisection over 11 halvings, the highest threshold at the pins at which a 1 fC pulse still fires, then times OUT for 1.2 fC and 10 fC at that threshold from the start of the charge. It prints walk_ns, and rising_on_hit, quiet_at_zero and fires_at_3p5 at the same threshold. A search whose ends do not bracket the threshold, a pulse whose edge is not found, or a negative walk prints no figure, and the run fails.
+
+tests/test_comparator.py compares, at tt and 3.3 V: the bench's trip point, follower gain and offset with a hand calculation from the bench's own written sweep; a planted 2 mV source in series with INP, which must move the offset by -2 mV over the gain; the AC pulse gain with the transient gain of benches/response.sp, within 2 %; and the walk bench's threshold with a bisection on the charge at that threshold, which must find 1 fC within 0.02 fC (a bench that applied the 1 fC amplitude at the pins would find about 0.83 fC).
+
+.. list-table:: Table 4. Offset spread and time walk of the sign-off run, on the schematic: `make test` (pytest, then `signoff run signoff/channel.toml`) under `taskset -c 0,1` on 2026-12-23, on the design of commit 7466bc5
+   :header-rows: 1
+
+   * - Corner
+     - Supply (V)
+     - offset_spread (fC rms, 40 samples; at most 0.1)
+     - time_walk (ns; at most 16)
+   * - tt
+     - 3.0
+     - 0.0731
+     - 10.43
+   * - tt
+     - 3.3
+     - 0.0727
+     - 10.36
+   * - ss_hot
+     - 3.0
+     - 0.0801
+     - 11.58
+   * - ss_hot
+     - 3.3
+     - 0.0787
+     - 11.44
+   * - ff_cold
+     - 3.0
+     - 0.0664
+     - 9.11
+   * - ff_cold
+     - 3.3
+     - 0.0662
+     - 9.02
+   * - sf
+     - 3.0
+     - 0.0738
+     - 10.43
+   * - sf
+     - 3.3
+     - 0.0734
+     - 10.36
+   * - fs
+     - 3.0
+     - 0.0724
+     - 10.43
+   * - fs
+     - 3.3
+     - 0.0722
+     - 10.36
+
+The same run measured OUT resting low and rising on a hit (out_polarity), no firing without charge (quiet_at_zero) and a firing at 3.5 fC (fires_at_3p5) at the searched 1 fC threshold at all ten corners and supplies, and cmp_delay_ns of 10.06 ns at ss_hot and 3.0 V (comparator_delay, at most 3, not met; section 4). The quarter-area fault was caught at all ten: the rebuilt copy read 0.103 fC rms (the least of the ten; the report names only the worst) to 0.126 fC rms (ss_hot, 3.0 V). The worst offset spread is at ss_hot and 3.0 V, where the gain is lowest (59.5 mV/fC), and the worst walk at ss_hot and 3.0 V, 4.4 ns under the row.
+
