@@ -87,3 +87,24 @@ The channel is not laid out yet. To see what its extracted netlist will cost, th
 About 2.3 s of each run on the extracted cells (the first row of the extracted cells less the last) is the cost of their operating points: the extracted rppd segments start ngspice on a singular matrix (at a node between two segments of RA2), and dynamic gmin stepping then solves it. A shunt of 1 TOhm on every node avoids the stepping and brings the run to 2.6 s, but it moves the trip point by 0.05 mV at the pins, which is 1 % of the offset sigma; it is not in the committed bench. At 5.0 s, 800 offset runs on the extracted channel would take about 33 minutes of the two cores, most of the 40-minute budget, so the cost of the first operating point is an open item of the channel's layout (signoff/pending, cell:channel).
 
 Each [[fault]] entry copies the project with its .venv (about 400 MB) and build/tables (about 80 MB), which costs a few seconds per fault.
+
+4 CI on a clean clone
+=====================
+
+.ci/run on a clean clone of commit 9c0f980, with a copy of the shared folder beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-23 ended green (SIGNOFF OPEN):
+
+.. list-table:: Table 4. Stages of .ci/run on two cores
+   :header-rows: 1
+
+   * - Stage
+     - Wall time
+   * - install (virtual environment and Python packages)
+     - 17 s
+   * - build (tables, netlists, layout)
+     - 16 s
+   * - test: pytest, 196 tests
+     - 120 s
+   * - test: `signoff run signoff/channel.toml` (spec 285 s, faults 466 s, overlapping)
+     - 751 s
+   * - whole
+     - about 15 minutes, against the plan's 60
