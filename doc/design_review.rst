@@ -85,7 +85,7 @@ A second reading of the plan and the specification gave the four cases below. S4
    * - S4
      - The yield row needs a verdict for each sample, but the offset limit is a spread over 40 samples, so a per-sample test of the offset either fails about 5 of 40 good samples or leaves the offset out.
      - Each yield sample passes on the other five binding rows. Yield counts as met only while the offset spread over the same 40 seeds at tt and 3.0 V is at most 0.1 fC, which the locked offset_spread row already runs.
-     - Step 7, channel:spec:yield_3v0.
+     - Step 7. It stands in signoff/pending as bench:yield, a 'tool:' row, because the sign-off command refuses a pending row on a stretch row that no bench measures yet.
 
 The run of doc/probes/loop_peaking.py below breaks the preamplifier loop at the gate of M1, with the gate capacitance replicated on IN, and lowers the margin by adding capacitance at the drain of M1. The closed-loop transimpedance at OUT shows no peak above its low-frequency value at any margin, while the response divided by the feedback roll-off rises with falling margin. Its resolution is poor near 45 degrees, so the loop-gain bench must calibrate the corrected peaking against the probe rather than read a margin from a second-order formula. The margins are this estimate's only, and the Tian probe of the loop-gain bench is still to be compared with them.
 
