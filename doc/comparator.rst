@@ -184,7 +184,7 @@ The offset budget of the plan's section 4.5 is in llampsizer.equations: each dev
      - 0.969
      - 0.0722
 
-The budget reads 2.5 % to 6.5 % under the sensitivity run, most of it from the predicted gain, which is 3.5 % to 7.5 % over the AC gain; at the comparator input the two agree within 2 %. The samples read 1.8 % to 5.2 % over the sensitivity run, within the 11 % scatter of a 40-sample sigma.
+Table 2a was made before the budget took the width growth of an rppd from the kit's model file (0.012 um, where a value typed into llampsizer.kit had 0.006 um); with it, the budget in fC moves by at most 0.3 % at every corner and supply, and the sensitivity run and samples, which are ngspice runs, do not change. The budget reads 2.5 % to 6.5 % under the sensitivity run, most of it from the predicted gain, which is 3.5 % to 7.5 % over the AC gain; at the comparator input the two agree within 2 %. The samples read 1.8 % to 5.2 % over the sensitivity run, within the 11 % scatter of a 40-sample sigma.
 
 The first comparator of this work, with the smallest stage B and stage C devices, had 9.5 mV rms from those stages alone (section 4, attempt 5), because stage A's gain near 2 divided them too little. The stage-B devices were made larger and stage A's gain raised with resistive loads. The tails of the shaper's stage 2 sat on the sources of M12 and M13 and gave 1.3 mV rms; they now share one node between the two halves of the degeneration (doc/shaper.rst), and their share falls to the scatter of the probe.
 

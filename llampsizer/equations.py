@@ -32,6 +32,20 @@ def kelvin(temp_c):
 #  Devices
 # ---------------------------------------------------------------------------
 
+class Device:
+    """One transistor of design/channel.toml read from the tables at its current density."""
+
+    def __init__(self, table, mos):
+        self.table, self.mos = table, mos
+
+    def at(self, quantity, current, vds, vsb=0.0):
+        id_w = current / (self.mos.w * UM)
+        return self.table.at_density(self.mos.type, quantity, self.mos.l, id_w, vds, vsb)
+
+    def per_width(self, quantity, current, vds, vsb=0.0):
+        return self.at(quantity, current, vds, vsb) * self.mos.w * UM
+
+
 def gm_from_current(table, device, l, current, width, vds, vsb=0.0):
     gm_id = table.at_density(device, "gm_id", l, current / (width * UM), vds, vsb)
     return gm_id * current
@@ -354,11 +368,11 @@ def offset_coefficients(point):
 
 
 def _point(table, mos, current, vds, vsb=0.0):
-    def get(quantity):
-        return table.at_density(mos.type, quantity, mos.l, current / (mos.w * UM), vds, vsb)
-    width = mos.w * UM
-    return {"vgs": get("vgs"), "gm": get("gm_id") * current, "gmb": get("gmb_w") * width,
-            "gds": get("gds_w") * width}
+    device = Device(table, mos)
+    return {"vgs": device.at("vgs", current, vds, vsb),
+            "gm": device.at("gm_id", current, vds, vsb) * current,
+            "gmb": device.per_width("gmb_w", current, vds, vsb),
+            "gds": device.per_width("gds_w", current, vds, vsb)}
 
 
 def offset_point(table, shaper, comparator, ohms, vdd, v_gate, v_threshold):

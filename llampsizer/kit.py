@@ -7,6 +7,7 @@ import os
 import re
 import tomllib
 from dataclasses import dataclass
+from functools import cache
 from pathlib import Path
 
 KIT       = "ihp-sg13g2"
@@ -134,83 +135,94 @@ def library_lines(corner, mismatch=False):
 
 
 # ---------------------------------------------------------------------------
+#  Values read from the kit's model files
+# ---------------------------------------------------------------------------
+
+def _corner_param(library, section, name):
+    """The text of one .param of one section of a corner library."""
+    path = ngspice_folder() / "models" / library
+    if not path.is_file():
+        raise KitError(f"{path} is missing")
+    found = re.search(rf"^\.LIB {section}\s*$(.*?)^\.ENDL", path.read_text(), re.M | re.S | re.I)
+    if found is None:
+        raise KitError(f"{path} has no section {section}")
+    value = re.search(rf"^\s*\.param\s+{name}\s*=\s*(\S+)\s*$", found[1], re.M)
+    if value is None:
+        raise KitError(f"{path}: no {name} in {section}")
+    return path, value[1]
+
+
+def _rppd_subcircuit(path):
+    """The rppd subcircuit of a resistor model file, as text."""
+    body = re.search(r"^\.subckt rppd .*?^\.ends rppd", path.read_text(errors="replace"),
+                     re.M | re.S)
+    if body is None:
+        raise KitError(f"{path} has no rppd subcircuit")
+    return body[0]
+
+
+def _rppd_growth(text, where):
+    # the subcircuit widens w to weff, and r3_cmc widens weff again by xw
+    offset = _number(text, r"^\+weff=w\+(\S+)\s*$", where)
+    return offset * 1e6 + _number(text, r"^\+xw=(\S+)", where)
+
+
+# ---------------------------------------------------------------------------
 #  MIM capacitance
 # ---------------------------------------------------------------------------
 
 def cmim_area_cap(grade):
     if grade not in GRADES:
         raise KitError(f"unknown cap grade {grade!r}")
-    path = ngspice_folder() / "models" / "cornerCAP.lib"
-    if not path.is_file():
-        raise KitError(f"{path} is missing")
-    section = re.search(rf"^\.LIB cap_{grade}\s*$(.*?)^\.ENDL", path.read_text(),
-                        re.M | re.S | re.I)
-    if section is None:
-        raise KitError(f"{path} has no section cap_{grade}")
-    value = re.search(r"^\.param\s+cap_carea\s*=\s*(\S+)\s*$", section[1], re.M)
-    if value is None:
-        raise KitError(f"{path}: no cap_carea in cap_{grade}")
-    factors = value[1].split("*")
+    path, value = _corner_param("cornerCAP.lib", f"cap_{grade}", "cap_carea")
     # cap_cmim scales w and l by 1e6, so cap_carea is in F per um2
     try:
-        return math.prod(float(factor) for factor in factors)
+        return math.prod(float(factor) for factor in value.split("*"))
     except ValueError:
-        raise KitError(f"{path}: cap_carea {value[1]!r} is not a plain product") from None
+        raise KitError(f"{path}: cap_carea {value!r} is not a plain product") from None
 
 
 # ---------------------------------------------------------------------------
 #  rppd resistance
 # ---------------------------------------------------------------------------
 
-RPPD_WIDTH_GROWTH = 0.006   # um, the model's weff = w + xw
-RPPD_CONTACT      = 35e-6   # ohm m, rzspec of each end
-
-
 def rppd_sheet(grade):
     if grade not in GRADES:
         raise KitError(f"unknown res grade {grade!r}")
-    path = ngspice_folder() / "models" / "cornerRES.lib"
-    if not path.is_file():
-        raise KitError(f"{path} is missing")
-    section = re.search(rf"^\.LIB res_{grade}\s*$(.*?)^\.ENDL", path.read_text(),
-                        re.M | re.S | re.I)
-    if section is None:
-        raise KitError(f"{path} has no section res_{grade}")
-    value = re.search(r"^\s*\.param\s+rsh_rppd\s*=\s*(\S+)\s*$", section[1], re.M)
-    if value is None:
-        raise KitError(f"{path}: no rsh_rppd in res_{grade}")
-    return float(value[1])
+    path, value = _corner_param("cornerRES.lib", f"res_{grade}", "rsh_rppd")
+    try:
+        return float(value)
+    except ValueError:
+        raise KitError(f"{path}: rsh_rppd {value!r} is not a number") from None
 
 
-def rppd_contact_ohms(w):
-    return 2 * RPPD_CONTACT / (w * 1e-6)
-
-
-def rppd_ohms(w, l, grade="typ"):
-    return rppd_sheet(grade) * l / (w + RPPD_WIDTH_GROWTH) + rppd_contact_ohms(w)
-
-
-def rppd_model():
-    path = ngspice_folder() / "models" / "resistors_mod.lib"
-    if not path.is_file():
-        raise KitError(f"{path} is missing")
-    body = re.search(r"^\.subckt rppd .*?^\.ends rppd", path.read_text(), re.M | re.S)
-    if body is None:
-        raise KitError(f"{path} has no rppd subcircuit")
-    values = {}
-    for name in ("lhead", "cax", "cpx"):
-        found = re.search(rf"^\+{name}=(\S+)\s*$", body[0], re.M)
-        if found is None:
-            raise KitError(f"{path}: rppd has no {name}")
-        values[name] = float(found[1])
+@cache
+def rppd_model(path=None):
+    """Head length, end capacitances, contact resistance (ohm m at each end) and
+    width growth (um) of the rppd subcircuit."""
+    path, _ = _model_text(path, "resistors_mod.lib")
+    text = _rppd_subcircuit(path)
+    where = f"{path} rppd"
+    values = {name: _number(text, rf"^\+{name}=(\S+)\s*$", where)
+              for name in ("lhead", "cax", "cpx", "rzspec")}
+    values["growth"] = _rppd_growth(text, where)
     return values
 
 
+def rppd_contact_ohms(w):
+    return 2 * rppd_model()["rzspec"] / (w * 1e-6)
+
+
+def rppd_ohms(w, l, grade="typ"):
+    return rppd_sheet(grade) * l / (w + rppd_model()["growth"]) + rppd_contact_ohms(w)
+
+
 def rppd_end_cap(w, l):
-    # body capacitance that the model puts at each end, w and l in um
+    # body capacitance that the model puts at each end, w and l in um; the
+    # subcircuit takes the area from the drawn width
     model = rppd_model()
     length = l + model["lhead"] * 1e6
-    area = 0.5 * length * (w + RPPD_WIDTH_GROWTH)
+    area = 0.5 * length * w
     return model["cax"] * area + model["cpx"] * (length + w)
 
 
@@ -268,17 +280,14 @@ def check_delvto_scaling(path=None):
 
 
 def rppd_mismatch(path=None):
-    path, text = _model_text(path, "resistors_mod_mismatch.lib")
-    body = re.search(r"^\.subckt rppd .*?^\.ends rppd", text, re.M | re.S)
-    if body is None:
-        raise KitError(f"{path} has no rppd subcircuit")
-    text = body[0]
+    path, _ = _model_text(path, "resistors_mod_mismatch.lib")
+    text = _rppd_subcircuit(path)
     if not re.search(r"^\+sw_mman=1\s*$", text, re.M):
         raise KitError(f"{path}: rppd has no mismatch switched on")
     values = {name: _number(text, rf"^\+{name}=(\S+)", f"{path} rppd")
-              for name in ("smm_rsh", "smm_w", "smm_l", "xw")}
-    offset = _number(text, r"^\+weff=w\+(\S+)\s*$", f"{path} rppd")
-    return values["smm_rsh"], values["smm_w"], values["smm_l"], offset * 1e6 + values["xw"]
+              for name in ("smm_rsh", "smm_w", "smm_l")}
+    return (values["smm_rsh"], values["smm_w"], values["smm_l"],
+            _rppd_growth(text, f"{path} rppd"))
 
 
 def mismatch():

@@ -16,11 +16,12 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from llampsizer import ngspice
 
 # The bench's charge: a 1 ns trapezoid with 0.1 ns edges, as in the transient
 # benches (pulse 0.1n rise, 0.9n top, 0.1n fall carries the charge of 1.0 ns)
@@ -34,7 +35,6 @@ SPAN_S   = 400e-9
 COARSE_S = 0.5e-9
 FINE_S   = 0.02e-9
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 AC_FILE = "offset_ac.txt"
 
 
@@ -76,27 +76,15 @@ def read_ac(path, least=100):
 
 
 def read_figures(path, names):
-    """Each named figure from the 'name = value' lines of a log, printed exactly once."""
+    """Each named figure from the 'name = value' lines of a log, read as the
+    runner reads its own logs: printed exactly once, a plain finite number, and
+    no error or abort message in the log."""
     path = Path(path)
     if not path.is_file():
         raise OffsetError(f"{path}: no log")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise OffsetError(f"{path}: {name} printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise OffsetError(f"{path}: {name} is not a number: {value}") from None
-        if not math.isfinite(found[name]):
-            raise OffsetError(f"{path}: {name} is not finite")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise OffsetError(f"{path}: {', '.join(missing)} not printed")
+    found, problems = ngspice.parse_log(path.read_text(errors="replace"), names)
+    if problems:
+        raise OffsetError(f"{path}: {'; '.join(problems)}")
     return found
 
 

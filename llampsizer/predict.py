@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from llampsizer import channel, equations, headroom, kit, netlist, ngspice, offset, sensitivity
-from llampsizer.equations import UM, PreampModel
+from llampsizer.equations import UM, Device, PreampModel
 from llampsizer.tables import Table
 
 SUPPLIES   = (3.0, 3.3)
@@ -19,18 +19,6 @@ PASSES     = 12
 # ---------------------------------------------------------------------------
 #  Operating point from the tables
 # ---------------------------------------------------------------------------
-
-class Device:
-    def __init__(self, table, mos):
-        self.table, self.mos = table, mos
-
-    def at(self, quantity, current, vds, vsb=0.0):
-        id_w = current / (self.mos.w * UM)
-        return self.table.at_density(self.mos.type, quantity, self.mos.l, id_w, vds, vsb)
-
-    def per_width(self, quantity, current, vds, vsb=0.0):
-        return self.at(quantity, current, vds, vsb) * self.mos.w * UM
-
 
 def preamp_point(table, block, vdd):
     mos = {name: Device(table, item) for name, item in block.mos.items()}

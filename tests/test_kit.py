@@ -141,12 +141,28 @@ def test_cmim_capacitance_per_grade():
 # ---------------------------------------------------------------------------
 
 def test_rppd_resistance_by_hand():
-    # 260 ohm/sq over 0.506 um for 0.5 um, and 35e-6 ohm m / 0.5 um = 70 ohm
-    # at each end: 257 + 140 = 397 ohm, as the PCell gives for 0.5 x 0.5
-    assert kit.rppd_ohms(0.5, 0.5) == pytest.approx(397.0, abs=0.5)
+    # 260 ohm/sq over 0.5 + 0.006 + 0.006 um (weff, then r3_cmc's xw), and
+    # 35e-6 ohm m / 0.5 um = 70 ohm at each end: 253.9 + 140 = 393.9 ohm
+    assert kit.rppd_ohms(0.5, 0.5) == pytest.approx(393.9, abs=0.1)
+    assert kit.rppd_model()["growth"] == pytest.approx(0.012)
     assert kit.rppd_ohms(0.5, 0.5, "wcs") > kit.rppd_ohms(0.5, 0.5) > kit.rppd_ohms(0.5, 0.5, "bcs")
     with pytest.raises(kit.KitError):
         kit.rppd_sheet("nominal")
+
+
+def test_rppd_resistance_against_ngspice(tmp_path):
+    # a narrow and a wide resistor, where the width growth weighs 2.4 % and 0.6 %
+    from llampsizer import ngspice
+    sizes = {"narrow": (0.5, 115.0), "wide": (2.0, 19.05)}
+    lines = ["rppd resistance", ".lib cornerRES.lib res_typ"]
+    for tag, (w, l) in sizes.items():
+        lines += [f"V{tag} {tag} 0 1", f"X{tag} {tag} 0 0 rppd w={w:g}u l={l:g}u"]
+    lines += [".control", "op"] + [f'echo "{tag} = $&i(v{tag})"' for tag in sizes]
+    lines += [".endc", ".end", ""]
+    result = ngspice.run_batch([ngspice.Run("rppd", "\n".join(lines), tuple(sizes))],
+                               tmp_path, 1)[0].check()
+    for tag, (w, l) in sizes.items():
+        assert kit.rppd_ohms(w, l) == pytest.approx(-1 / result.figures[tag], rel=1e-3), tag
 
 
 def test_rppd_body_capacitance_against_ngspice(tmp_path):
@@ -158,3 +174,12 @@ def test_rppd_body_capacitance_against_ngspice(tmp_path):
         'echo "body = $&body"', ".endc", ".end", ""])
     result = ngspice.run_batch([ngspice.Run("body", deck, ("body",))], tmp_path, 1)[0].check()
     assert 2 * kit.rppd_end_cap(0.5, 486.3) == pytest.approx(result.figures["body"], rel=0.02)
+
+
+def test_rppd_model_refuses_a_short_or_missing_file():
+    # the mismatch test case holds weff and xw but no head length or capacitances
+    cases = Path("tests/cases/offset_budget")
+    with pytest.raises(kit.KitError, match="lhead"):
+        kit.rppd_model(cases / "rppd_garbled.lib")
+    with pytest.raises(kit.KitError, match="missing"):
+        kit.rppd_model(cases / "no_such.lib")

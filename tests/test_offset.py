@@ -126,7 +126,8 @@ def test_read_figures(tmp_path):
 @pytest.mark.parametrize("text", ["trip_mv = 1.5\n",
                                   "trip_mv = 1.5\ntrip_mv = 1.6\nfollower_gain = 0.8\n",
                                   "trip_mv = 1.5x\nfollower_gain = 0.8\n",
-                                  "trip_mv = nan\nfollower_gain = 0.8\n"])
+                                  "trip_mv = nan\nfollower_gain = 0.8\n",
+                                  "trip_mv = 1.5\nfollower_gain = 0.8\nsimulation(s) aborted\n"])
 def test_bad_logs_fail(tmp_path, text):
     log = tmp_path / "run.log"
     log.write_text(text)

@@ -5,7 +5,7 @@
 import klayout.db as db
 
 from llampsizer.layout import circuit as schematic
-from llampsizer.layout.devices import Device, Row, substrate_row, well_row
+from llampsizer.layout.devices import Device, Row, device_nets, ordered, substrate_row, unique, well_row
 from llampsizer.layout.draw import Canvas, Channel, LayoutError, Router, Terminal, around
 from llampsizer.layout.resistors import Resistor, ResistorRow
 
@@ -32,19 +32,6 @@ BAND_STEP     = 0.5
 BAND_LIMIT    = 80.0
 
 
-def _ordered(items, order):
-    rank = {name: number for number, name in enumerate(order)}
-    return sorted(items, key=lambda item: rank.get(item.name, len(order)))
-
-
-def _unique(nets):
-    found = []
-    for net in nets:
-        if net not in found:
-            found.append(net)
-    return found
-
-
 def _spill(device):
     """Thick oxide of the first device beyond the left end of its row."""
     oxide = min(box.left for box in device.oxide)
@@ -63,15 +50,15 @@ class Comparator:
         self.ground = bodies.pop()
 
         # one well for each PMOS body net
-        pmos = _ordered([mos for mos in circuit.mos if mos.kind == "pmos"], PMOS_ORDER)
-        self.bodies = _unique(mos.nets["b"] for mos in pmos)
+        pmos = ordered([mos for mos in circuit.mos if mos.kind == "pmos"], PMOS_ORDER)
+        self.bodies = unique(mos.nets["b"] for mos in pmos)
         self.groups = {net: [mos for mos in pmos if mos.nets["b"] == net] for net in self.bodies}
         if self.ground in self.groups:
             raise LayoutError(f"a PMOS body is on the ground {self.ground}")
 
         # matched pairs side by side
-        rows = [[mos.name for mos in _ordered([mos for mos in circuit.mos if mos.kind == "nmos"], NMOS_ORDER)],
-                [res.name for res in _ordered(circuit.res, RESISTOR_ORDER)]]
+        rows = [[mos.name for mos in ordered([mos for mos in circuit.mos if mos.kind == "nmos"], NMOS_ORDER)],
+                [res.name for res in ordered(circuit.res, RESISTOR_ORDER)]]
         rows += [[mos.name for mos in group] for group in self.groups.values()]
         for pair in MATCHED:
             first, second = pair
@@ -113,22 +100,13 @@ class Comparator:
                     spaced.update(names[at: at + 3])
         return Row([Device(self.canvas, spec, supply, spaced=spec.name in spaced) for spec in specs])
 
-    def _device_nets(self, devices, rail):
-        nets = []
-        for device in devices:
-            spec = device.spec
-            nets += [spec.nets["g"]] + ([] if device.tied else [spec.nets["d"]])
-            if spec.nets["s"] != rail:
-                nets.append(spec.nets["s"])
-        return nets
-
     def _channels(self):
         """A over the NMOS row, the resistors and the wells beside them, B over the other wells."""
         circuit = self.circuit
-        main  = self._device_nets(self.lower.devices, self.ground)
+        main  = device_nets(self.lower.devices, self.ground)
         main += [net for res in circuit.res for net in (res.plus, res.minus)]
-        main += [net for net, row in self.beside for net in self._device_nets(row.devices, net)]
-        upper = [net for net, row in self.wells for net in self._device_nets(row.devices, net)]
+        main += [net for net, row in self.beside for net in device_nets(row.devices, net)]
+        upper = [net for net, row in self.wells for net in device_nets(row.devices, net)]
 
         # body nets that devices reach
         used = set(main) | set(upper)
@@ -197,7 +175,7 @@ class Comparator:
 
     def _place(self):
         canvas, rules, circuit = self.canvas, self.rules, self.circuit
-        nmos = _ordered([mos for mos in circuit.mos if mos.kind == "nmos"], NMOS_ORDER)
+        nmos = ordered([mos for mos in circuit.mos if mos.kind == "nmos"], NMOS_ORDER)
         self.lower = self._row(nmos, self.ground)
         wells = [(net, self._row(self.groups[net], net)) for net in self.bodies]
         self.rings = []
@@ -212,7 +190,7 @@ class Comparator:
         # resistors beside it, heads up under channel A
         top, left = oxide.top, oxide.left - rules.psd_over
         band = self._band(max(top - floor, RESISTOR_BAND))
-        specs = _ordered(circuit.res, RESISTOR_ORDER)
+        specs = ordered(circuit.res, RESISTOR_ORDER)
         self.resistors = ResistorRow([Resistor(canvas, res, band, facing="up") for res in specs])
         self.resistors.place(canvas, oxide.right + BLOCK_GAP, top)
         right = max([oxide.right + rules.psd_over] + [each.box.right for each in self.resistors.resistors])

@@ -192,6 +192,29 @@ class Row:
         return [terminal for device in self.devices for terminal in device.terminals(rules)]
 
 
+def ordered(items, order):
+    """Items with a name, in the given order of names; unnamed ones last."""
+    rank = {name: number for number, name in enumerate(order)}
+    return sorted(items, key=lambda item: rank.get(item.name, len(order)))
+
+
+def unique(nets):
+    """Nets in their first order, each once."""
+    return list(dict.fromkeys(nets))
+
+
+def device_nets(devices, rail):
+    """Drain, gate and source nets of placed devices that need a track, each once;
+    a drain tied to its source and a source on the rail need none."""
+    nets = []
+    for device in devices:
+        spec = device.spec
+        nets += ([] if device.tied else [spec.nets["d"]]) + [spec.nets["g"]]
+        if spec.nets["s"] != rail:
+            nets.append(spec.nets["s"])
+    return unique(nets)
+
+
 def substrate_row(canvas, row, ground):
     """Draw an NMOS row with its ptap rail below; returns the rail's lowest edge."""
     rules = canvas.rules

@@ -5,7 +5,8 @@
 import klayout.db as db
 
 from llampsizer.layout import circuit as schematic
-from llampsizer.layout.devices import Capacitor, Device, InputDevice, Row, ring_foot, substrate_row, well_row
+from llampsizer.layout.devices import (Capacitor, Device, InputDevice, Row, device_nets, ring_foot,
+                                       substrate_row, well_row)
 from llampsizer.layout.draw import Canvas, Channel, LayoutError, Router
 from llampsizer.layout.resistors import Resistor, ResistorRow
 
@@ -38,17 +39,6 @@ def _first_fit(devices, limit, gap):
         else:
             rows.append([device])
     return rows
-
-
-def _nets(devices, rail):
-    found = []
-    for device in devices:
-        nets = device.spec.nets
-        drain = () if device.tied else (nets["d"],)
-        for net in drain + (nets["g"],) + ((nets["s"],) if nets["s"] != rail else ()):
-            if net not in found:
-                found.append(net)
-    return found
 
 
 def _ordered(nets, first):
@@ -147,16 +137,16 @@ class Preamp:
     def _channels(self):
         """Track lists: A over the input device, one under each further NMOS row, B over the well."""
         drain = self.first.spec.nets["d"]
-        main  = _nets(self.rows[0].devices, self.ground) + [drain, INPUT, self.ground]
+        main  = device_nets(self.rows[0].devices, self.ground) + [drain, INPUT, self.ground]
         main += [cap.plus for cap in self.circuit.caps] + [cap.minus for cap in self.circuit.caps]
         main += [res.plus for res in self.circuit.res] + [res.minus for res in self.circuit.res]
-        lower = [_nets(row.devices, self.ground) for row in self.rows[1:]]
+        lower = [device_nets(row.devices, self.ground) for row in self.rows[1:]]
         if any(self.supply in nets for nets in [main] + lower):
             main.append(self.supply)
         order = [drain, INPUT, self.ground, OUTPUT, self.supply]
         self.main  = Channel("A", _ordered(set(main), order))
         self.extra = [Channel(f"A{number + 1}", _ordered(set(nets), order)) for number, nets in enumerate(lower)]
-        self.well  = Channel("B", _ordered(set(_nets(self.upper.devices, self.supply)), order))
+        self.well  = Channel("B", _ordered(set(device_nets(self.upper.devices, self.supply)), order))
 
     # -----------------------------------------------------------------------
     #  Routing

@@ -5,7 +5,8 @@
 import klayout.db as db
 
 from llampsizer.layout import circuit as schematic
-from llampsizer.layout.devices import Capacitor, Device, Row, ring_foot, substrate_row, well_row
+from llampsizer.layout.devices import (Capacitor, Device, Row, device_nets, ordered, ring_foot,
+                                       substrate_row, unique, well_row)
 from llampsizer.layout.draw import Canvas, Channel, LayoutError, Router, Terminal, around
 from llampsizer.layout.resistors import Resistor, ResistorRow
 
@@ -31,19 +32,6 @@ WELL_GAP = 1.5
 RESISTOR_BAND = 22.0
 
 
-def _ordered(items, order):
-    rank = {name: number for number, name in enumerate(order)}
-    return sorted(items, key=lambda item: rank.get(item.name, len(order)))
-
-
-def _unique(nets):
-    found = []
-    for net in nets:
-        if net not in found:
-            found.append(net)
-    return found
-
-
 class Shaper:
     def __init__(self, circuit):
         self.circuit = circuit
@@ -61,8 +49,8 @@ class Shaper:
         self.coupling = inputs[0]
 
         # matched pairs must stand side by side in the order
-        names = [mos.name for mos in _ordered(circuit.mos, NMOS_ORDER)] + \
-                [res.name for res in _ordered(circuit.res, RESISTOR_ORDER)]
+        names = [mos.name for mos in ordered(circuit.mos, NMOS_ORDER)] + \
+                [res.name for res in ordered(circuit.res, RESISTOR_ORDER)]
         for first, second in MATCHED:
             if first in names and second in names and names.index(second) != names.index(first) + 1:
                 raise LayoutError(f"{first} and {second} are matched but not placed side by side")
@@ -82,24 +70,15 @@ class Shaper:
     #  Channels
     # -----------------------------------------------------------------------
 
-    def _device_nets(self, devices, rail):
-        nets = []
-        for device in devices:
-            spec = device.spec
-            nets += [spec.nets["g"]] + ([] if device.tied else [spec.nets["d"]])
-            if spec.nets["s"] != rail:
-                nets.append(spec.nets["s"])
-        return nets
-
     def _channels(self, nmos, pmos):
         """A between the NMOS row and the resistors, B over the well."""
         circuit = self.circuit
-        main  = self._device_nets(nmos, self.ground)
+        main  = device_nets(nmos, self.ground)
         main += [net for res in circuit.res for net in (res.plus, res.minus)]
         main += [net for cap in circuit.caps for net in (cap.plus, cap.minus)]
         first = [INPUT, self.coupling.minus]
-        self.main = Channel("A", _unique(first + sorted(set(main) - set(first))))
-        self.well = Channel("B", sorted(set(self._device_nets(pmos, self.supply))))
+        self.main = Channel("A", unique(first + sorted(set(main) - set(first))))
+        self.well = Channel("B", sorted(set(device_nets(pmos, self.supply))))
 
     # -----------------------------------------------------------------------
     #  Placement
@@ -108,9 +87,9 @@ class Shaper:
     def _place(self):
         canvas, rules, circuit = self.canvas, self.rules, self.circuit
         nmos = [Device(canvas, mos, self.ground, spaced=mos.name in self.after_pairs)
-                for mos in _ordered([mos for mos in circuit.mos if mos.kind == "nmos"], NMOS_ORDER)]
+                for mos in ordered([mos for mos in circuit.mos if mos.kind == "nmos"], NMOS_ORDER)]
         pmos = [Device(canvas, mos, self.supply)
-                for mos in _ordered([mos for mos in circuit.mos if mos.kind == "pmos"], PMOS_ORDER)]
+                for mos in ordered([mos for mos in circuit.mos if mos.kind == "pmos"], PMOS_ORDER)]
         self.lower, self.upper = Row(nmos), Row(pmos)
         self._channels(nmos, pmos)
 
@@ -146,7 +125,7 @@ class Shaper:
 
         # resistors right of the well
         ceiling = max(self.well.top(self.rules), floor + RESISTOR_BAND)
-        resistors = [Resistor(canvas, res, ceiling - floor) for res in _ordered(circuit.res, RESISTOR_ORDER)]
+        resistors = [Resistor(canvas, res, ceiling - floor) for res in ordered(circuit.res, RESISTOR_ORDER)]
         self.resistors = ResistorRow(resistors)
         self.resistors.place(canvas, well.right + WELL_GAP, floor)
 
