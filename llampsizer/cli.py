@@ -11,7 +11,7 @@ from pathlib import Path
 from llampsizer import kit, netlist, ngspice
 
 BLOCKS = ("preamp", "shaper", "comparator")
-TOPS   = ("channel",)
+TOPS   = {"channel": BLOCKS, "channel_pair": ("channel",)}
 
 
 # ---------------------------------------------------------------------------
@@ -21,8 +21,8 @@ TOPS   = ("channel",)
 def command_netlist(args):
     for block in BLOCKS:
         print(f"wrote {netlist.write_block(args.sizes, block, args.out)}")
-    for top in TOPS:
-        print(f"wrote {netlist.write_top(top, args.out)}")
+    for top, parts in TOPS.items():
+        print(f"wrote {netlist.write_top(top, args.out, parts)}")
 
 
 def command_layout(args):

@@ -85,6 +85,8 @@ class Canvas:
         self.rules  = Rules()
         self.nets   = defaultdict(list)
         self.cuts   = defaultdict(list)
+        self.pins   = {}
+        self.shift  = db.DVector()
         self._index = {}
 
     def snap(self, value):
@@ -121,8 +123,11 @@ class Canvas:
 
     def pin(self, metal, text, box):
         self.rect(metal, box.left, box.bottom, box.right, box.top, purpose="pin")
-        label = db.DText(text, db.DTrans(box.center().x, box.center().y))
-        self.cell.shapes(self.index(metal, "text")).insert(label)
+        self.label(metal, text, box.center())
+        self.pins.setdefault(text, []).append((metal, box))
+
+    def label(self, metal, text, point):
+        self.cell.shapes(self.index(metal, "text")).insert(db.DText(text, db.DTrans(point.x, point.y)))
 
     def finish(self):
         """Refuse faulty metal, then move the origin to the lower left corner."""
@@ -130,7 +135,8 @@ class Canvas:
         if faults:
             raise LayoutError("the drawn metal has faults:\n  " + "\n  ".join(faults[:20]))
         box = self.cell.dbbox()
-        self.cell.transform(db.DTrans(-box.left, -box.bottom))
+        self.shift = db.DVector(-box.left, -box.bottom)
+        self.cell.transform(db.DTrans(self.shift))
         return self
 
     def save(self, out):
