@@ -172,6 +172,20 @@ def test_input_width_at_minimum_enc_by_hand():
     assert width == pytest.approx(3333, rel=0.01)
 
 
+def test_enc_at_the_minimum_by_hand():
+    # At W = 3333 um, by hand:
+    #   ID/W  = 400 uA / 3333 um = 0.12 A/m
+    #   gm/ID = sqrt(2 * 100e-6 / (0.5e-6 * 0.12)) = 57.74 /V, so gm = 23.09 mS
+    #   S_v   = 4 k T / gm = 4 * 1.381e-23 * 300 / 23.09e-3 = 7.174e-19 V2/Hz
+    #   C     = 20 pF + 3333 um * 2 fF/um = 26.67 pF
+    #   ENC^2 = e^2/8 * S_v * C^2 / tau = 0.9236 * 7.174e-19 * 7.111e-22 / 20e-9 = 2.356e-32 C2
+    #   ENC   = 1.535e-16 C = 958 e
+    widths = np.geomspace(100, 100000, 2000)
+    _, enc = equations.input_width_min_enc(SquareLawTable(), 0.5, 400e-6, 0.8, 20e-12,
+                                           20e-9, 27.0, widths)
+    assert enc == pytest.approx(958, rel=0.005)
+
+
 def test_power_by_hand():
     # 5 uA mirrored 1:1 to the PMOS master; M5 (300/4) and M3 (32/4) of it
     # give 415 uA in M1; the feedback pair 2 x 1 uA; references 5 + 1 uA;

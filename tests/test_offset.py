@@ -62,6 +62,23 @@ def test_a_pulse_that_peaks_at_the_window_end_fails():
         offset.pulse_peak(freq, slow, span=100e-9)
 
 
+# The same pulse sampled twice gives its largest fine sample inside the
+# window, so the fine grid's ends are reached only by samples that disagree
+# with the coarse ones. The stand-in pulse below peaks at 100 ns on the coarse
+# grid and keeps rising or falling across the fine window.
+
+@pytest.mark.parametrize("slope", [1.0, -1.0], ids=["rising", "falling"])
+def test_a_fine_window_that_peaks_at_its_end_fails(monkeypatch, slope):
+    def disagreeing(freq, h, times, charge=offset.CHARGE_C):
+        if times[1] - times[0] > 2 * offset.FINE_S:
+            return -np.abs(times - 100e-9)
+        return slope * times
+
+    monkeypatch.setattr(offset, "pulse", disagreeing)
+    with pytest.raises(offset.OffsetError, match="no single peak"):
+        offset.pulse_peak(sweep(), None)
+
+
 # ---------------------------------------------------------------------------
 #  Offset in charge: sense and limits
 # ---------------------------------------------------------------------------
