@@ -61,6 +61,12 @@ def _where(box, dbu):
     return f"({centre.x * dbu:.2f}, {centre.y * dbu:.2f})"
 
 
+def _holds(region, point):
+    """Whether a polygon of the region has the point inside or on its edge."""
+    near = region.interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+    return any(polygon.inside(point) for polygon in near.each())
+
+
 # ---------------------------------------------------------------------------
 #  (a) Port labels
 # ---------------------------------------------------------------------------
@@ -90,15 +96,11 @@ def labels(gds, netlist="netlist/preamp.spice", cell="preamp"):
         if port not in found:
             faults.append(f"port {port} has no label on metal")
             continue
-        placed = False
-        for metal, point, pins, metal_region in found[port]:
-            spot = db.Region(db.Box(point, point).enlarged(1, 1))
-            if not pins.interacting(spot).is_empty() and not metal_region.interacting(spot).is_empty():
-                placed = True
-                break
+        placed = any(_holds(pins, point) and _holds(metal_region, point)
+                     for _, point, pins, metal_region in found[port])
         if not placed:
             metal, point, _, _ = found[port][0]
-            faults.append(f"label {port} at ({point.x * layout.dbu:.2f}, {point.y * layout.dbu:.2f}) "
+            faults.append(f"label {port} at ({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f}) "
                           f"is on no {metal} pin shape over {metal}")
     return faults
 
@@ -127,6 +129,7 @@ class Extraction:
         self.nwell = flat("NWell").merged()
         self.cont  = flat("Cont").merged()
         self.metal1 = flat("Metal1").merged()
+        self.field  = (self.poly - self.activ).merged()
         self.gates  = (self.poly & self.activ) - self.nwell
         self.all_gates = self.poly & self.activ
         self.diffusion = self.activ - self.poly - self.psd - self.nwell
@@ -218,20 +221,24 @@ def guard_ring(gds, cell="preamp", ground="VSS", gate="IN"):
 
     rings = found.rings(inputs)
     if not rings:
-        return [f"no closed ptap ring surrounds the {inputs.count()} gates of the input device"]
+        return [f"the guard ring around the input device is open "
+                f"(no closed ptap ring surrounds its {inputs.count()} gates)"]
 
     faults = []
     ring, hole = min(rings, key=lambda pair: pair[1].area())
     place = _where(ring.bbox(), found.dbu)
-    if (ring & found.cont).is_empty():
+    contacts = ring & found.cont
+    if contacts.is_empty():
         faults.append(f"the guard ring at {place} carries no contact")
     bare = ring - found.metal1
     if not bare.is_empty():
         faults.append(f"the guard ring is not covered by Metal1 at {_where(bare.bbox(), found.dbu)}")
-    corner = next(ring.each()).bbox().p1
-    names = found.net(found.tap_layer, db.Point(corner.x + STEP, corner.y + STEP))
-    if ground not in names:
-        faults.append(f"the guard ring at {place} is on {names or 'no labelled net'}, not {ground}")
+
+    # net probed at a contact, because a corner of the ring's box need not lie on the ring
+    if not contacts.is_empty():
+        names = found.net(found.tap_layer, next(contacts.each()).bbox().center())
+        if ground not in names:
+            faults.append(f"the guard ring at {place} is on {names or 'no labelled net'}, not {ground}")
     strangers = found.all_gates.interacting(hole) - inputs
     for polygon in strangers.each():
         faults.append(f"the guard ring holds another device's gate at {_where(polygon.bbox(), found.dbu)}")
@@ -255,21 +262,21 @@ def straps(gds, cell="preamp", ground="VSS", gate="IN"):
         fingers += found.gates.interacting(hole)
     fingers.merge()
 
+    # connectivity only, so a strip that reaches its net through a farther strap passes
     faults, drains = [], {}
     for polygon in fingers.each():
-        place = _where(polygon.bbox(), found.dbu)
+        place = f"input finger at {_where(polygon.bbox(), found.dbu)}"
         if gate not in found.net(found.poly_layer, polygon.bbox().center()):
-            faults.append(f"finger at {place}: gate not joined to {gate}")
-        if not _contacted_both_ends(found, polygon):
-            faults.append(f"finger at {place}: gate contacted at one end only")
+            faults.append(f"{place}: gate not joined to {gate}")
+        faults.extend(f"{place}: gate strap missing at the {end} end" for end in _bare_ends(found, polygon))
         sides = found.sides(polygon)
         if sides is None:
-            faults.append(f"finger at {place}: no diffusion on both sides")
+            faults.append(f"{place}: no diffusion on both sides")
             continue
         nets = [found.net_id(found.sd_layer, point) for point in sides]
         grounded = [net for net in nets if net is not None and ground in net[1].split(",")]
         if not grounded:
-            faults.append(f"finger at {place}: source not joined to {ground}")
+            faults.append(f"{place}: source not joined to {ground}")
             continue
         other = nets[1] if nets[0] in grounded else nets[0]
         drains.setdefault(other, []).append(place)
@@ -280,28 +287,30 @@ def straps(gds, cell="preamp", ground="VSS", gate="IN"):
             faults.append("the input device's drains are on no net")
         for net, places in drains.items():
             if net != common:
-                faults.extend(f"finger at {place}: drain not joined to the other fingers' drain"
-                              for place in places)
+                faults.extend(f"{place}: drain not joined to the other fingers' drain" for place in places)
     return faults
 
 
-def _contacted_both_ends(found, polygon):
-    """Contacts on the finger's poly beyond both of its ends."""
+def _bare_ends(found, polygon):
+    """Ends of a finger whose own poly beyond the active area reaches no contact.
+
+    The poly outside the active area is taken alone, because a comb joined
+    at both ends would otherwise reach the far contacts through the other
+    fingers' gates, as LVS does."""
     sides = found.sides(polygon)
     box = polygon.bbox()
-    along_x = sides is not None and sides[0].x == sides[1].x
-    poly = found.poly.interacting(db.Region(polygon))
-    contacts = (found.cont & poly) - found.activ
-    ends = [False, False]
-    for contact in contacts.each():
-        centre = contact.bbox().center()
-        if along_x:
-            ends[0] |= centre.x < box.left
-            ends[1] |= centre.x > box.right
-        else:
-            ends[0] |= centre.y < box.bottom
-            ends[1] |= centre.y > box.top
-    return all(ends)
+    if sides is not None and sides[0].x == sides[1].x:
+        ends = {"left":   db.Box(box.left - STEP, box.bottom, box.left - 1, box.top),
+                "right":  db.Box(box.right + 1, box.bottom, box.right + STEP, box.top)}
+    else:
+        ends = {"bottom": db.Box(box.left, box.bottom - STEP, box.right, box.bottom - 1),
+                "top":    db.Box(box.left, box.top + 1, box.right, box.top + STEP)}
+    bare = []
+    for end, probe in ends.items():
+        poly = found.field.interacting(db.Region(probe))
+        if (poly & found.cont).is_empty():
+            bare.append(end)
+    return bare
 
 
 # ---------------------------------------------------------------------------
