@@ -2,10 +2,13 @@
 #  checks.py : the project's own checks
 # ---------------------------------------------------------------------------
 
+import argparse
+import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from llampsizer.kit import KitError
 from llampsizer.layout import pcells
 from llampsizer.layout.draw import LayoutError
 from llampsizer.layout.circuit import read_netlist
@@ -317,7 +320,47 @@ def _bare_ends(found, polygon):
 #  All layout checks of one cell
 # ---------------------------------------------------------------------------
 
-def layout_faults(gds, netlist="netlist/preamp.spice", cell="preamp", ground="VSS", gate="IN"):
-    return {"labels":     labels(gds, netlist, cell),
-            "guard_ring": guard_ring(gds, cell, ground, gate),
-            "straps":     straps(gds, cell, ground, gate)}
+LAYOUT_CHECKS = ("labels", "guard_ring", "straps")
+
+
+def layout_faults(gds, netlist="netlist/preamp.spice", cell="preamp", ground="VSS", gate="IN",
+                  only=LAYOUT_CHECKS):
+    run = {"labels":     lambda: labels(gds, netlist, cell),
+           "guard_ring": lambda: guard_ring(gds, cell, ground, gate),
+           "straps":     lambda: straps(gds, cell, ground, gate)}
+    return {name: run[name]() for name in only}
+
+
+# ---------------------------------------------------------------------------
+#  Command line
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m llampsizer.checks",
+                                     description="layout checks of one cell: "
+                                                 "exit 0 when clean, 1 on faults, 2 when a check cannot run")
+    parser.add_argument("gds")
+    parser.add_argument("--netlist", help="schematic of the cell's ports (default netlist/CELL.spice)")
+    parser.add_argument("--cell", default="preamp")
+    parser.add_argument("--ground", default="VSS")
+    parser.add_argument("--gate", default="IN", help="net on the input device's gate")
+    parser.add_argument("--only", action="append", choices=LAYOUT_CHECKS,
+                        help="one check; may be repeated (default every check)")
+    args = parser.parse_args(argv)
+    netlist = args.netlist or f"netlist/{args.cell}.spice"
+
+    faulty = False
+    for name in args.only or LAYOUT_CHECKS:
+        try:
+            faults = layout_faults(args.gds, netlist, args.cell, args.ground, args.gate, only=(name,))[name]
+        except (CheckError, KitError, OSError) as error:
+            print(f"{name}: cannot run: {error}", file=sys.stderr)
+            return 2
+        for fault in faults:
+            print(f"{name}: {fault}")
+        faulty = faulty or bool(faults)
+    return 1 if faulty else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

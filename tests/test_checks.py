@@ -2,6 +2,8 @@
 #  test_checks.py : guard ring, strap and label checks on edited copies
 # ---------------------------------------------------------------------------
 
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -84,7 +86,8 @@ def ring_slot(device, height):
 @pytest.mark.parametrize("gap", [GRID, 1], ids=["one grid step", "one database unit"])
 def test_ring_with_a_narrow_gap_reported_open(gds, device, tmp_path, gap):
     slot = db.Region(ring_slot(device, gap))
-    broken = edited(gds, tmp_path / "gap.gds", lambda layout, top: cut(layout, top, ("Activ", "pSD", "Metal1"), slot))
+    broken = edited(gds, tmp_path / "gap.gds",
+                    lambda layout, top: cut(layout, top, ("Activ", "pSD", "Metal1"), slot))
     faults = checks.guard_ring(broken)
     assert len(faults) == 1
     assert "the guard ring around the input device is open" in faults[0]
@@ -178,8 +181,8 @@ def test_inner_ring_judged_when_the_outer_one_is_faulty(gds, tmp_path):
 # The gate poly of every row is a comb joined to a contacted bar at both
 # ends, so a finger cut from one bar still reaches IN through the other bar.
 
-@pytest.mark.parametrize("end", ["left", "right"])
-def test_gate_strap_missing_at_one_end(gds, device, tmp_path, end):
+def gate_slot(device, end):
+    """A cut through one finger's poly between its active area and the bar at one end."""
     found, fingers, _, _ = device
     finger = fingers[len(fingers) // 3].bbox()
     if end == "left":
@@ -187,8 +190,13 @@ def test_gate_strap_missing_at_one_end(gds, device, tmp_path, end):
     else:
         slot = db.Box(finger.right + 40, finger.bottom - 20, finger.right + 80, finger.top + 20)
     assert not (found.poly & db.Region(slot)).is_empty()
+    return finger, db.Region(slot)
 
-    broken = edited(gds, tmp_path / "gate.gds", lambda layout, top: cut(layout, top, ("GatPoly",), db.Region(slot)))
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_gate_strap_missing_at_one_end(gds, device, tmp_path, end):
+    finger, slot = gate_slot(device, end)
+    broken = edited(gds, tmp_path / "gate.gds", lambda layout, top: cut(layout, top, ("GatPoly",), slot))
     assert checks.straps(broken) == [f"input finger at {place(finger)}: gate strap missing at the {end} end"]
 
     # the gate is still on IN, so LVS passes
@@ -303,3 +311,48 @@ def test_garbled_gds_fails(gds, tmp_path, check, garble):
 def test_missing_netlist_fails(gds, tmp_path):
     with pytest.raises(checks.CheckError, match="cannot be read"):
         checks.labels(gds, tmp_path / "none.spice")
+
+
+# ---------------------------------------------------------------------------
+#  Command line
+# ---------------------------------------------------------------------------
+
+def command(*args):
+    return subprocess.run([sys.executable, "-m", "llampsizer.checks", *map(str, args)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def test_command_passes_a_clean_cell(gds):
+    result = command(gds)
+    assert (result.returncode, result.stdout) == (0, "")
+
+
+def test_command_fails_an_open_ring(gds, device, tmp_path):
+    slot = db.Region(ring_slot(device, GRID))
+    broken = edited(gds, tmp_path / "gap.gds",
+                    lambda layout, top: cut(layout, top, ("Activ", "pSD", "Metal1"), slot))
+    result = command(broken, "--only", "guard_ring")
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == ["guard_ring: the guard ring around the input device is open "
+                                          f"(no closed ptap ring surrounds its {len(device[1])} gates)"]
+
+
+def test_command_fails_a_missing_gate_strap(gds, device, tmp_path):
+    finger, slot = gate_slot(device, "left")
+    broken = edited(gds, tmp_path / "gate.gds", lambda layout, top: cut(layout, top, ("GatPoly",), slot))
+    result = command(broken)
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == \
+        [f"straps: input finger at {place(finger)}: gate strap missing at the left end"]
+
+
+@pytest.mark.parametrize("case", ["missing gds", "garbled gds", "missing netlist"])
+def test_command_that_cannot_run_exits_2(gds, tmp_path, case):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout\n")
+    args = {"missing gds":     [tmp_path / "none.gds"],
+            "garbled gds":     [garbled],
+            "missing netlist": [gds, "--netlist", tmp_path / "none.spice", "--only", "labels"]}[case]
+    result = command(*args)
+    assert result.returncode == 2
+    assert "cannot run" in result.stderr

@@ -13,7 +13,7 @@ Two commands do all the set-up on a fresh machine.
 | `make` | creates the virtual environment .venv with the Python dependencies, sweeps the gm/ID tables of every corner into build/tables, renders the netlists and draws the layout into build/ |
 | `make test` | runs pytest, then `signoff run signoff/channel.toml`, and prints signoff/pending |
 
-`make predict` sets the preamplifier figures and the channel's gain computed from the tables beside ngspice at every corner and supply, and the offset spread of the budget beside a sensitivity run that moves each device of the comparator and of shaper stage 2 by one sigma (`--offset-samples N` adds N mismatch samples of the offset bench). `make extracted-time` times one transient of the extracted preamplifier at tt. `python -m llampsizer --help` lists the tool's own commands (netlist, layout, bench, headroom, predict), `python -m llampsizer.tables` builds the tables, and `--jobs` sets the number of ngspice workers wherever a batch is run.
+`make predict` sets the preamplifier figures and the channel's gain computed from the tables beside ngspice at every corner and supply, and the offset spread of the budget beside a sensitivity run that moves each device of the comparator and of shaper stage 2 by one sigma (`--offset-samples N` adds N mismatch samples of the offset bench). `make extracted-time` times one transient of the extracted preamplifier at tt. `python -m llampsizer --help` lists the tool's own commands (netlist, layout, bench, headroom, predict), `python -m llampsizer.tables` builds the tables, and `--jobs` sets the number of ngspice workers wherever a batch is run. `python -m llampsizer.checks build/layout/preamp.gds` runs the layout checks of one cell (port labels, and the guard ring and straps of the input device), prints each fault on its own line, and exits with 0 when the cell is clean, 1 on faults and 2 when a check cannot run.
 
 ## 2 Tools needed
 
