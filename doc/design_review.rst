@@ -112,3 +112,43 @@ The run of doc/probes/loop_peaking.py below breaks the preamplifier loop at the 
      - 35.5
      - 1.00
      - 1.16
+
+3 Findings of the review of the changed plan
+============================================
+
+The plan's sections from the commands to the later blocks were rewritten once the preamplifier, shaper and comparator had been measured on their schematics, and one reader who had no part in the rewrite gave the findings A1 to A5 (Design review of the channel plan, section 4). The table below keeps each with the fix in the plan and names the test or run that covers it, or the step of the order of work that will. Only A4 is covered in part by a test in this repository, so doc:design_review stays in signoff/pending until the steps named below are in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - A1
+     - The run table left out whole stages of CI (install, build, pytest, extraction and the other faults). It priced a yield sample below the cost of its three benches, and an offset run from a measurement with capacitance-only extraction, no wiring and cut sweeps, so CI on two cores would overrun its budget.
+     - high
+     - Every stage has a budget line, each line is a limit on its item, and each item is measured on the RC-extracted, wired channel and recorded when its bench is added. The yield sample uses a shorter walk search, compared once with the timewalk bench.
+     - Step 5, the channel layout, which is under way. It times one run of each bench on the RC-extracted, wired channel and `.ci/run` on a clean clone under two cores against the budget lines of the plan (section 8), and records them in doc/timing.rst. These timings are not in the repository yet. Each later bench adds its measured line to doc/timing.rst.
+   * - A2
+     - The S-curve needs many pulses at each charge to fix its width, and a trnoise transient that long on the extracted channel costs many times its budget line.
+     - high
+     - The long form runs outside CI and is recorded. The CI short form uses one charge and the pulses that its budget line buys, and its ENC window is set from the scatter of that count before its first run.
+     - Step 9, the S-curve bench, records one long-form run and the cost and scatter of the short form. Until then bench:scurve stands in signoff/pending.
+   * - A3
+     - One ngspice process steps through a batch of candidates, so one candidate that fails its operating point leaves an error in the log and the acceptance rule of a whole run rejects the batch. alterparam cannot change instance counts, so a batch that varies them simulates sizes other than those the optimiser records.
+     - high
+     - Each candidate is framed by begin and end markers and accepted on its own, the unfinished candidates of a crashed process run again alone, and a batch holds only candidates with equal instance and finger counts.
+     - Step 7, the refinement, with a test that plants one non-converging candidate in a batch (as for R5) and a test that a batch refuses candidates whose counts differ. Until then sizer:refine stands in signoff/pending.
+   * - A4
+     - The offset table of the plan summed lower than the built channel spreads, and a sizing aimed at the gain of the lowest corner would leave the offset well under one standard error of a 40-sample sigma below its limit.
+     - medium
+     - The built budget holds the second comparator stage and the load resistors. The sizing and the refinement hold the offset at 0.08 fC or less, two standard errors of a 40-sample sigma inside the limit, which eases nothing.
+     - Now, in part: tests/test_offset_budget.py holds the offset budget within 20 % of the deterministic sensitivity run at five corners and two supplies. Step 7: the refinement report gives the sensitivity run and the sampled spread of the final design, and the offset of the quarter-area copy.
+   * - A5
+     - The tile's crosstalk row asked for at most 2 % with 2 pF to each neighbour. The neighbour's share is set by the preamplifier's input time constant, so this preamplifier could never meet the row, and a locked row could not be revised.
+     - medium
+     - The tile row is at most 5 %, derived from that share, and a faster preamplifier is named as the way to 2 %.
+     - Step 13, the tile, in its own review before its limits are locked, and with a crosstalk bench on two abutted channels joined by the coupling capacitance. Until then block:tile stands in signoff/pending.
