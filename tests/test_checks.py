@@ -239,9 +239,13 @@ def test_source_through_a_second_strap_reported(second_strap):
 
 @pytest.mark.parametrize("minority", ["bottom", "top"])
 def test_split_drain_reports_the_smaller_part(gds, device, tmp_path, minority):
-    _, fingers, _, hole = device
-    rows = [fingers[start:start + 10] for start in range(0, len(fingers), 10)]
-    assert len(rows) > 2 and all(len(row) == 10 for row in rows)
+    found, fingers, _, hole = device
+    rows = {}
+    for finger in fingers:
+        activ = found.activ.interacting(db.Region(finger)).bbox()
+        rows.setdefault(activ.bottom, []).append(finger)
+    rows = [rows[bottom] for bottom in sorted(rows)]
+    assert len(rows) > 2
 
     # Metal2 cut between two rows, which splits every drain strap
     lower, upper = (rows[0], rows[1]) if minority == "bottom" else (rows[-2], rows[-1])
