@@ -9,6 +9,15 @@ comparator delay bench
 * threshold without charge, the peak from a 1 fC pulse with the comparator
 * at rest. A pulse that never fires leaves the measure empty, so the run
 * fails.
+*
+* Long form: benches/long/cmpdelay.sp, with SPARSE and a 0.2 mV trip sweep
+* over the whole range.
+
+* KLU solves the extracted channel about five times faster than SPARSE, with
+* equal figures. The direct Newton attempt at each operating point never
+* converges on this circuit and costs 100 iterations before gmin stepping
+* finds the point, so it is skipped.
+.options klu noopiter
 
 Vdd   VDD  0 {vdd}
 Vddd  VDDD 0 {vdd}
@@ -19,11 +28,13 @@ Icmp  VDD IREF_CMP 5u
 
 .param supply = {vdd}
 
-* Threshold VTH_P - VTH_N = v(DTH), common mode 0.3 V under the supply
+* Threshold VTH_P - VTH_N from one floating source, common mode 0.3 V under
+* the supply through 1 Ohm on each pin. With a VCVS in the circuit, KLU's
+* transient steps shrink to a few ps in ngspice 45.
 Vcm   TCM  0 {supply - 0.3}
-Vdth  DTH  0 0
-Ethp  VTH_P TCM DTH 0 0.5
-Ethn  VTH_N TCM DTH 0 -0.5
+Vdth  VTH_P VTH_N 0
+Rthp  VTH_P TCM 1
+Rthn  VTH_N TCM 1
 
 * Detector, and a charge in 1 ns from 20 ns; the .control block sets it
 Cdet  IN 0 20p
@@ -39,19 +50,28 @@ set num_threads=1
 *  Static trip point and follower gain, without charge
 * ---------------------------------------------------------------------------
 alter @iq[pulse] = [ 0 0 20n 0.1n 0.1n 0.9n 1 ]
-dc Vdth -0.04 0.04 0.0002
+* coarse sweep for A_f and the 4 mV step where OUT falls, then that step
+* on the 0.2 mV grid, one point past each end because meas misreads a
+* crossing in the first interval of a sweep
+dc Vdth -0.04 0.04 0.004
 let diff = v(xdut.cmp_p) - v(xdut.cmp_n)
+let pins = v(vth_p) - v(vth_n)
 let half_v = v(vddd)[0] / 2
 let low_v  = v(vddd)[0] / 10
-meas dc trip_pin when v(out)=$&half_v fall=1
-meas dc trip_diff find diff when v(out)=$&half_v fall=1
+meas dc coarse_pin when v(out)=$&half_v fall=1
 let last = length(diff) - 1
-let gain_f = -(diff[last] - diff[0]) / (v(dth)[last] - v(dth)[0])
+let gain_f = -(diff[last] - diff[0]) / (pins[last] - pins[0])
+let step_low  = -0.04 + 0.004 * floor((coarse_pin + 0.04) / 0.004) - 0.0002
+let step_high = step_low + 0.0044
 set half = "$&half_v"
 set low  = "$&low_v"
+set af   = "$&gain_f"
+dc Vdth $&step_low $&step_high 0.0002
+let diff = v(xdut.cmp_p) - v(xdut.cmp_n)
+meas dc trip_pin when v(out)=$half fall=1
+meas dc trip_diff find diff when v(out)=$half fall=1
 set trip = "$&trip_pin"
 set level = "$&trip_diff"
-set af   = "$&gain_f"
 
 * ---------------------------------------------------------------------------
 *  Peak of a 1 fC pulse at the comparator input, with the comparator at rest

@@ -2,6 +2,13 @@ channel noise bench
 * ---------------------------------------------------------------------------
 *  noise.sp : equivalent noise charge at the comparator input
 * ---------------------------------------------------------------------------
+* Long form: benches/long/noise.sp, with SPARSE and a 0.25 ns step limit.
+* The transient runs on KLU, which is about five times faster here with
+* equal figures. The .noise analysis runs on SPARSE, because ngspice 45 has
+* no noise analysis with KLU. The direct Newton attempt at each operating
+* point never converges on this circuit and costs 100 iterations before
+* gmin stepping finds the point, so it is skipped.
+.options noopiter
 
 * Supplies and references as in the response bench
 Vdd   VDD  0 {vdd}
@@ -22,9 +29,10 @@ Xdut  IN OUT VDD VDDD 0 IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N channel
 
 .control
 set num_threads=1
+option klu
 
 * Pulse peak per electron from a transient
-tran 0.05n 400n 0 0.25n
+tran 0.05n 400n 0 0.5n
 let diff = v(xdut.cmp_p) - v(xdut.cmp_n)
 meas tran base_v avg diff from=10n to=19n
 meas tran high_v max diff from=20n to=400n
@@ -32,6 +40,7 @@ let volt_per_e = (high_v - base_v) / 3.5e-15 * 1.602176634e-19
 set volt_per_e = "$&volt_per_e"
 
 * Output noise integrated over the shaper's band
+option sparse
 noise v(xdut.cmp_p, xdut.cmp_n) Iq dec 20 1k 1g
 setplot noise2
 let noise_v = onoise_total

@@ -2,12 +2,20 @@ channel offset bench
 * ---------------------------------------------------------------------------
 *  offset.sp : comparator trip point referred to the input charge
 * ---------------------------------------------------------------------------
-* One mismatch sample a run. A .dc sweep of the threshold at zero charge
-* gives the trip point at the pins and the follower gain A_f. An AC sweep
-* from IN to the comparator input gives the transfer function, from which
-* the post script (python -m llampsizer.offset) computes the pulse peak of a
-* 1 fC charge and the offset, because a transient of the extracted channel
-* costs too much for every sample.
+* One mismatch sample a run. A coarse .dc sweep of the threshold at zero
+* charge gives the follower gain A_f from its ends and the 4 mV step that
+* holds the trip point; a fine sweep over that step, on the 0.2 mV grid of
+* the long form (benches/long/offset.sp), gives the trip point at the pins.
+* An AC sweep from IN to the comparator input, ten points a decade, gives
+* the transfer function, from which the post script (python -m
+* llampsizer.offset) computes the pulse peak of a 1 fC charge and the
+* offset.
+
+* KLU solves the extracted channel about five times faster than SPARSE, with
+* equal figures. The direct Newton attempt at each operating point never
+* converges on this circuit and costs 100 iterations before gmin stepping
+* finds the point, so it is skipped.
+.options klu noopiter
 
 Vdd   VDD  0 {vdd}
 Vddd  VDDD 0 {vdd}
@@ -34,20 +42,29 @@ Cout  OUT 0 20f
 .control
 set num_threads=1
 
-* Trip point: OUT falls as the threshold rises through it
-dc Vdth -0.04 0.04 0.0002
+* Coarse sweep: follower gain, and the step where OUT falls
+dc Vdth -0.04 0.04 0.004
 let diff = v(xdut.cmp_p) - v(xdut.cmp_n)
 let half = v(vddd)[0] / 2
-meas dc trip_v when v(out)=$&half fall=1
+set half_v = "$&half"
+meas dc coarse_v when v(out)=$half_v fall=1
 let last = length(diff) - 1
 let follower_gain = -(diff[last] - diff[0]) / (v(dth)[last] - v(dth)[0])
+echo "follower_gain = $&follower_gain"
+* one grid point past each end, because meas misreads a crossing in the
+* first interval of a sweep
+let step_low  = -0.04 + 0.004 * floor((coarse_v + 0.04) / 0.004) - 0.0002
+let step_high = step_low + 0.0044
+
+* Trip point: OUT falls as the threshold rises through it
+dc Vdth $&step_low $&step_high 0.0002
+meas dc trip_v when v(out)=$half_v fall=1
 let trip_mv = trip_v * 1e3
 echo "trip_mv = $&trip_mv"
-echo "follower_gain = $&follower_gain"
 
 * Transfer function at the resting threshold of the response bench
 alter vdth dc = 0.07
-ac lin 2000 0.25meg 500meg
+ac dec 10 0.25meg 500meg
 let h = v(xdut.cmp_p) - v(xdut.cmp_n)
 wrdata offset_ac.txt h
 .endc

@@ -3,6 +3,12 @@ preamplifier pulse response bench
 *  preamp.sp : preamplifier pulse response, 1 fC into 20 pF
 * ---------------------------------------------------------------------------
 
+* KLU solves the extracted preamplifier about twice as fast as SPARSE, with
+* equal figures. The direct Newton attempt at the operating point never
+* converges on this circuit and costs 100 iterations before gmin stepping
+* finds the point, so it is skipped.
+.options klu noopiter
+
 * Supply and references, drawn from VDD so that their power counts
 Vdd   VDD 0 {vdd}
 Iin   VDD IREF_IN 5u

@@ -6,6 +6,12 @@ stage-1 offset to comparator input bench
 * of stage 1 would. The gate is reached by its schematic name, so this bench
 * needs the net labelled once the channel is laid out.
 
+* KLU solves the extracted channel about five times faster than SPARSE, with
+* equal figures. The direct Newton attempt at each operating point never
+* converges on this circuit and costs 100 iterations before gmin stepping
+* finds the point, so it is skipped.
+.options klu noopiter
+
 Vdd   VDD  0 {vdd}
 Vddd  VDDD 0 {vdd}
 Iin   VDD IREF_IN 5u

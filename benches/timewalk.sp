@@ -13,8 +13,20 @@ channel time-walk bench
 *   quiet_at_zero   1 when a run without charge leaves OUT low
 *   fires_at_3p5    1 when a 3.5 fC pulse fires (design review R2)
 *
-* A search whose ends do not bracket the firing threshold, or a negative
-* walk, prints no figure, so the run fails.
+* A search that never saw a pulse fire and never saw one stay quiet has not
+* bracketed the firing threshold, and then, as after a negative walk, no
+* figure is printed and the run fails.
+*
+* Long form: benches/long/timewalk.sp, with SPARSE, a 0.25 ns step limit, a
+* 0.2 mV trip sweep over the whole range, both ends of the bracket run on
+* their own and eleven halvings. Eight halvings leave the threshold known to
+* 0.2 mV at the pins, where the walk moves about 0.2 ns a mV.
+
+* KLU solves the extracted channel about five times faster than SPARSE, with
+* equal figures. The direct Newton attempt at each operating point never
+* converges on this circuit and costs 100 iterations before gmin stepping
+* finds the point, so it is skipped.
+.options klu noopiter
 
 Vdd   VDD  0 {vdd}
 Vddd  VDDD 0 {vdd}
@@ -25,11 +37,13 @@ Icmp  VDD IREF_CMP 5u
 
 .param supply = {vdd}
 
-* Threshold VTH_P - VTH_N = v(DTH), common mode 0.3 V under the supply
+* Threshold VTH_P - VTH_N from one floating source, common mode 0.3 V under
+* the supply through 1 Ohm on each pin. With a VCVS in the circuit, KLU's
+* transient steps shrink to a few ps in ngspice 45.
 Vcm   TCM  0 {supply - 0.3}
-Vdth  DTH  0 0
-Ethp  VTH_P TCM DTH 0 0.5
-Ethn  VTH_N TCM DTH 0 -0.5
+Vdth  VTH_P VTH_N 0
+Rthp  VTH_P TCM 1
+Rthn  VTH_N TCM 1
 
 * Detector, and a charge in 1 ns from 20 ns; the .control block sets it
 Cdet  IN 0 20p
@@ -45,19 +59,25 @@ set num_threads=1
 *  Static trip point and follower gain, without charge
 * ---------------------------------------------------------------------------
 alter @iq[pulse] = [ 0 0 20n 0.1n 0.1n 0.9n 1 ]
-dc Vdth -0.04 0.04 0.0002
+* coarse sweep for A_f and the 4 mV step where OUT falls, then that step
+* on the 0.2 mV grid, one point past each end because meas misreads a
+* crossing in the first interval of a sweep
+dc Vdth -0.04 0.04 0.004
 let diff = v(xdut.cmp_p) - v(xdut.cmp_n)
+let pins = v(vth_p) - v(vth_n)
 let half_v = v(vddd)[0] / 2
 let low_v  = v(vddd)[0] / 10
-meas dc trip_pin when v(out)=$&half_v fall=1
-meas dc trip_diff find diff when v(out)=$&half_v fall=1
+meas dc coarse_pin when v(out)=$&half_v fall=1
 let last = length(diff) - 1
-let gain_f = -(diff[last] - diff[0]) / (v(dth)[last] - v(dth)[0])
+let gain_f = -(diff[last] - diff[0]) / (pins[last] - pins[0])
+let step_low  = -0.04 + 0.004 * floor((coarse_pin + 0.04) / 0.004) - 0.0002
+let step_high = step_low + 0.0044
 set half = "$&half_v"
 set low  = "$&low_v"
-set trip = "$&trip_pin"
-set level = "$&trip_diff"
 set af   = "$&gain_f"
+dc Vdth $&step_low $&step_high 0.0002
+meas dc trip_pin when v(out)=$half fall=1
+set trip = "$&trip_pin"
 
 * ---------------------------------------------------------------------------
 *  Peak of a 1 fC pulse at the comparator input, with the comparator at rest
@@ -65,7 +85,7 @@ set af   = "$&gain_f"
 let rest = $trip + 0.05
 alter vdth dc = $&rest
 alter @iq[pulse] = [ 0 1u 20n 0.1n 0.1n 0.9n 1 ]
-tran 0.05n 100n 0 0.25n
+tran 0.05n 100n 0 0.5n
 let diff = v(xdut.cmp_p) - v(xdut.cmp_n)
 meas tran base avg diff from=10n to=19n
 meas tran top  max diff from=20n to=100n
@@ -75,52 +95,40 @@ set peak = "$&peak_v"
 * ---------------------------------------------------------------------------
 *  Bisection on the threshold at 1 fC: lo fires, hi does not
 * ---------------------------------------------------------------------------
+* The ends are not run on their own. Firing is monotonic in the threshold
+* over the bracket, so a search that saw both outcomes has bracketed it.
 let lo_v = $trip + 0.5 * $peak / $af
 let hi_v = $trip + 1.05 * $peak / $af
 set lo = "$&lo_v"
 set hi = "$&hi_v"
-set bracket = 1
+set fires_seen = 0
+set quiet_seen = 0
 
-alter vdth dc = $lo
-tran 0.05n 120n 0 0.25n
-meas tran orest avg v(out) from=10n to=19n
-meas tran omax  max v(out) from=20n to=120n
-let fired = (orest lt $low) and (omax gt $half)
-if fired = 0
-  set bracket = 0
-end
-
-alter vdth dc = $hi
-tran 0.05n 120n 0 0.25n
-meas tran orest avg v(out) from=10n to=19n
-meas tran omax  max v(out) from=20n to=120n
-let fired = (orest lt $low) and (omax gt $half)
-if fired = 1
-  set bracket = 0
-end
-
-* eleven halvings leave the threshold known to a two-thousandth of the range
-foreach halving 1 2 3 4 5 6 7 8 9 10 11
+foreach halving 1 2 3 4 5 6 7 8
   let mid_v = ($lo + $hi) / 2
   set mid = "$&mid_v"
   alter vdth dc = $mid
-  tran 0.05n 120n 0 0.25n
+  tran 0.05n 120n 0 0.5n
   meas tran orest avg v(out) from=10n to=19n
   meas tran omax  max v(out) from=20n to=120n
   let fired = (orest lt $low) and (omax gt $half)
   if fired = 1
     set lo = "$mid"
+    set fires_seen = 1
   else
     set hi = "$mid"
+    set quiet_seen = 1
   end
 end
+let bracket_v = $fires_seen * $quiet_seen
+set bracket = "$&bracket_v"
 
 * ---------------------------------------------------------------------------
 *  Delays at 1.2 fC and 10 fC, and the sense of OUT
 * ---------------------------------------------------------------------------
 alter vdth dc = $lo
 alter @iq[pulse] = [ 0 1.2u 20n 0.1n 0.1n 0.9n 1 ]
-tran 0.05n 150n 0 0.25n
+tran 0.05n 150n 0 0.5n
 meas tran out_rest avg v(out) from=10n to=19n
 meas tran small_rise when v(out)=$half rise=1 from=20n
 meas tran small_fall when v(out)=$half fall=1 from=20n
@@ -129,7 +137,7 @@ set small = "$&small_rise"
 set sense = "$&rising"
 
 alter @iq[pulse] = [ 0 10u 20n 0.1n 0.1n 0.9n 1 ]
-tran 0.05n 150n 0 0.25n
+tran 0.05n 150n 0 0.5n
 meas tran large_rise when v(out)=$half rise=1 from=20n
 set large = "$&large_rise"
 
@@ -137,13 +145,13 @@ set large = "$&large_rise"
 *  Design review R2 at the same threshold: no charge, and 3.5 fC
 * ---------------------------------------------------------------------------
 alter @iq[pulse] = [ 0 0 20n 0.1n 0.1n 0.9n 1 ]
-tran 0.05n 150n 0 0.25n
+tran 0.05n 150n 0 0.5n
 meas tran zero_max max v(out) from=10n to=150n
 let quiet = zero_max lt $half
 set quiet_zero = "$&quiet"
 
 alter @iq[pulse] = [ 0 3.5u 20n 0.1n 0.1n 0.9n 1 ]
-tran 0.05n 150n 0 0.25n
+tran 0.05n 150n 0 0.5n
 meas tran hit_rest avg v(out) from=10n to=19n
 meas tran hit_max  max v(out) from=20n to=150n
 let hit = (hit_rest lt $low) and (hit_max gt $half)

@@ -37,6 +37,11 @@ STEPPING = re.compile(r"^\s*Warning: (?:Dynamic |True )?gmin stepping failed\s*$
 # "stepping completed" note follows it, with nothing between but blank lines,
 # more such warnings and the stepping notes.
 SINGULAR  = re.compile(r"^\s*Warning: singular matrix:", re.IGNORECASE)
+# Limit warnings of the kit's r3_cmc resistor model (rppd, vmax and jmax),
+# which its iterates print on the way to such a point, may stand between the
+# warning and the note; they are no trouble elsewhere either.
+MODEL     = re.compile(r"^\s*OSDI\(debug\) \S+: WARNING: .* is greater than specified by "
+                       r"[vj]max\s*$")
 STARTING  = re.compile(r"^\s*Note: Starting [\w ]*stepping\s*$", re.IGNORECASE)
 RECOVERED = re.compile(r"^\s*(?:Note:\s*)?(?:(?:Dynamic|True|spice3) gmin|Source) stepping "
                        r"completed\s*$", re.IGNORECASE)
@@ -101,7 +106,8 @@ def parse_log(text, expected):
         if RECOVERED.match(line):
             unsettled = []
             continue
-        if unsettled and not (line.strip() == "" or STARTING.match(line) or STEPPING.match(line)):
+        if unsettled and not (line.strip() == "" or STARTING.match(line) or STEPPING.match(line)
+                              or MODEL.match(line)):
             trouble += [item for item in unsettled if item not in trouble]
             unsettled = []
         match = FIGURE.match(line)

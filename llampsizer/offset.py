@@ -2,11 +2,11 @@
 #  offset.py : pulse peak from an AC sweep, and the offset referred to charge
 # ---------------------------------------------------------------------------
 # The offset bench (benches/offset.sp) prints the trip point of the threshold
-# at the pins and the follower gain A_f from one .dc sweep, and writes the
-# transfer function from IN to the comparator input from one linear AC
-# sweep. This module turns that sweep into the peak of the pulse that a
-# charge makes, by the inverse Fourier transform of H(f) times the spectrum
-# of the bench's charge pulse, and refers the trip point to the input:
+# at the pins and the follower gain A_f from its .dc sweeps, and writes the
+# transfer function from IN to the comparator input from one AC sweep. This
+# module turns that sweep into the peak of the pulse that a charge makes, by
+# the inverse Fourier transform of H(f) times the spectrum of the bench's
+# charge pulse, and refers the trip point to the input:
 #
 #     offset_fc = -A_f * trip / gain
 #
@@ -37,6 +37,13 @@ FINE_S   = 0.02e-9
 
 AC_FILE = "offset_ac.txt"
 
+# A logarithmic sweep is resampled onto the linear grid of its first
+# frequency. It needs this many points a decade, and its phase may turn by
+# less than a quarter turn from point to point, so that the spline of log |H|
+# and phase follows the transfer function.
+PER_DECADE = 5
+MOST_TURN  = 0.5 * math.pi
+
 
 class OffsetError(ValueError):
     pass
@@ -46,9 +53,9 @@ class OffsetError(ValueError):
 #  Reading
 # ---------------------------------------------------------------------------
 
-def read_ac(path, least=100):
-    """Frequencies and complex transfer function from ngspice's wrdata of a
-    linear AC sweep that starts at one step above zero."""
+def read_sweep(path):
+    """Frequencies and complex transfer function from ngspice's wrdata of an
+    AC sweep, in rising frequency."""
     path = Path(path)
     if not path.is_file():
         raise OffsetError(f"{path}: the AC sweep was not written")
@@ -63,16 +70,93 @@ def read_ac(path, least=100):
             rows.append([float(word) for word in words])
         except ValueError:
             raise OffsetError(f"{path}:{number}: not a number: {line.strip()}") from None
-    if len(rows) < least:
-        raise OffsetError(f"{path}: {len(rows)} points, at least {least} needed")
+    if len(rows) < 2:
+        raise OffsetError(f"{path}: {len(rows)} points")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise OffsetError(f"{path}: a value is not finite")
     freq, h = data[:, 0], data[:, 1] + 1j * data[:, 2]
-    step = freq[0]
-    if step <= 0 or not np.allclose(np.diff(freq), step, rtol=1e-6, atol=0):
-        raise OffsetError(f"{path}: the sweep must be linear from one step above zero")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise OffsetError(f"{path}: the frequencies must be positive and rising")
     return freq, h
+
+
+def is_linear(freq):
+    return bool(np.allclose(np.diff(freq), freq[0], rtol=1e-6, atol=0))
+
+
+def is_logarithmic(freq):
+    ratios = freq[1:] / freq[:-1]
+    return bool(np.allclose(ratios, ratios[0], rtol=1e-6, atol=0))
+
+
+def spline(x, y, at):
+    """Cubic spline through (x, y) with not-a-knot ends, at the points at.
+    Written out, because importing scipy costs more than the rest of the
+    post script."""
+    x, y, at = (np.asarray(values, dtype=float) for values in (x, y, at))
+    count = len(x)
+    if count < 4:
+        raise OffsetError(f"a spline needs four points, not {count}")
+    step = np.diff(x)
+    matrix = np.zeros((count, count))
+    right = np.zeros(count)
+    for index in range(1, count - 1):
+        matrix[index, index - 1:index + 2] = (step[index - 1], 2 * (step[index - 1] + step[index]),
+                                              step[index])
+        right[index] = 6 * ((y[index + 1] - y[index]) / step[index]
+                            - (y[index] - y[index - 1]) / step[index - 1])
+    # not-a-knot: one cubic over the first two and the last two intervals
+    matrix[0, :3] = (step[1], -(step[0] + step[1]), step[0])
+    matrix[-1, -3:] = (step[-1], -(step[-2] + step[-1]), step[-2])
+    bend = np.linalg.solve(matrix, right)
+    index = np.clip(np.searchsorted(x, at, side="right") - 1, 0, count - 2)
+    width = step[index]
+    left, right_side = x[index + 1] - at, at - x[index]
+    return (bend[index] * left ** 3 / (6 * width) + bend[index + 1] * right_side ** 3 / (6 * width)
+            + (y[index] / width - bend[index] * width / 6) * left
+            + (y[index + 1] / width - bend[index + 1] * width / 6) * right_side)
+
+
+def resample(freq, h, per_decade=PER_DECADE):
+    """Transfer function of a logarithmic sweep on the linear grid that starts
+    at its first frequency, by cubic splines of log |H| and of the unwrapped
+    phase against log f."""
+    ratio = freq[1] / freq[0]
+    if ratio > 10 ** (1 / per_decade) * (1 + 1e-6):
+        raise OffsetError(f"{1 / math.log10(ratio):.1f} points a decade, "
+                          f"at least {per_decade} needed")
+    count = round(freq[-1] / freq[0])
+    if count < 2 or abs(count * freq[0] - freq[-1]) > 1e-6 * freq[-1]:
+        raise OffsetError("the last frequency is no whole multiple of the first")
+    magnitude = np.abs(h)
+    if np.any(magnitude == 0):
+        raise OffsetError("the transfer function is zero at a swept frequency")
+    phase = np.unwrap(np.angle(h))
+    if np.any(np.abs(np.diff(phase)) >= MOST_TURN):
+        raise OffsetError("the phase turns by a quarter turn or more between two points")
+    position = np.log10(freq)
+    grid = freq[0] * np.arange(1, count + 1)
+    level = spline(position, np.log(magnitude), np.log10(grid))
+    angle = spline(position, phase, np.log10(grid))
+    return grid, np.exp(level + 1j * angle)
+
+
+def read_ac(path, least=100, per_decade=PER_DECADE):
+    """Transfer function on a linear grid that starts at one step above zero:
+    a linear sweep as written, or a logarithmic one resampled."""
+    freq, h = read_sweep(path)
+    if is_linear(freq):
+        if len(freq) < least:
+            raise OffsetError(f"{path}: {len(freq)} points, at least {least} needed")
+        return freq, h
+    if len(freq) > 2 and is_logarithmic(freq):
+        try:
+            return resample(freq, h, per_decade)
+        except OffsetError as error:
+            raise OffsetError(f"{path}: {error}") from None
+    raise OffsetError(f"{path}: the sweep must be linear from one step above zero, "
+                      "or logarithmic")
 
 
 def read_figures(path, names):

@@ -349,7 +349,7 @@ def sampled_offset(corners, netlist_path, bench, root, jobs, samples, supplies=S
 
 def compare_offset(tables="build/tables", sizes="design/channel.toml",
                    root="build/runs/predict", jobs=1, limits=kit.LIMITS,
-                   bench="benches/offset.sp"):
+                   bench=sensitivity.BENCH):
     corners = kit.load_corners(limits)
     coefficients = kit.mismatch()
     blocks = [channel.load(sizes, name) for name in ("preamp", "shaper", "comparator")]

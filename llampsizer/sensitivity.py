@@ -9,7 +9,8 @@ from pathlib import Path
 
 from llampsizer import channel, equations, kit, netlist, ngspice, offset
 
-BENCH = Path("benches/offset.sp")
+# The long form, whose one trip sweep each step repeats
+BENCH = Path("benches/long/offset.sp")
 
 # Stage-2 devices that carry the signal, the loads or the threshold; every
 # MOS and rppd of the comparator is stepped as well

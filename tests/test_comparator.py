@@ -7,6 +7,7 @@
 # threshold found by bisection on the input charge. All at tt and 3.3 V on
 # the schematic.
 
+import math
 import re
 from pathlib import Path
 
@@ -28,12 +29,13 @@ def run(tmp_path, name, text, figures):
     return result
 
 
-def offset_run(tmp_path, name, subcircuits=CHANNEL, extra=""):
+def offset_run(tmp_path, name, subcircuits=CHANNEL):
     deck = Path("benches/offset.sp").read_text()
-    # the sweep itself, for the hand calculation
-    deck = deck.replace('echo "follower_gain = $&follower_gain"',
-                        'echo "follower_gain = $&follower_gain"\n'
-                        'wrdata offset_dc.txt v(out) diff' + extra)
+    # both sweeps themselves, for the hand calculation
+    for line, written in (('echo "follower_gain = $&follower_gain"', "offset_coarse.txt v(out) diff"),
+                          ('echo "trip_mv = $&trip_mv"', "offset_fine.txt v(out)")):
+        assert deck.count(line) == 1
+        deck = deck.replace(line, f"{line}\nwrdata {written}")
     path = tmp_path / f"{name}.sp"
     path.write_text(deck)
     text = netlist.bench_deck(path, subcircuits, corner(), 3.3)
@@ -48,13 +50,23 @@ def offset_run(tmp_path, name, subcircuits=CHANNEL, extra=""):
 def test_offset_by_hand_from_the_sweep(tmp_path):
     result, values = offset_run(tmp_path, "offset_hand")
     # wrdata repeats the sweep variable before each vector
-    data = np.loadtxt(result.folder / "offset_dc.txt")
-    dth, out, diff = data[:, 0], data[:, 1], data[:, 3]
+    coarse = np.loadtxt(result.folder / "offset_coarse.txt")
+    fine = np.loadtxt(result.folder / "offset_fine.txt")
     half = 3.3 / 2
-    falls = np.nonzero((out[:-1] >= half) & (out[1:] < half))[0]
-    assert len(falls) == 1
-    k = falls[0]
-    trip = dth[k] + (half - out[k]) * (dth[k + 1] - dth[k]) / (out[k + 1] - out[k])
+    for data, step in ((coarse, 4e-3), (fine, 0.2e-3)):
+        assert np.allclose(np.diff(data[:, 0]), step)
+    # one fall in each sweep, the fine one inside the coarse step that holds it
+    trips = []
+    for data in (coarse, fine):
+        dth, out = data[:, 0], data[:, 1]
+        falls = np.nonzero((out[:-1] >= half) & (out[1:] < half))[0]
+        assert len(falls) == 1
+        k = falls[0]
+        trips.append(dth[k] + (half - out[k]) * (dth[k + 1] - dth[k]) / (out[k + 1] - out[k]))
+    assert fine[0, 0] <= trips[0] <= fine[-1, 0]
+    trip = trips[1]
+    dth, diff = coarse[:, 0], coarse[:, 3]
+    assert dth[0] == pytest.approx(-0.04) and dth[-1] == pytest.approx(0.04)
     gain_f = -(diff[-1] - diff[0]) / (dth[-1] - dth[0])
     assert result.figures["trip_mv"] == pytest.approx(trip * 1e3, abs=0.01)
     assert result.figures["follower_gain"] == pytest.approx(gain_f, rel=1e-4)
@@ -76,6 +88,33 @@ def test_a_planted_input_offset_moves_the_trip_by_its_size_and_sense(tmp_path):
     _, moved = offset_run(tmp_path, "offset_planted", path)
     expected = -2.0 / clean["ac_gain_mv_fc"]
     assert moved["offset_fc"] - clean["offset_fc"] == pytest.approx(expected, rel=0.05)
+
+
+def long_offset_run(tmp_path, name, subcircuits=CHANNEL):
+    text = netlist.bench_deck(Path("benches/long/offset.sp"), subcircuits, corner(), 3.3)
+    result = run(tmp_path, name, text, ("trip_mv", "follower_gain"))
+    return result.figures
+
+
+def test_a_trip_just_past_a_coarse_step_reads_as_in_the_long_form(tmp_path):
+    # ngspice 45 misreads a fall in the first interval of a .dc sweep, so the
+    # short form's fine sweep starts one point below the coarse step; a trip
+    # planted 0.05 mV above a coarse point must read as the long form reads it
+    nominal = long_offset_run(tmp_path, "long_nominal")
+    trip, gain_f = nominal["trip_mv"], nominal["follower_gain"]
+    grid = -40 + 4 * math.floor((trip + 40) / 4)
+    target = grid + 0.05
+    # a source in series with INP moves the trip at the pins by -V / A_f
+    planted_mv = -(target - trip) * gain_f
+    text = CHANNEL.read_text()
+    planted = text.replace("XCMP CMP_P   CMP_N", f"VPLANT CMP_P CMP_PX dc {planted_mv:.6f}m\nXCMP CMP_PX  CMP_N")
+    assert planted != text
+    path = tmp_path / "planted.spice"
+    path.write_text(planted)
+    long_form = long_offset_run(tmp_path, "long_planted", path)
+    assert grid < long_form["trip_mv"] < grid + 0.2
+    short, _ = offset_run(tmp_path, "short_planted", path)
+    assert short.figures["trip_mv"] == pytest.approx(long_form["trip_mv"], abs=0.005)
 
 
 # ---------------------------------------------------------------------------
@@ -127,7 +166,9 @@ def test_walk_threshold_matches_a_charge_bisection(tmp_path):
     threshold = walk.figures["threshold_mv"] * 1e-3
     deck = Path("benches/timewalk.sp").read_text()
     deck = deck[:deck.index("\n.control\n") + 1] + CHARGE_SEARCH
-    deck = re.sub(r"^Vdth  DTH  0 0$", f"Vdth  DTH  0 {threshold:.6g}", deck, flags=re.M)
+    deck, found = re.subn(r"^Vdth  VTH_P VTH_N 0$", f"Vdth  VTH_P VTH_N {threshold:.6g}", deck,
+                          flags=re.M)
+    assert found == 1
     path = tmp_path / "charge.sp"
     path.write_text(deck)
     search = run(tmp_path, "charge", netlist.bench_deck(path, CHANNEL, corner(), 3.3), ("fire_fc",))

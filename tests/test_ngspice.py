@@ -160,7 +160,24 @@ def test_singular_matrix_solved_by_stepping_passes():
     assert ngspice.parse_log(text, ("trip_mv",))[1] == []
 
 
+# The order of a sample of the offset bench on the joined RC-extracted cells
+# (tt, 3.3 V, seed 28), where the rppd model's limit warnings of the failed
+# first guess came after the singular matrix warning
+MODEL_WARNING = "OSDI(debug) n.xdut.xcmp.x41.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax\n"
+
+
+def test_model_limit_warnings_between_the_warning_and_the_note_pass():
+    text = ("Warning: singular matrix:  check nodes x and y\n\n" + MODEL_WARNING * 3
+            + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+            "trip_mv = 0.5\n")
+    figures, problems = ngspice.parse_log(text, ("trip_mv",))
+    assert problems == [] and figures == {"trip_mv": 0.5}
+
+
 @pytest.mark.parametrize("text", [
+    # limit warnings, and stepping that never completed
+    "Warning: singular matrix:  check node x\n" + MODEL_WARNING
+    + "Note: Starting dynamic gmin stepping\ntrip_mv = 0.5\n",
     # no stepping note at all
     "Warning: singular matrix:  check node x\ntrip_mv = 0.5\n",
     # stepping started but never completed

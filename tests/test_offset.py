@@ -27,6 +27,12 @@ def sweep(points=2000, step=0.25e6):
     return step * np.arange(1, points + 1)
 
 
+def log_sweep(per_decade=10, start=0.25e6, stop=500e6):
+    # as ngspice's ac dec: a constant ratio that lands on the stop frequency
+    count = round(per_decade * math.log10(stop / start))
+    return start * (stop / start) ** (np.arange(count + 1) / count)
+
+
 # ---------------------------------------------------------------------------
 #  Pulse peak, against the CR-RC^2 pulse worked by hand
 # ---------------------------------------------------------------------------
@@ -134,6 +140,63 @@ def test_bad_ac_sweeps_fail(tmp_path, case):
         offset.read_ac(path)
 
 
+# ---------------------------------------------------------------------------
+#  Logarithmic sweeps, resampled onto the linear grid
+# ---------------------------------------------------------------------------
+
+def test_a_log_sweep_gives_the_peak_of_the_linear_one(tmp_path):
+    linear = sweep()
+    long_peak, long_time = offset.pulse_peak(linear, cr_rc2(linear))
+    freq = log_sweep()
+    write_ac(tmp_path / "ac.txt", freq, cr_rc2(freq))
+    grid, h = offset.read_ac(tmp_path / "ac.txt")
+    assert len(freq) == 34
+    assert np.allclose(grid, linear, rtol=1e-9)
+    assert np.allclose(h, cr_rc2(linear), rtol=0.01)
+    peak, time = offset.pulse_peak(grid, h)
+    assert peak == pytest.approx(long_peak, rel=5e-4)
+    assert time == pytest.approx(long_time, abs=0.05e-9)
+
+
+def test_the_spline_passes_its_points_and_holds_a_cubic():
+    x = np.array([0.0, 0.4, 1.0, 1.7, 2.5, 3.0])
+    cubic = lambda at: 2 * at ** 3 - at ** 2 + 0.5 * at - 3
+    at = np.linspace(0, 3, 61)
+    assert np.allclose(offset.spline(x, cubic(x), at), cubic(at), rtol=1e-10, atol=1e-10)
+    wavy = np.sin(3 * x)
+    assert np.allclose(offset.spline(x, wavy, x), wavy, rtol=1e-12, atol=1e-12)
+    with pytest.raises(offset.OffsetError):
+        offset.spline(x[:3], wavy[:3], at)
+
+
+@pytest.mark.parametrize("case", ["sparse", "gap", "zero", "turn", "stop"])
+def test_bad_log_sweeps_fail(tmp_path, case):
+    freq = log_sweep(per_decade=3 if case == "sparse" else 10,
+                     stop=333.1e6 if case == "stop" else 500e6)
+    h = cr_rc2(freq)
+    if case == "gap":
+        freq, h = np.delete(freq, 7), np.delete(h, 7)
+    elif case == "zero":
+        h[5] = 0
+    elif case == "turn":
+        # a delay of 50 ns turns the phase by more than a quarter turn a step
+        h = h * np.exp(-2j * math.pi * freq * 50e-9)
+    write_ac(tmp_path / "ac.txt", freq, h)
+    with pytest.raises(offset.OffsetError):
+        offset.read_ac(tmp_path / "ac.txt")
+
+
+def test_five_points_a_decade_pass_and_four_fail(tmp_path):
+    for per_decade, passes in ((5, True), (4, False)):
+        freq = log_sweep(per_decade=per_decade, start=1e6, stop=1e9)
+        write_ac(tmp_path / "ac.txt", freq, cr_rc2(freq))
+        if passes:
+            offset.read_ac(tmp_path / "ac.txt")
+        else:
+            with pytest.raises(offset.OffsetError, match="a decade"):
+                offset.read_ac(tmp_path / "ac.txt")
+
+
 def test_read_figures(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("trip_v = 1e-3 from=0\ntrip_mv = 1.5\nfollower_gain = 0.82\n")
@@ -161,6 +224,18 @@ def test_post_script_prints_both_figures(tmp_path, capsys):
     gain = float(printed["ac_gain_mv_fc"])
     assert gain == pytest.approx(2.306, rel=0.01)
     assert float(printed["offset_fc"]) == pytest.approx(-0.8 * 2.0 / gain, rel=1e-4)
+
+
+def test_post_script_reads_a_log_sweep_as_the_linear_one(tmp_path, capsys):
+    printed = []
+    for folder, freq in (("linear", sweep()), ("log", log_sweep())):
+        (tmp_path / folder).mkdir()
+        write_ac(tmp_path / folder / offset.AC_FILE, freq, cr_rc2(freq))
+        (tmp_path / folder / "run.log").write_text("trip_mv = 2.0\nfollower_gain = 0.8\n")
+        offset.main(["--folder", str(tmp_path / folder)])
+        printed.append(dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()))
+    for name in ("ac_gain_mv_fc", "offset_fc"):
+        assert float(printed[1][name]) == pytest.approx(float(printed[0][name]), rel=5e-4)
 
 
 def test_post_script_without_a_sweep_fails(tmp_path):

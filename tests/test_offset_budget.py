@@ -207,7 +207,7 @@ def test_a_device_not_in_the_netlist_fails():
 def test_the_steps_repeat_the_bench_sweep(tmp_path):
     steps = [sensitivity.Step("M17", "mos", "dvt_m17", 2e-3)]
     text = sensitivity.deck(tmp_path / "net.spice", corner("tt"), 3.3, steps)
-    bench = Path("benches/offset.sp").read_text()
+    bench = sensitivity.BENCH.read_text()
     sweep = re.search(r"^dc Vdth .*$", bench, re.M)[0]
     assert text.count(sweep) == 2
     libraries = [line for line in text.splitlines() if line.startswith(".lib")]

@@ -1,0 +1,83 @@
+comparator delay bench
+* ---------------------------------------------------------------------------
+*  cmpdelay.sp : comparator delay at 8 mV of peak overdrive
+* ---------------------------------------------------------------------------
+* Design review R8. The threshold is set so that a 1 fC pulse peaks 8 mV
+* above the comparator's static trip level at its input, and cmp_delay_ns
+* runs from the comparator input crossing that level to OUT crossing half
+* of VDDD. The trip level and the follower gain come from a .dc sweep of the
+* threshold without charge, the peak from a 1 fC pulse with the comparator
+* at rest. A pulse that never fires leaves the measure empty, so the run
+* fails.
+
+Vdd   VDD  0 {vdd}
+Vddd  VDDD 0 {vdd}
+Iin   VDD IREF_IN 5u
+Ifb   VDD IREF_FB 1u
+Ish   VDD IREF_SH 5u
+Icmp  VDD IREF_CMP 5u
+
+.param supply = {vdd}
+
+* Threshold VTH_P - VTH_N = v(DTH), common mode 0.3 V under the supply
+Vcm   TCM  0 {supply - 0.3}
+Vdth  DTH  0 0
+Ethp  VTH_P TCM DTH 0 0.5
+Ethn  VTH_N TCM DTH 0 -0.5
+
+* Detector, and a charge in 1 ns from 20 ns; the .control block sets it
+Cdet  IN 0 20p
+Iq    0 IN pulse(0 1u 20n 0.1n 0.1n 0.9n 1)
+
+Xdut  IN OUT VDD VDDD 0 IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N channel
+Cout  OUT 0 20f
+
+.control
+set num_threads=1
+
+* ---------------------------------------------------------------------------
+*  Static trip point and follower gain, without charge
+* ---------------------------------------------------------------------------
+alter @iq[pulse] = [ 0 0 20n 0.1n 0.1n 0.9n 1 ]
+dc Vdth -0.04 0.04 0.0002
+let diff = v(xdut.cmp_p) - v(xdut.cmp_n)
+let half_v = v(vddd)[0] / 2
+let low_v  = v(vddd)[0] / 10
+meas dc trip_pin when v(out)=$&half_v fall=1
+meas dc trip_diff find diff when v(out)=$&half_v fall=1
+let last = length(diff) - 1
+let gain_f = -(diff[last] - diff[0]) / (v(dth)[last] - v(dth)[0])
+set half = "$&half_v"
+set low  = "$&low_v"
+set trip = "$&trip_pin"
+set level = "$&trip_diff"
+set af   = "$&gain_f"
+
+* ---------------------------------------------------------------------------
+*  Peak of a 1 fC pulse at the comparator input, with the comparator at rest
+* ---------------------------------------------------------------------------
+let rest = $trip + 0.05
+alter vdth dc = $&rest
+alter @iq[pulse] = [ 0 1u 20n 0.1n 0.1n 0.9n 1 ]
+tran 0.05n 100n 0 0.25n
+let diff = v(xdut.cmp_p) - v(xdut.cmp_n)
+meas tran base avg diff from=10n to=19n
+meas tran top  max diff from=20n to=100n
+let peak_v = top - base
+set peak = "$&peak_v"
+
+* ---------------------------------------------------------------------------
+*  Design review R8: comparator delay at 8 mV of peak overdrive
+* ---------------------------------------------------------------------------
+let over_v = $trip + ($peak - 0.008) / $af
+alter vdth dc = $&over_v
+alter @iq[pulse] = [ 0 1u 20n 0.1n 0.1n 0.9n 1 ]
+tran 0.05n 120n 0 0.25n
+let diff = v(xdut.cmp_p) - v(xdut.cmp_n)
+meas tran cross_in  when diff=$level rise=1 from=20n
+meas tran cross_out when v(out)=$half rise=1 from=20n
+let cmp_delay_ns = (cross_out - cross_in) * 1e9
+echo "cmp_delay_ns = $&cmp_delay_ns"
+
+.endc
+.end
