@@ -18,8 +18,12 @@ Ifb   VDD IREF_FB 1u
 Ish   VDD IREF_SH 5u
 Icmp  VDD IREF_CMP 5u
 .param supply = {vdd}
-Vthn  VTH_N 0 {supply - 0.3}
-Vthp  VTH_P 0 {supply - 0.3}
+* Threshold of 70 mV at the pins, as in the response bench. At zero the
+* comparator rests within its own offset of the trip point, where the small
+* signal of the extracted channel is that of a comparator in its linear
+* region and the .noise figure is meaningless (timing notes).
+Vthn  VTH_N 0 {supply - 0.335}
+Vthp  VTH_P 0 {supply - 0.265}
 
 * Detector, and 3.5 fC in 1 ns from 20 ns for the gain of this deck
 Cdet  IN 0 20p

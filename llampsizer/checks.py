@@ -11,7 +11,7 @@ import klayout.db as db
 from llampsizer.kit import KitError
 from llampsizer.layout import pcells
 from llampsizer.layout.draw import LayoutError
-from llampsizer.layout.circuit import read_netlist
+from llampsizer.layout.circuit import read_ports
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 STACK  = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
@@ -54,7 +54,7 @@ def _index(layout, name, purpose="drawing", required=True):
 
 def _ports(netlist, cell):
     try:
-        return read_netlist(netlist, cell).ports
+        return read_ports(netlist, cell)
     except LayoutError as error:
         raise CheckError(str(error)) from None
 

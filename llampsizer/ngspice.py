@@ -4,6 +4,7 @@
 
 import math
 import re
+import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -37,15 +38,20 @@ STEPPING = re.compile(r"^\s*Warning: (?:Dynamic |True )?gmin stepping failed\s*$
 # "stepping completed" note follows it, with nothing between but blank lines,
 # more such warnings and the stepping notes.
 SINGULAR  = re.compile(r"^\s*Warning: singular matrix:", re.IGNORECASE)
-# Limit warnings of the kit's r3_cmc resistor model (rppd, vmax and jmax),
-# which its iterates print on the way to such a point, may stand between the
-# warning and the note; they are no trouble elsewhere either.
-MODEL     = re.compile(r"^\s*OSDI\(debug\) \S+: WARNING: .* is greater than specified by "
-                       r"[vj]max\s*$")
 STARTING  = re.compile(r"^\s*Note: Starting [\w ]*stepping\s*$", re.IGNORECASE)
 RECOVERED = re.compile(r"^\s*(?:Note:\s*)?(?:(?:Dynamic|True|spice3) gmin|Source) stepping "
                        r"completed\s*$", re.IGNORECASE)
 SHOWN    = 5
+
+# The kit's rppd model (r3_cmc) prints limit warnings through OSDI on
+# ngspice's standard output while the iterates of an operating point pass
+# through, and ngspice writes its own notes and warnings to standard error.
+# A log that holds both can have a note written into the middle of such a
+# warning, so the warnings are taken out whole before the log is read.
+OSDI_LINE    = re.compile(r"(?m)^O")
+OSDI_WARNING = re.compile(r"OSDI\(debug\) [^\s:]+: WARNING: [^\n]*? is greater than specified by [vj]max")
+OSDI_SPLIT   = 8
+WRITTEN_INTO = ("Warning:", "Note:", "Error", "\n")
 
 
 class RunError(Exception):
@@ -93,7 +99,46 @@ def parse_value(rest):
     return value if math.isfinite(value) else None
 
 
+def _osdi_warning(text, start):
+    """End of the OSDI warning at start and the lines written into it, or None."""
+    first = text.find("\n", start)
+    first = len(text) if first < 0 else first
+    if OSDI_WARNING.fullmatch(text[start:first]):
+        return first + 1, ""
+    for cut in range(start + 1, first + 1):
+        if not text.startswith(WRITTEN_INTO, cut):
+            continue
+        end = first
+        for _ in range(OSDI_SPLIT):
+            if end >= len(text):
+                break
+            following = text.find("\n", end + 1)
+            following = len(text) if following < 0 else following
+            if OSDI_WARNING.fullmatch(text[start:cut] + text[end + 1:following]):
+                return following + 1, text[cut:end + 1]
+            end = following
+    return None
+
+
+def without_osdi_warnings(text):
+    """The log with every OSDI resistor warning taken out, whole or split,
+    even where the split falls inside its first word."""
+    kept, position = [], 0
+    for line in OSDI_LINE.finditer(text):
+        start = line.start()
+        if start < position:
+            continue
+        found = _osdi_warning(text, start)
+        if found is not None:
+            kept.append(text[position:start])
+            position, written = found
+            kept.append(written)
+    kept.append(text[position:])
+    return "".join(kept)
+
+
 def parse_log(text, expected):
+    text     = without_osdi_warnings(text)
     counts   = {name: 0 for name in expected}
     figures  = {}
     garbled  = []
@@ -106,8 +151,7 @@ def parse_log(text, expected):
         if RECOVERED.match(line):
             unsettled = []
             continue
-        if unsettled and not (line.strip() == "" or STARTING.match(line) or STEPPING.match(line)
-                              or MODEL.match(line)):
+        if unsettled and not (line.strip() == "" or STARTING.match(line) or STEPPING.match(line)):
             trouble += [item for item in unsettled if item not in trouble]
             unsettled = []
         match = FIGURE.match(line)
@@ -146,10 +190,13 @@ def run_one(run, folder, spiceinit, environment):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit)
     (folder / DECK).write_text(run.deck)
+    if shutil.which(NGSPICE) is None:
+        return Result(run.name, folder, False, f"ngspice did not start: no {NGSPICE} on the path")
 
     try:
         with (folder / LOG).open("w") as log:
-            process = subprocess.run([NGSPICE, "-b", DECK], cwd=folder, env=environment,
+            # line-buffered, as signoff runs it, so that whole lines of the two streams keep their order
+            process = subprocess.run(["stdbuf", "-oL", NGSPICE, "-b", DECK], cwd=folder, env=environment,
                                      stdin=subprocess.DEVNULL, stdout=log,
                                      stderr=subprocess.STDOUT)
     except OSError as error:

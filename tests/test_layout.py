@@ -8,7 +8,8 @@ import klayout.db as db
 import pytest
 
 from llampsizer import checks
-from llampsizer.layout import build_all, circuit, comparator, pcells, shaper
+from llampsizer.layout import DRAWERS, build_all, channel, circuit, comparator, pcells, shaper
+from llampsizer.layout.draw import LayoutError
 from llampsizer.layout.draw import size
 
 ROOT       = Path(__file__).parents[1]
@@ -16,6 +17,9 @@ SIZES      = ROOT / "design" / "channel.toml"
 NETLIST    = ROOT / "netlist" / "preamp.spice"
 SHAPER     = ROOT / "netlist" / "shaper.spice"
 COMPARATOR = ROOT / "netlist" / "comparator.spice"
+CHANNEL    = ROOT / "netlist" / "channel.spice"
+PAIR       = ROOT / "netlist" / "channel_pair.spice"
+PITCH      = 80.0
 
 
 @pytest.fixture(scope="module")
@@ -155,6 +159,87 @@ def test_comparator_pairs_see_equal_gaps(sketch):
             pytest.approx((other.width(), other.height(), other.bottom), abs=1e-6)
         if 0 < at < len(names) - 2:
             assert one.left - boxes[at - 1].right == pytest.approx(boxes[at + 2].left - other.right, abs=1e-6)
+
+
+# ---------------------------------------------------------------------------
+#  Channel and pair
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def assembly():
+    blocks = {}
+    for name, drawer in DRAWERS.items():
+        blocks[name] = drawer(circuit.load(SIZES, ROOT / "netlist" / f"{name}.spice", name))
+        blocks[name].draw()
+    drawn = channel.Channel(blocks, CHANNEL)
+    drawn.draw()
+    return drawn
+
+
+def pins(drawn):
+    shift = drawn.canvas.shift
+    return {name: [box.moved(shift.x, shift.y) for _, box in found] for name, found in drawn.canvas.pins.items()}
+
+
+def test_every_channel_port_labelled(cells):
+    assert checks.labels(cells["channel"], CHANNEL, "channel") == []
+    assert checks.labels(cells["channel_pair"], PAIR, "channel_pair") == []
+
+
+def test_channel_input_device_ringed_and_strapped(cells):
+    assert checks.guard_ring(cells["channel"], "channel") == []
+    assert checks.straps(cells["channel"], "channel") == []
+
+
+def test_channel_fits_its_pitch(cells):
+    assert size(cells["channel"])[1] <= PITCH
+
+
+def test_channel_floorplan(assembly):
+    width, height = assembly.canvas.cell.dbbox().width(), assembly.canvas.cell.dbbox().height()
+    found = pins(assembly)
+    assert found["IN"][0].left == pytest.approx(0.0)
+    assert found["OUT"][0].right == pytest.approx(width)
+    assert found["VSS"][0].bottom == pytest.approx(0.0)
+    assert found["VDD"][0].top == pytest.approx(height)
+    for net in ("IREF_IN", "IREF_FB", "IREF_SH", "IREF_CMP", "VTH_P", "VTH_N"):
+        assert found[net][0].bottom == pytest.approx(0.0), net
+
+    # blocks in a row from the input, clear of each other and of both rails
+    boxes = [block.outline() for block in assembly.blocks]
+    assert [block.name for block in assembly.blocks] == ["preamp", "shaper", "comparator"]
+    for left, right in zip(boxes, boxes[1:]):
+        assert left.right < right.left
+    shift = assembly.canvas.shift
+    for box in boxes:
+        box = box.moved(shift.x, shift.y)
+        assert box.bottom > channel.RAIL and box.top < height - channel.RAIL
+
+
+def test_pair_mirrors_about_the_ground_rail(cells, assembly):
+    width, height = size(cells["channel"])
+    assert size(cells["channel_pair"]) == pytest.approx((width, 2 * height))
+    layout = db.Layout()
+    layout.read(str(cells["channel_pair"]))
+    top = layout.cell("channel_pair")
+    placed = sorted((each.dcplx_trans.is_mirror(), round(each.dcplx_trans.disp.y, 3)) for each in top.each_inst())
+    assert placed == [(False, pytest.approx(height)), (True, pytest.approx(height))]
+
+
+def test_channel_netlist_read(tmp_path):
+    calls, ports = channel.instances(CHANNEL)
+    assert ports[:2] == ["IN", "OUT"]
+    assert calls["shaper"]["IN"] == "PA_OUT" and calls["comparator"]["INP"] == "CMP_P"
+
+    text = CHANNEL.read_text()
+    short = tmp_path / "short.spice"
+    short.write_text(text.replace("XCMP CMP_P   CMP_N   OUT", "XCMP CMP_P   OUT"))
+    with pytest.raises(LayoutError, match="does not match"):
+        channel.instances(short)
+    missing = tmp_path / "missing.spice"
+    missing.write_text("\n".join(line for line in text.splitlines() if not line.startswith("XSH")))
+    with pytest.raises(LayoutError, match="calls no shaper"):
+        channel.instances(missing)
 
 
 # ---------------------------------------------------------------------------

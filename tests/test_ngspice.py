@@ -201,3 +201,52 @@ def test_a_floating_node_fails(tmp_path):
     result = ngspice.run_batch([ngspice.Run("floating", deck, ("vc",))], tmp_path, jobs=1)[0]
     assert not result.ok
     assert "singular matrix" in result.reason
+
+
+# ---------------------------------------------------------------------------
+#  Model warnings that another stream wrote into
+# ---------------------------------------------------------------------------
+
+WHOLE = "OSDI(debug) n.xdut.x9.nr1: WARNING: V(i2,c) voltage is greater than specified by vmax\n"
+
+
+def test_a_whole_model_warning_is_taken_out():
+    assert ngspice.without_osdi_warnings("a\n" + WHOLE + "b\n") == "a\nb\n"
+
+
+def test_a_note_written_into_a_model_warning_is_kept():
+    text = "OSDI(debug) n.x1.nr1: WARNING: V(i1Note: Starting dynamic gmin stepping\n,c) " \
+           "voltage is greater than specified by vmax\ntrip_mv = 0.5\n"
+    assert ngspice.without_osdi_warnings(text) == "Note: Starting dynamic gmin stepping\ntrip_mv = 0.5\n"
+
+
+def test_several_lines_written_into_a_model_warning_are_kept():
+    text = ("OSDI(debug) n.x1.nr1: WARNING: V(i2,c) voltage is greater than specified by vm"
+            "Warning: singular matrix:  check node x\nNote: Starting dynamic gmin stepping\n"
+            "Note: Dynamic gmin stepping completed\nax\ntrip_mv = 0.5\n")
+    cleaned = ngspice.without_osdi_warnings(text)
+    assert cleaned == ("Warning: singular matrix:  check node x\nNote: Starting dynamic gmin stepping\n"
+                       "Note: Dynamic gmin stepping completed\ntrip_mv = 0.5\n")
+    assert ngspice.parse_log(text, ("trip_mv",)) == ({"trip_mv": 0.5}, [])
+
+
+def test_a_split_offset_log_reads_clean():
+    # a run of benches/offset.sp on the extracted channel with KLU
+    text = (CASES / "osdi_split.out").read_text()
+    figures, problems = ngspice.parse_log(text, ("trip_mv", "follower_gain"))
+    assert problems == []
+    assert figures == {"trip_mv": pytest.approx(6.08089), "follower_gain": pytest.approx(0.829914)}
+
+
+def test_a_model_warning_that_never_ends_leaves_the_warning_in_it():
+    text = ("OSDI(debug) n.x1.nr1: WARNING: V(i1Warning: singular matrix:  check node x\n"
+            "trip_mv = 0.5\n")
+    problems = ngspice.parse_log(text, ("trip_mv",))[1]
+    assert len(problems) == 1 and "singular matrix" in problems[0]
+
+
+@pytest.mark.parametrize("cut", [1, 4, 11, 12])
+def test_a_line_written_into_the_first_word_is_kept(cut):
+    text = WHOLE[:cut] + "Warning: singular matrix:  check node x\n\n" + WHOLE[cut:] + \
+        "Note: Dynamic gmin stepping completed\ntrip_mv = 0.5\n"
+    assert ngspice.parse_log(text, ("trip_mv",)) == ({"trip_mv": 0.5}, [])

@@ -29,8 +29,6 @@ STRAP      = 1.0
 STRAPS     = 4
 PIN        = 1.0
 
-# Highest channel that a tile row can take
-PITCH_LIMIT = 80.0
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
@@ -220,7 +218,7 @@ class Channel:
         canvas.rect("Metal3", 0.0, y - half, first.x + 0.3, y + half, INPUT)
         pad = MARGIN - 2 * rules.space["Metal3"]
         self.input_pad = canvas.rect("Metal3", 0.0, y - 2 * pad, pad, y + 2 * pad, INPUT)
-        y = self._stub(canvas, last, OUTPUT, self.width, "right")
+        y = self._stub(canvas, last, OUTPUT, self.width - half, "right")
         self.output_pin = db.DBox(self.width - PIN, y - half, self.width, y + half)
 
     def _link(self, number, nets, xs):

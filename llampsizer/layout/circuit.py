@@ -79,6 +79,16 @@ def _lines(path):
     return lines
 
 
+def read_ports(path, name):
+    """Ports of one subcircuit, in their order."""
+    path = Path(path)
+    for line in _lines(path):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            return words[2:]
+    raise LayoutError(f"{path} holds no subcircuit {name}")
+
+
 def read_netlist(path, name):
     path = Path(path)
     ports, body = None, []
