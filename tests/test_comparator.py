@@ -66,8 +66,11 @@ def test_offset_by_hand_from_the_sweep(tmp_path):
     assert fine[0, 0] <= trips[0] <= fine[-1, 0]
     trip = trips[1]
     dth, diff = coarse[:, 0], coarse[:, 3]
-    assert dth[0] == pytest.approx(-0.04) and dth[-1] == pytest.approx(0.04)
-    gain_f = -(diff[-1] - diff[0]) / (dth[-1] - dth[0])
+    assert dth[0] == pytest.approx(-0.06) and dth[-1] == pytest.approx(0.06)
+    # the follower gain between -40 mV and 40 mV, inside the wider sweep
+    low, high = int(np.argmin(abs(dth + 0.04))), int(np.argmin(abs(dth - 0.04)))
+    assert dth[low] == pytest.approx(-0.04) and dth[high] == pytest.approx(0.04)
+    gain_f = -(diff[high] - diff[low]) / (dth[high] - dth[low])
     assert result.figures["trip_mv"] == pytest.approx(trip * 1e3, abs=0.01)
     assert result.figures["follower_gain"] == pytest.approx(gain_f, rel=1e-4)
     # the charge at which a channel with zero threshold fires
