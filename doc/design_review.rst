@@ -116,7 +116,7 @@ The run of doc/probes/loop_peaking.py below breaks the preamplifier loop at the 
 3 Findings of the review of the changed plan
 ============================================
 
-The plan's sections from the commands to the later blocks were rewritten once the preamplifier, shaper and comparator had been measured on their schematics, and one reader who had no part in the rewrite gave the findings A1 to A5 (Design review of the channel plan, section 4). The table below keeps each with the fix in the plan and names the test or run that covers it, or the step of the order of work that will. Only A4 is covered in part by a test in this repository, so doc:design_review stays in signoff/pending until the steps named below are in.
+The plan's sections from the commands to the later blocks were rewritten once the preamplifier, shaper and comparator had been measured on their schematics, and one reader who had no part in the rewrite gave the findings A1 to A5 (Design review of the channel plan, section 4). The table below keeps each with the fix in the plan and names the test or run that covers it, or the step of the order of work that will. A1 is covered by the timing notes and A4 in part by a test in this repository, so doc:design_review stays in signoff/pending until the steps named below are in.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +131,7 @@ The plan's sections from the commands to the later blocks were rewritten once th
      - The run table left out whole stages of CI (install, build, pytest, extraction and the other faults). It priced a yield sample below the cost of its three benches, and an offset run from a measurement with capacitance-only extraction, no wiring and cut sweeps, so CI on two cores would overrun its budget.
      - high
      - Every stage has a budget line, each line is a limit on its item, and each item is measured on the RC-extracted, wired channel and recorded when its bench is added. The yield sample uses a shorter walk search, compared once with the timewalk bench.
-     - Step 5, the channel layout, which is under way. It times one run of each bench on the RC-extracted, wired channel and `.ci/run` on a clean clone under two cores against the budget lines of the plan (section 8), and records them in doc/timing.rst. These timings are not in the repository yet. Each later bench adds its measured line to doc/timing.rst.
+     - Step 5, the channel layout: doc/timing.rst gives one run of each bench on the RC-extracted, wired channel against the budget lines of the plan (section 8), the short forms against their long forms, and the stages of `.ci/run` on a clean clone under two cores. Each later bench adds its measured line there.
    * - A2
      - The S-curve needs many pulses at each charge to fix its width, and a trnoise transient that long on the extracted channel costs many times its budget line.
      - high

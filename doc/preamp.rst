@@ -35,9 +35,9 @@ M3, M5 and MB6 take their gate from the PMOS master through RBP (200 kOhm rppd),
 3 Figures
 =========
 
-The table below gives the rows of the project's own on the extracted netlist, from `signoff sim signoff/channel.toml preamp` at commit f37c0c2. The limits are the peak of at least 3.1 mV/fC, a peaking time from 15 ns to 20 ns after the start of the charge, and a power of at most 1.56 mW, as signoff/channel.toml explains.
+The table below gives the rows of the project's own on the netlist extracted with wire resistance, from `signoff run signoff/channel.toml` at commit 75799f8 (2026-12-23). The limits are the peak of at least 3.1 mV/fC, a peaking time from 15 ns to 20 ns after the start of the charge, and a power of at most 1.56 mW, as signoff/channel.toml explains.
 
-.. list-table:: Table 2. Preamplifier, 1 fC into 20 pF, extracted
+.. list-table:: Table 2. Preamplifier, 1 fC into 20 pF, RC-extracted
    :header-rows: 1
 
    * - Corner
@@ -47,31 +47,31 @@ The table below gives the rows of the project's own on the extracted netlist, fr
      - Power (mW)
    * - tt
      - 3.0 / 3.3
-     - 3.673 / 3.676
-     - 17.85 / 17.75
-     - 1.319 / 1.464
+     - 3.676 / 3.680
+     - 17.80 / 17.69
+     - 1.320 / 1.465
    * - ss_hot
      - 3.0 / 3.3
-     - 3.444 / 3.448
-     - 19.74 / 19.61
-     - 1.313 / 1.457
+     - 3.449 / 3.453
+     - 19.62 / 19.49
+     - 1.314 / 1.457
    * - ff_cold
      - 3.0 / 3.3
-     - 3.939 / 3.943
-     - 15.38 / 15.29
-     - 1.326 / 1.474
+     - 3.942 / 3.946
+     - 15.40 / 15.31
+     - 1.327 / 1.475
    * - sf
      - 3.0 / 3.3
-     - 3.687 / 3.691
-     - 17.94 / 17.83
-     - 1.319 / 1.463
+     - 3.692 / 3.695
+     - 17.88 / 17.77
+     - 1.319 / 1.464
    * - fs
      - 3.0 / 3.3
-     - 3.657 / 3.661
-     - 17.77 / 17.66
-     - 1.320 / 1.465
+     - 3.661 / 3.665
+     - 17.71 / 17.61
+     - 1.321 / 1.466
 
-The peaking time uses 4.5 ns of its 5 ns window, with 0.29 ns to spare at ff_cold and 0.26 ns at ss_hot. The spread comes from the temperature of the corners, which moves gm of M1 (the loop's rise) and gm of Mf1 (the decay) the same way, and from the MIM corner, which moves CF1 and with it the decay.
+The peaking time uses 4.3 ns of its 5 ns window, with 0.31 ns to spare at ff_cold and 0.38 ns at ss_hot. The spread comes from the temperature of the corners, which moves gm of M1 (the loop's rise) and gm of Mf1 (the decay) the same way, and from the MIM corner, which moves CF1 and with it the decay. With wire resistance the preamplifier peaks about 0.4 ns later than with capacitance alone (Kit and flow notes, section 5), and read 20.16 ns at ss_hot and 3.0 V with C1 at 10.25 um square, so C1 is now 9.75 um square. On the schematic the window is then 14.54 ns to 18.79 ns, under the row at ff_cold, which only the extracted netlist is held to.
 
 4 Prediction
 ============

@@ -2,109 +2,109 @@
 Timing of the CI runs
 =====================
 
-1 Extracted preamplifier transient
-==================================
+1 One run of each bench on the extracted channel
+================================================
 
-The extracted netlist of the preamplifier holds 103 device instances (40 fingers of M1, 59 other MOS fingers and 4 MIM capacitors) and 60 wiring capacitors, extracted by `signoff extract` with the default parasitics "c". One transient of benches/preamp.sp runs 300 ns. The figures below are the ngspice CPU times of one run at tt and 3.3 V on one thread, from `make extracted-time` at commit 74b8664 on an AMD EPYC machine, and from the same deck with the step limit taken out.
+Every bench that signoff runs in CI is a short form of a long form kept in benches/long/. The short forms run on KLU where ngspice 45 gives the same figures with it, skip the direct Newton attempt of each operating point (`.options noopiter`, because that attempt never converges on this circuit and costs 100 iterations before gmin stepping), and set the threshold from one floating source between VTH_P and VTH_N. With a VCVS in its place, KLU's transient steps shrink to a few ps, and in 20 of the 400 offset runs of the quarter-area fault the operating point failed every stepping method, after which ngspice's transient fallback took up to 20 minutes for one run.
 
-.. list-table:: Table 1. One transient of the extracted preamplifier at tt
+The table below gives the ngspice CPU time of one run of each bench on the RC-extracted channel of commit 75799f8, on one core, from the run folders of that commit's sign-off run (2026-12-23). The budget lines are those of the plan's run table.
+
+.. list-table:: Table 1. One run on the RC-extracted channel, tt and 3.3 V, one core
    :header-rows: 1
 
-   * - Largest time step
-     - ngspice CPU time
-     - Peak (mV/fC)
-     - Peaking time (ns)
-   * - 0.05 ns (the ngspice default for a 0.05 ns print step)
-     - 6.9 s
-     - 3.588
-     - 17.764
-   * - 0.25 ns (as committed in benches/preamp.sp)
-     - 2.0 s
-     - 3.588
-     - 17.766
+   * - Bench
+     - CPU time of the short form
+     - Runs in a sign-off run
+     - Budget line
+   * - offset (ngspice, then the post script)
+     - 1.82 s, then 0.35 s
+     - 400, and 400 more for the quarter-area fault
+     - 2.5 s a run
+   * - response
+     - 4.36 s
+     - 10
+     - 1200 s for all of these benches
+   * - noise
+     - 5.77 s
+     - 10
+     -
+   * - shaperdc
+     - 1.64 s
+     - 10
+     -
+   * - timewalk
+     - 27.6 s
+     - 10
+     -
+   * - cmpdelay (ss_hot, 3.0 V, no figure)
+     - 7.8 s
+     - 1
+     -
+   * - preamp (the extracted preamplifier alone)
+     - 2.05 s
+     - 10
+     -
 
-The peak time is read where the slope of the output turns, interpolated between time points, so the 0.25 ns limit moves it by 0.002 ns. The plan's probe figure of 6 s for a 150-finger M1 is close to the 0.05 ns row.
+The benches other than offset come to about 400 s of one core in a sign-off run, and the offset runs to about 870 s each for the design and for the quarter-area copy. The post script runs numpy with one BLAS thread (its command sets OPENBLAS_NUM_THREADS=1); with a thread for each core it took 1.2 s of CPU for 0.37 s of wall time.
 
-2 Tables and sign-off run
-=========================
+2 Short forms against long forms
+================================
 
-The runs below were made on 2026-12-23 under `taskset -c 0,1`, which stands for the 2-core CI machine: `make test` on the design of commit 7466bc5 with the offset budget code that the next commit holds. The table times are from commit 74b8664; the tables have not changed since.
+Each short form was compared once with its long form at tt and 3.3 V on the RC-extracted channel, the long form on SPARSE with its own sweeps and steps. The offset pair ran on the extraction of commit 164281c with mismatch seed 1, the others on the extraction of commit 75799f8 (2026-12-23, scratch run folders built from the sign-off run's decks).
 
-.. list-table:: Table 2. Build and sign-off on two cores
+.. list-table:: Table 2. Short and long forms, tt and 3.3 V, RC-extracted channel
    :header-rows: 1
 
-   * - Step
-     - Wall time
-   * - `python -m llampsizer.tables --jobs 2`, five corners (commit 74b8664)
-     - 16 s
-   * - pytest, 190 tests
-     - 112 s
-   * - `signoff run signoff/channel.toml`, whole run
-     - 724 s
-   * - of which drc
-     - 12 s
-   * - of which lvs and pex
-     - 2 s each
-   * - of which spec: the preamplifier rows on its extracted netlist, the channel rows on the schematic, 400 offset samples among them
-     - 272 s
-   * - of which faults: the strong-inversion fault, and the quarter-area fault with its 400 offset samples again
-     - 452 s
+   * - Bench
+     - Long form, one core
+     - Short form, one core
+     - Figures, short against long
+   * - offset
+     - 45.0 s
+     - 2.3 s
+     - trip point 6.08089 mV both, A_f 0.829914 both, gain 63.1483 against 63.1477 mV/fC, offset -0.0799169 against -0.0799176 fC, which is 0.001 % of the offset sigma
+   * - response
+     - 56.1 s
+     - 4.36 s
+     - 65.659 against 65.637 mV/fC (+0.03 %), 23.147 against 23.132 ns (+0.015 ns), power equal
+   * - noise
+     - 58.2 s
+     - 5.77 s
+     - 1367.18 against 1367.66 e (-0.04 %)
+   * - timewalk
+     - 447.6 s
+     - 27.6 s
+     - walk 12.252 against 12.228 ns (+0.025 ns), threshold 64.148 against 64.198 mV
 
-The checks overlap in time, so the parts do not add up to the whole. .ci/run prints the time of each of its stages, and of pytest and `signoff run` inside `make test`.
+The timewalk short form searches with eight halvings instead of eleven and runs no bracket end on its own; the search fails unless it has seen a pulse fire and one stay quiet. Response, noise and timewalk use a 0.5 ns step limit instead of 0.25 ns, because a 1 ns limit broke the peaking-time measure. The offset short form sweeps the threshold in 4 mV steps from -60 mV to 60 mV, takes A_f between -40 mV and 40 mV, finds the trip point on the long form's 0.2 mV grid inside the one step that holds it, and sweeps the AC at ten points a decade, which the post script resamples onto the long form's linear grid. ngspice's meas misreads a crossing in the first interval of a .dc sweep, so the fine sweep starts one grid point before that step.
 
-3 Budget
-========
+The plan's further lever, a reduction of Magic's network that eliminates its resistor-only inner nodes exactly, was written and measured on the three extracted blocks joined without wiring and not kept. Magic's network is already dense there (2033 resistors on 253 nodes in the preamplifier, every inner node of degree 4 or more), the elimination removed one node in each of two blocks, and no bench ran faster.
 
-The plan gives `signoff run` 40 minutes on two cores, about 3 s of one core for each offset run. On the schematic, one offset run takes 0.6 s of ngspice and 0.2 s of the post script at tt and 3.3 V on one core (2026-12-23), and the whole run above took 12 minutes.
-
-The channel is not laid out yet. To see what its extracted netlist will cost, the three extracted cells that `signoff run` wrote (build/signoff/channel/netlists/preamp.spice, shaper.spice and comparator.spice) were joined by the channel subcircuit of netlist/channel.spice, without the wiring between the cells, and benches/offset.sp was run on them at tt and 3.3 V on one core (2026-12-23):
-
-.. list-table:: Table 3. One offset run, tt, 3.3 V, one core
-   :header-rows: 1
-
-   * - Netlist and deck
-     - ngspice CPU time
-     - trip_mv
-   * - schematic
-     - 0.60 s
-     - 0.760
-   * - joined extracted cells
-     - 4.97 s
-     - 0.785
-   * - joined extracted cells, the .dc sweep cut to three points
-     - 3.42 s
-     -
-   * - joined extracted cells, the AC sweep cut to two points
-     - 3.58 s
-     -
-   * - joined extracted cells, both cut
-     - 2.06 s
-     -
-   * - joined extracted cells with `.option rshunt=1e12` (a scratch deck)
-     - 2.63 s
-     - 0.730
-
-About 2.3 s of each run on the extracted cells (the first row of the extracted cells less the last) is the cost of their operating points: the extracted rppd segments start ngspice on a singular matrix (at a node between two segments of RA2), and dynamic gmin stepping then solves it. A shunt of 1 TOhm on every node avoids the stepping and brings the run to 2.6 s, but it moves the trip point by 0.05 mV at the pins, which is 1 % of the offset sigma; it is not in the committed bench. At 5.0 s, 800 offset runs on the extracted channel would take about 33 minutes of the two cores, most of the 40-minute budget, so the cost of the first operating point is an open item of the channel's layout (signoff/pending, cell:channel).
-
-Each [[fault]] entry copies the project with its .venv (about 400 MB) and build/tables (about 80 MB), which costs a few seconds per fault.
-
-4 CI on a clean clone
+3 CI on a clean clone
 =====================
 
-.ci/run on a clean clone of commit 9c0f980, with a copy of the shared folder beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-23 ended green (SIGNOFF OPEN):
+.ci/run ran on a clean clone of commit 360d3f6, with a copy of the shared folder beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-23.
 
-.. list-table:: Table 4. Stages of .ci/run on two cores
+.. list-table:: Table 3. Stages of .ci/run on two cores
    :header-rows: 1
 
    * - Stage
      - Wall time
-   * - install (virtual environment and Python packages)
-     - 17 s
-   * - build (tables, netlists, layout)
+   * - install
+     - 18 s
+   * - build (tables, netlists, five layouts)
      - 16 s
-   * - test: pytest, 196 tests
-     - 120 s
-   * - test: `signoff run signoff/channel.toml` (spec 285 s, faults 466 s, overlapping)
-     - 751 s
-   * - whole
-     - about 15 minutes, against the plan's 60
+   * - pytest, 264 tests and one expected failure
+     - 153 s
+   * - signoff: drc, lvs and pex of the five cells
+     - 27 s, 34 s and 49 s, overlapping
+   * - signoff: spec, every row on the extracted netlists
+     - 969 s
+   * - signoff: faults, the quarter-area copy's 400 offset runs among them
+     - 1231 s
+   * - signoff, whole
+     - 2201 s
+   * - whole .ci/run
+     - 39 min 49 s, SIGNOFF OPEN, exit 0
+
+That run's post script still started numpy with a BLAS thread for each core, about 0.85 s of CPU more in each of its 800 runs, which the one-thread setting of the next commit takes off. The run stays under the 45 minutes that the plan holds CI to, with about 5 minutes to spare, so the later benches of the plan need the time that the faster post script frees and more.

@@ -1,0 +1,144 @@
+======================
+Channel layout notes
+======================
+
+1 Floorplan
+===========
+
+The channel cell places the preamplifier, the shaper and the comparator as subcells in a row, from IN on the left edge to OUT on the right edge, on a ground rail along the lower edge and under a supply rail along the upper edge. It is drawn by llampsizer/layout/channel.py from the three block cells as `make layout` draws them, and the connections between the blocks come from the channel subcircuit of netlist/channel.spice. The blocks lose their own labels inside the channel, so that every name in the extracted channel is one of its own ports or probe labels.
+
+The cell is 510.1 um wide and 78.22 um high, 39900 um2, which is its pitch in a tile column (the row channel_pitch holds it at 80 um or less). Both rails are Metal1 strips 1.5 um wide, joined to the guard ring of M1, to the ntap rings and to the tap rails of the blocks by Metal1 straps 1 um wide. The straps to the upper rail cross the routing channels of the blocks, which hold no Metal1. The bias and threshold lines leave each block on its Metal3 pin and run down on Metal2 in the gap after that block to the lower edge, so that a tile can run vertical bias lines across a column. PA_OUT, CMP_P and CMP_N are joined on Metal2 in the gaps and labelled there for the benches.
+
+The pins are listed below.
+
+.. list-table:: Table 1. Pins of the channel cell
+   :header-rows: 1
+
+   * - Pin
+     - Place
+     - Layer
+   * - IN
+     - left edge, a 2.5 um by 10 um pad on the input track
+     - Metal3
+   * - OUT
+     - right edge, on the comparator's output track
+     - Metal3
+   * - VSS
+     - full-width rail along the lower edge
+     - Metal1
+   * - VDD
+     - full-width rail along the upper edge
+     - Metal1
+   * - VDDD
+     - rail under VDD over the comparator, fed from the right side of its output-stage well
+     - Metal2
+   * - IREF_IN, IREF_FB
+     - lower edge, in the gap after the preamplifier
+     - Metal2
+   * - IREF_SH, VTH_N, VTH_P
+     - lower edge, in the gap after the shaper
+     - Metal2
+   * - IREF_CMP
+     - lower edge, in the gap after the comparator
+     - Metal2
+   * - PA_OUT, CMP_P, CMP_N
+     - probe labels on the links between the blocks
+     - Metal2 and Metal3
+
+The second channel of the cell channel_pair is the channel mirrored about the ground rail, so the two ground rails abut and the bias and threshold pins of both meet on that edge. Its schematic, netlist/channel_pair.spice, joins the bias and threshold lines of the two channels and keeps IN, OUT and the two supplies apart. The two VDD and VDDD rails lie on the outer edges and are declared joined by the level above. DRC and LVS of the pair pass in every sign-off run.
+
+Two block sizes were changed for the pitch and for the extracted figures. CB2, the MOS capacitor of 400 um2 on the cascode gate VCP, is drawn in two fingers of 10 um instead of one of 20 um, which lowers the preamplifier from 79.95 um to 71.95 um and keeps its capacitance. The other two changes are in section 3.
+
+2 Input device checks and faults
+================================
+
+The guard ring round M1 and the straps of its fingers are checked on the channel cell by `python -m llampsizer.checks build/layout/channel.gds --cell channel`, which is clean on the committed layout. Two faults of signoff/channel.toml plant what LVS cannot see. Each patch was applied to a copy of the tree of commit 75799f8, the layout rebuilt and `signoff run signoff/channel.toml --only lvs,drc` run on the copy (2026-12-23).
+
+.. list-table:: Table 2. Layout faults
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - DRC and LVS of the patched copy
+     - Project check
+   * - input_strap_removed
+     - the lowest row of M1 loses its gate contacts at the left end, so ten fingers reach IN only through their poly from the right end
+     - both pass, 10 of 10 LVS items
+     - straps: ten lines "input finger at (x, y): gate strap missing at the left end", exit 1
+   * - guard_ring_removed
+     - a 1 um gap at the right end of the ring's lower side
+     - both pass, 10 of 10 LVS items
+     - guard_ring: "the guard ring around the input device is open", exit 1
+
+The strap check reads connectivity. A source strip that keeps its via to one strap only still reaches VSS, and the check cannot see it; tests/test_checks.py holds that case as an expected failure, and signoff/pending lists it (miss:straps_second_strap).
+
+3 Figures after RC extraction
+=============================
+
+Every cell is extracted with wire resistance. The extracted channel holds 187 MOS fingers, 70 rppd segments, 3950 resistors and 2252 capacitors of wiring, 2166 fF in all. The table below gives the worst figure of each row, with its corner and supply, on the schematic and on the RC-extracted netlist. The extracted column is from `signoff run signoff/channel.toml` at commit 75799f8 (2026-12-23, SIGNOFF OPEN), and the schematic column from `signoff sim signoff/channel.toml BENCH --schematic` on the same design.
+
+.. list-table:: Table 3. Worst figure of each row, schematic and RC-extracted
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - RC-extracted
+   * - peaking_time (ns)
+     - 15 to 30
+     - 19.36 (ff_cold, 3.3 V) to 23.73 (ss_hot, 3.0 V)
+     - 20.71 (ff_cold, 3.3 V) to 25.44 (ss_hot, 3.0 V)
+   * - gain (mV/fC)
+     - at least 40
+     - 60.72 (ss_hot, 3.0 V)
+     - 59.96 (ss_hot, 3.0 V)
+   * - enc (e rms)
+     - at most 1600
+     - 1490 (ss_hot, 3.3 V)
+     - 1442 (ss_hot, 3.3 V)
+   * - offset_spread (fC rms, 40 samples)
+     - at most 0.1
+     - 0.0714 (ss_hot, 3.0 V)
+     - 0.0779 (ss_hot, 3.0 V)
+   * - time_walk (ns)
+     - at most 16
+     - 11.50 (ss_hot, 3.0 V)
+     - 13.52 (ss_hot, 3.0 V)
+   * - power (mW)
+     - at most 2.5
+     - 2.048 (ff_cold, 3.3 V)
+     - 2.048 (ff_cold, 3.3 V)
+   * - preamp_peak (mV/fC)
+     - at least 3.1
+     - 3.500 (ss_hot, 3.0 V)
+     - 3.449 (ss_hot, 3.0 V)
+   * - preamp_peaking (ns)
+     - 15 to 20
+     - 14.54 (ff_cold, 3.3 V) to 18.79 (ss_hot, 3.0 V), not met on the schematic
+     - 15.31 (ff_cold, 3.3 V) to 19.62 (ss_hot, 3.0 V)
+   * - preamp_power (mW)
+     - at most 1.56
+     - 1.474 (ff_cold, 3.3 V)
+     - 1.475 (ff_cold, 3.3 V)
+   * - stage1_dc_gain (V/V)
+     - at most 1
+     - 1.2e-10 (fs, 3.3 V)
+     - 1.1e-4 (ff_cold, 3.0 V)
+   * - out_polarity, quiet_at_zero, fires_at_3p5
+     - 1
+     - 1 at every point
+     - 1 at every point
+   * - comparator_delay (ns)
+     - at most 3 (ss_hot, 3.0 V)
+     - 10.10
+     - no figure, the comparator does not fire at 8 mV of overdrive
+   * - channel_pitch (um)
+     - at most 80
+     - none
+     - 78.22
+
+The wiring slows the chain by about 1.7 ns of peaking time at ss_hot and adds 2 ns of walk. The ENC falls by 3 % with the slower pulse; its contributions were not broken down on the extracted netlist. The 40-sample offset spread is a draw of 40 fixed seeds over a netlist with other devices than the schematic's, so it scatters by about 11 % between the two. 160 samples at tt and 3.3 V read 0.0714 fC on the schematic and 0.0758 fC on the extracted channel, 6 % apart (2026-12-23, scratch runs of benches/offset.sp).
+
+Three changes were made for the extracted channel. The first sign-off run on the RC-extracted channel (2026-12-23, before commit 75799f8) read a preamplifier peaking time of 20.16 ns at ss_hot and 3.0 V, over its 20 ns row, so C1 was cut from 10.25 um to 9.75 um square, which moves the window to 15.31 ns to 19.62 ns. The same run read 0.0998 fC of offset spread at ss_hot and 3.0 V, 0.2 % under the row, so RD1 and RD2, which gave 2.1 mV of the 4.6 mV at the comparator input (comparator notes, table 2), were drawn 2.5 um wide and 31 um long instead of 1 um and 12.5 um, at the same resistance. The noise bench now sets the threshold to 70 mV at the pins, as the response bench does: at zero threshold the comparator of the extracted channel rests within its own offset of the trip point, and .noise read 164 e where the transient of the same deck gave the normal gain.
+
+The comparator does not fire on the extracted channel when a 1 fC pulse peaks 8 mV over its static trip level, so the cmpdelay bench prints no figure there. On the three extracted blocks joined without their wiring, the threshold search of the time-walk bench fired a 1 fC pulse only at about 12 mV over that level (scratch runs of the bench study, 2026-12-23). The row stays in signoff/pending, with three recorded attempts under doc/attempts.
