@@ -75,7 +75,7 @@ class Block:
 def instances(netlist, name=CELL):
     """Block calls of the channel subcircuit, each as its block name and a map of pins to nets."""
     path = Path(netlist)
-    ports, calls = {}, []
+    ports, calls, current = {}, [], None
     for line in schematic._lines(path):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1:
