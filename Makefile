@@ -10,9 +10,10 @@ PY      := $(VENV)/bin/python
 SIGNOFF ?= signoff
 JOBS    ?= 2
 
-.PHONY: all venv tables netlist layout predict test signoff extracted-time clean
+.PHONY: all venv tables netlist layout size sized adopt sized-sim sized-predict study predict test \
+        signoff extracted-time clean
 
-all: tables netlist layout
+all: tables netlist layout sized
 
 # ---------------------------------------------------------------------------
 #  Environment
@@ -45,6 +46,40 @@ netlist: venv
 
 layout: netlist
 	$(PY) -m llampsizer layout
+
+# ---------------------------------------------------------------------------
+#  Sizing from the limits and the tables
+# ---------------------------------------------------------------------------
+# The sized design stays under build/size until `make adopt` copies it over
+# design/channel.toml.
+
+SIZED := build/size
+
+size: tables
+	$(PY) -m llampsizer size --out $(SIZED)
+
+sized: size
+	$(PY) -m llampsizer netlist --sizes $(SIZED)/channel.toml --out $(SIZED)/netlist
+	$(PY) -m llampsizer layout --sizes $(SIZED)/channel.toml --netlist $(SIZED)/netlist \
+	    --out $(SIZED)/layout
+
+adopt: sized
+	cp $(SIZED)/channel.toml design/channel.toml
+	$(MAKE) --no-print-directory netlist layout
+
+# every bench of the sized design on its schematic, at every corner and supply
+sized-sim: sized
+	$(SIGNOFF) sim signoff/channel.toml preamp response noise shaperdc offset timewalk cmpdelay \
+	    --schematic -D netlist=$(SIZED)/netlist --out $(SIZED)/sim -j $(JOBS) | tee $(SIZED)/sim.txt
+
+sized-predict: sized
+	$(PY) -m llampsizer predict --sizes $(SIZED)/channel.toml --netlist $(SIZED)/netlist \
+	    --runs $(SIZED)/predict --jobs $(JOBS)
+
+# the input-device study of the preamplifier notes
+study: tables
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[doc]'
+	$(PY) doc/study_input.py
 
 # ---------------------------------------------------------------------------
 #  Tests and sign-off

@@ -18,7 +18,7 @@ The comparator follows section II.C of "Fast CMOS Transimpedance Amplifier and C
      - PMOS pair M17 and M18, 8 um / 0.5 um (4 um2 each), in one well on their tail node SA; rppd loads RA1 and RA2 (60 kOhm) that return to the diode MK, which lifts A1 and A2 to about 1.15 V for stage B; PMOS swing limiter ML1 and ML2 across the loads
      - 20 uA (MT17)
    * - B
-     - PMOS pair M23 and M24, 6 um / 1 um, into the NMOS mirror M25 and M26, with RB (30 kOhm) across the mirror so that B1 swings about the diode voltage and never rests at a rail
+     - PMOS pair M23 and M24, 6 um / 1 um, into the NMOS mirror M25 and M26, with RB (60 kOhm, 116 um of rppd 0.5 um wide) across the mirror so that B1 swings about the diode voltage and never rests at a rail
      - 20 uA (MT23)
    * - C
      - NMOS common source M27 with a current-source pull-up MT27, which limits the current switched

@@ -146,7 +146,7 @@ The plan's sections from the commands to the later blocks were rewritten once th
      - The offset table of the plan summed lower than the built channel spreads, and a sizing aimed at the gain of the lowest corner would leave the offset well under one standard error of a 40-sample sigma below its limit.
      - medium
      - The built budget holds the second comparator stage and the load resistors. The sizing and the refinement hold the offset at 0.08 fC or less, two standard errors of a 40-sample sigma inside the limit, which eases nothing.
-     - Now, in part: tests/test_offset_budget.py holds the offset budget within 20 % of the deterministic sensitivity run at five corners and two supplies. Step 7: the refinement report gives the sensitivity run and the sampled spread of the final design, and the offset of the quarter-area copy.
+     - Now, in part: tests/test_offset_budget.py holds the offset budget within 20 % of the deterministic sensitivity run at five corners and two supplies. The comparator step of `llampsizer size` widens the pair until the predicted offset is 0.08 fC or less at the lowest-gain point, and tests/test_size.py (test_design_with_more_offset_is_not_returned, with test_offset_held_at_the_lowest_gain_point) shows that a design with more predicted offset is refused and that the returned one holds the target at every corner and supply. Step 7: the refinement report gives the sensitivity run and the sampled spread of the final design, and the offset of the quarter-area copy.
    * - A5
      - The tile's crosstalk row asked for at most 2 % with 2 pF to each neighbour. The neighbour's share is set by the preamplifier's input time constant, so this preamplifier could never meet the row, and a locked row could not be revised.
      - medium

@@ -80,3 +80,78 @@ The peaking time uses 4.3 ns of its 5 ns window, with 0.31 ns to spare at ff_col
 
 The gate capacitance of M1 with its overlaps is 3.7 pF at tt (3.5 pF to 3.9 pF over the corners, read from the tables of commit 74b8664 at 415 uA and 0.55 V across M1). The plan's noise budget uses 1.9 pF, which is the intrinsic part alone, so its total input capacitance of 23 pF is nearer 25 pF. Gamma at the same point is 0.68 to 0.70.
 
+5 Input-device study
+====================
+
+The study computes the equivalent noise charge (ENC) of the white and flicker noise of M1 alone, for a CR-RC shaper at the 20 ns peaking time of the noise budget, with 20 pF of detector and 1 pF of wiring at IN. gm/ID, the gate capacitance Cgg with its overlaps, the white-noise factor Gamma and the flicker noise are read from the gm/ID tables at 0.55 V across M1, at every corner, and each width is judged at its worst corner. That corner is ss_hot at every width, length and current of the study. The width is swept from 300 um to 12000 um in steps of 2 %, the length over 0.45 um, 0.5 um, 0.7 um and 1 um, and the current from 200 uA to 800 uA. The chosen current is 57 % of the 2.5 mW power row at 3.3 V, that is 431.8 uA.
+
+At the chosen current the least ENC is 1179 e, at 2217 um and 0.45 um. The shortest length of the search gives the least ENC at every study current. M1 then sits at gm/ID 21.6 /V, in moderate inversion close to weak, and its Cgg of 2.46 pF is about an eighth of the detector. The classical width of a device in strong inversion, at which Cgg read at gm/ID 5 is a third of the detector, is 3789 um and gives 1203 e at the same current. In weak inversion gm grows little with width, so width beyond the optimum adds capacitance and hardly any gm, and the optimum lies well below the strong-inversion width. The weak-inversion argument of the reference preamplifier thus holds on this kit. The minimum is shallow, with the ENC within 2 % of its least value from 1300 um to 3780 um, and every study current has its minimum inside the width bounds.
+
+The figure below gives the worst-corner ENC against the width at 0.45 um for every study current and for the chosen one, with the chosen point and the strong-inversion width marked.
+
+.. image:: input_study.png
+   :alt: Worst-corner ENC of M1 against its width at 0.45 um, one curve per drain current
+
+The table below gives, for every study current, the width of least worst-corner ENC and the device there, followed by the chosen point and the strong-inversion width at the chosen current. Figure and table were produced by `python doc/study_input.py` on the working tree after commit a0008e8, which held uncommitted sizing changes. They are figures of the sizing's derivation and not of the committed sizes in the Design section (3000 um / 0.5 um at 415 uA).
+
+.. list-table:: Table 3. Least worst-corner ENC of M1 at each study current, L = 0.45 um
+   :header-rows: 1
+
+   * - Current (uA)
+     - Width (um)
+     - ENC (e rms)
+     - gm/ID (1/V)
+     - Cgg (pF)
+     - Gamma
+     - Corner
+   * - 200
+     - 1615
+     - 1616
+     - 22.8
+     - 1.70
+     - 0.69
+     - ss_hot
+   * - 300
+     - 1930
+     - 1365
+     - 22.2
+     - 2.09
+     - 0.69
+     - ss_hot
+   * - 430
+     - 2217
+     - 1181
+     - 21.6
+     - 2.46
+     - 0.69
+     - ss_hot
+   * - 600
+     - 2546
+     - 1039
+     - 21.0
+     - 2.89
+     - 0.70
+     - ss_hot
+   * - 800
+     - 2812
+     - 933
+     - 20.3
+     - 3.27
+     - 0.70
+     - ss_hot
+   * - 431.8 (chosen)
+     - 2217
+     - 1179
+     - 21.6
+     - 2.46
+     - 0.69
+     - ss_hot
+   * - 431.8 (strong-inversion width)
+     - 3789
+     - 1203
+     - 23.0
+     - 3.96
+     - 0.68
+     - ss_hot
+
+At tt the study gives 1065 e for M1 at the chosen point. The noise bench on the design that `llampsizer size` derives (`llampsizer noise --netlist build/size/netlist/channel.spice --corner tt`, 3.0 V) gives 1414 e in all, of which M1 carries 67.7 % of the noise power, that is 1164 e. The study reads 8.5 % under the bench, which shapes with the channel itself (about 20.6 ns peaking at tt) where the study takes a CR-RC at 20 ns. The channel sizing notes give the sized design's figures at every corner.

@@ -114,7 +114,11 @@ def load(path="design/channel.toml", block="preamp"):
         data = tomllib.load(handle)
     if block not in data:
         raise SizeError(f"{path}: no block {block!r}")
-    entry = data[block]
+    return from_data(data[block], block)
+
+
+def from_data(entry, block):
+    """One block from its table as design/channel.toml holds it."""
     mos = {name: _mos(block, name, item) for name, item in entry.get("mos", {}).items()}
     cap = {name: _cap(block, name, item) for name, item in entry.get("cap", {}).items()}
     res = {name: _res(block, name, item) for name, item in entry.get("res", {}).items()}

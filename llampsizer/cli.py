@@ -25,6 +25,18 @@ def command_netlist(args):
         print(f"wrote {netlist.write_top(top, args.out, parts)}")
 
 
+def command_size(args):
+    from llampsizer import size
+    try:
+        sizing, path = size.size(settings=args.settings, limits=args.limits,
+                                 tables=args.tables, out=args.out)
+    except size.SizingError as error:
+        sys.exit(f"llampsizer size: {error}; no design file was written")
+    for line in sizing.report:
+        print(line)
+    print(f"wrote {path} and {Path(args.out) / 'report.txt'}")
+
+
 def command_layout(args):
     from llampsizer import layout
     paths = layout.build_all(sizes=args.sizes, netlist_dir=args.netlist, out_dir=args.out)
@@ -66,17 +78,21 @@ def command_headroom(args):
 
 def command_predict(args):
     from llampsizer import predict
-    rows = predict.compare(tables=args.tables, root=args.runs, jobs=args.jobs, limits=args.limits)
+    folder = Path(args.netlist)
+    rows = predict.compare(tables=args.tables, sizes=args.sizes, root=args.runs, jobs=args.jobs,
+                           limits=args.limits, netlist_path=folder / "preamp.spice",
+                           chain_path=folder / "channel.spice")
     print(predict.report(rows))
 
     start = time.monotonic()
-    offsets = predict.compare_offset(tables=args.tables, root=args.runs, jobs=args.jobs,
-                                     limits=args.limits)
+    offsets = predict.compare_offset(tables=args.tables, sizes=args.sizes, root=args.runs,
+                                     jobs=args.jobs, limits=args.limits)
     times = [f"sensitivity runs {time.monotonic() - start:.0f} s"]
     if args.offset_samples:
         start = time.monotonic()
         try:
-            predict.attach_samples(offsets, args.offset_samples, args.runs, args.jobs, args.limits)
+            predict.attach_samples(offsets, args.offset_samples, args.runs, args.jobs, args.limits,
+                                   chain_path=folder / "channel.spice")
         except ValueError as error:
             sys.exit(str(error))
         times.append(f"{args.offset_samples} samples a case {time.monotonic() - start:.0f} s")
@@ -113,6 +129,13 @@ def parser():
     top = argparse.ArgumentParser(prog="llampsizer")
     sub = top.add_subparsers(dest="command", required=True)
 
+    item = sub.add_parser("size", help="size the channel from the limits and the tables")
+    item.add_argument("--settings", default="design/sizing.toml")
+    item.add_argument("--limits", default=kit.LIMITS)
+    item.add_argument("--tables", default="build/tables")
+    item.add_argument("--out", default="build/size")
+    item.set_defaults(run=command_size)
+
     item = sub.add_parser("netlist", help="render the subcircuits from the sizes")
     item.add_argument("--sizes", default="design/channel.toml")
     item.add_argument("--out", default="netlist")
@@ -142,6 +165,8 @@ def parser():
     item.set_defaults(run=command_headroom)
     item = sub.add_parser("predict", help="predicted channel figures against ngspice")
     item.add_argument("--tables", default="build/tables")
+    item.add_argument("--sizes", default="design/channel.toml")
+    item.add_argument("--netlist", default="netlist", help="folder of the rendered subcircuits")
     item.add_argument("--limits", default=kit.LIMITS)
     item.add_argument("--runs", default="build/runs/predict")
     item.add_argument("--jobs", type=int, default=1)

@@ -245,27 +245,50 @@ def closed_loop(ideal, loop_gain, first_pole, second_pole, zero=None, feedback_p
     return (np.polymul(numerator, top), np.polymul(denominator, np.polyadd(bottom, top)))
 
 
-def chain_pulse(model, stages, charge=1e-15, width=1e-9, stop=600e-9, step=0.05e-9):
+def chain_pulse(model, stages, charge=1e-15, width=1e-9, stop=600e-9, step=0.5e-9,
+                fine=0.01e-9):
+    """Peak and peaking time of the chain's response to a charge delivered as
+    a rectangular current pulse. The preamplifier and the stages are one
+    state-space system, and its response is the exact matrix exponential:
+    the state at the end of the pulse, then the free response on a grid of
+    step, then a grid of fine about the largest sample."""
     from scipy import signal
 
     c, g, b = preamp_matrices(model)
     a = -linalg.solve(c, g)
     drive = linalg.solve(c, b).reshape(-1, 1)
-    times = np.arange(0.0, stop, step)
-    current = np.where(times < width, charge / width, 0.0)
-    _, wave, _ = signal.lsim(signal.StateSpace(a, drive, np.array([[0.0, 0.0, 1.0]]), 0.0),
-                             current, times)
-
     # the preamplifier output falls for positive charge; the chain is read
     # with that sign taken out
-    wave = -wave
+    out = np.array([[0.0, 0.0, -1.0]])
     for numerator, denominator in stages:
-        _, wave, _ = signal.lsim(signal.TransferFunction(numerator, denominator), wave, times)
+        sa, sb, sc, sd = signal.tf2ss(numerator, denominator)
+        n, m = a.shape[0], sa.shape[0]
+        a = np.block([[a, np.zeros((n, m))], [sb @ out, sa]])
+        drive = np.vstack([drive, np.zeros((m, 1))])
+        out = np.hstack([sd @ out, sc])
 
+    n = a.shape[0]
+    augmented = np.zeros((n + 1, n + 1))
+    augmented[:n, :n], augmented[:n, n:] = a * width, drive * width
+    state = linalg.expm(augmented)[:n, n] * (charge / width)
+
+    def walk(start, interval, count):
+        advance = linalg.expm(a * interval)
+        states = np.empty((count, n))
+        states[0] = start
+        for index in range(1, count):
+            states[index] = advance @ states[index - 1]
+        return states, (states @ out[0])
+
+    count = int(round((stop - width) / step)) + 1
+    states, wave = walk(state, step, count)
     peak_index = int(np.argmax(wave))
-    if peak_index in (0, len(wave) - 1):
+    if peak_index in (0, count - 1):
         raise EquationError("the chain pulse has no peak inside the window")
-    return wave[peak_index], times[peak_index]
+    steps = int(round(2 * step / fine)) + 1
+    _, near = walk(states[peak_index - 1], fine, steps)
+    index = int(np.argmax(near))
+    return float(near[index]), width + (peak_index - 1) * step + index * fine
 
 
 # ---------------------------------------------------------------------------
@@ -478,3 +501,201 @@ def offset_budget(table, shaper, comparator, ohms, contacts, coefficients, vdd, 
             body = ohms[name] - contacts[name]
             sigmas[name] = rppd_sigma(coefficients, res[name].w, res[name].l) * body
     return OffsetBudget(offset_shares(point, sigmas), point)
+
+
+# ---------------------------------------------------------------------------
+#  Whole channel on the tables: operating points, pulse, offset
+# ---------------------------------------------------------------------------
+# The prediction and the sizing read these alone.
+
+PASSES = 12
+
+def preamp_point(table, block, vdd):
+    mos = {name: Device(table, item) for name, item in block.mos.items()}
+    amps = preamp_currents(block)
+    i1, i3, i5, i_f = amps["M1"], amps["M3"], amps["M5"], amps["MF1"]
+    i_cp = amps["MB3"]
+    i_cn = amps["MB6"]
+
+    # node voltages by fixed-point passes, starting mid-rail
+    v = {"in": 0.6, "d1": 0.6, "out": 1.6, "vcn": 1.4, "vcp": 1.0, "pb": 2.4, "pc": 2.4}
+    for _ in range(PASSES):
+        v["in"]  = mos["M1"].at("vgs", i1, v["d1"])
+        v["vcn"] = mos["MB7"].at("vgs", i_cn, v["vcn"])
+        v["d1"]  = v["vcn"] - mos["M2"].at("vgs", i3, v["out"] - v["d1"], v["d1"])
+        v["out"] = v["in"] + mos["MF1"].at("vgs", i_f, vdd - v["out"], v["in"])
+        v["vcp"] = vdd - mos["MB4"].at("vgs", i_cp, vdd - v["vcp"])
+        v["pb"]  = v["vcp"] + mos["M4"].at("vgs", i3, v["pb"] - v["out"], vdd - v["pb"])
+        v["pc"]  = v["vcp"] + mos["M6"].at("vgs", i5, v["pc"] - v["d1"], vdd - v["pc"])
+
+    vds = {"M1": v["d1"], "M2": v["out"] - v["d1"], "M3": vdd - v["pb"], "M4": v["pb"] - v["out"],
+           "M5": vdd - v["pc"], "M6": v["pc"] - v["d1"], "MF1": vdd - v["out"], "MF2": v["in"]}
+    vsb = {"M2": v["d1"], "M4": vdd - v["pb"], "M6": vdd - v["pc"], "MF1": v["in"]}
+    current = {"M1": i1, "M2": i3, "M3": i3, "M4": i3, "M5": i5, "M6": i5, "MF1": i_f, "MF2": i_f}
+
+    def get(name, quantity, scaled=True):
+        args = (quantity, current[name], vds[name], vsb.get(name, 0.0))
+        return mos[name].per_width(*args) if scaled else mos[name].at(*args)
+
+    return v, get
+
+
+def preamp_model(table, block, corner, vdd, c_load=0.0):
+    _, get = preamp_point(table, block, vdd)
+    area = kit.cmim_area_cap(corner.cap)
+    cf1 = block.cap["CF1"].w * block.cap["CF1"].l * area
+    c1  = block.cap["C1"].w * block.cap["C1"].l * area
+
+    gds3, gds4 = get("M3", "gds_w"), get("M4", "gds_w")
+    gm4 = get("M4", "gm_w") + get("M4", "gmb_w")
+    model = PreampModel(
+        gm1   = get("M1", "gm_w"),
+        gds1  = get("M1", "gds_w") + get("M6", "gds_w") * get("M5", "gds_w") / get("M6", "gm_w"),
+        gm2   = get("M2", "gm_w") + get("M2", "gmb_w"),
+        gds2  = get("M2", "gds_w"),
+        gmf   = get("MF1", "gm_w"),
+        gmbf  = get("MF1", "gmb_w"),
+        g_out = gds4 * gds3 / gm4,
+        c_in  = (DETECTOR + get("M1", "cgg_w") - get("M1", "cgd_w")
+                 + get("MF2", "cdb_w")),
+        c_d1  = (get("M1", "cdb_w") + get("M6", "cdb_w") + get("M6", "cgd_w")
+                 + get("M2", "cgs_w") + get("M2", "cdb_w")),
+        c_out = (c1 + c_load + get("M2", "cdb_w") + get("M2", "cgd_w") + get("M4", "cdb_w")
+                 + get("M4", "cgd_w") + get("MF1", "cgg_w") - get("MF1", "cgs_w")),
+        c_fb  = cf1 + get("MF1", "cgs_w"),
+        c_gd1 = get("M1", "cgd_w"),
+    )
+    return model, get
+
+
+# ---------------------------------------------------------------------------
+#  Shaper stages from the tables
+# ---------------------------------------------------------------------------
+
+def shaper_currents(block):
+    mos = block.mos
+    iref = block.bias["iref_sh_ua"] * 1e-6
+    pmos_master = mirrored(iref, mos["MS0"], mos["MS1"])
+    return {
+        "M8":  mirrored(pmos_master, mos["MSP"], mos["MP8"]),
+        "MN9": mirrored(iref, mos["MS0"], mos["MN9"]),
+        "MR8": mirrored(pmos_master, mos["MSP"], mos["MSR8"]),
+        "M12": mirrored(iref, mos["MS0"], mos["MT12"]),
+    }
+
+
+def stage1_levels(amps, ohms):
+    v_s8 = amps["MR8"] * ohms["RR8"]
+    return v_s8, v_s8 * (1 + ohms["R3"] / ohms["R4"]) - amps["M8"] * ohms["R3"]
+
+
+def shaper_stages(table, block, corner, vdd):
+    mos = {name: Device(table, item) for name, item in block.mos.items()}
+    amps = shaper_currents(block)
+    ohms = {name: kit.rppd_ohms(item.w, item.l, corner.res) for name, item in block.res.items()}
+    area = kit.cmim_area_cap(corner.cap)
+
+    # stage-1 source and output from the replica bias, then the pair's sources
+    v_s8, v_out1 = stage1_levels(amps, ohms)
+    ratio = ohms["R3"] / ohms["R4"]
+    v_s12 = 0.5
+    for _ in range(PASSES):
+        v_s12 = v_out1 - mos["M12"].at("vgs", amps["M12"], 0.6, v_s12)
+    v_d8 = vdd - mos["M9"].at("vgs", amps["MN9"] + (v_out1 - v_s8) / ohms["R3"],
+                              vdd - v_out1)
+
+    # stage 1: M8 follows its gate to its source with gm / (gm + gmb)
+    args8 = (amps["M8"], v_d8 - v_s8, v_s8)
+    gm8, gmb8 = mos["M8"].at("gm_w", *args8), mos["M8"].at("gmb_w", *args8)
+    follower = gm8 / (gm8 + gmb8)
+    ends = {name: kit.rppd_end_cap(item.w, item.l) for name, item in block.res.items()}
+    c_gate8 = (mos["M8"].per_width("cgd_w", *args8)
+               + mos["M8"].per_width("cgs_w", *args8) * (1 - follower) + ends["RB1"])
+    cc1 = block.cap["CC1"].w * block.cap["CC1"].l * area
+    c3 = block.cap["C3"].w * block.cap["C3"].l * area
+    args12 = (amps["M12"], 0.6, v_s12)
+    gm12 = mos["M12"].per_width("gm_w", *args12)
+    gmb12 = mos["M12"].per_width("gmb_w", *args12)
+
+    # stage 2: degenerated pair, M13 side low-passed by RF and the MOS capacitor
+    transconductance = gm12 / (1 + (gm12 + gmb12) * (ohms["RD1"] + ohms["RD2"]) / 2)
+    cap_mos = block.mos["MCF"]
+    c_filter = table.lookup("nmos", "cgg_w", cap_mos.l, 3.0, 0.2, 0.0) * cap_mos.w * UM
+    c_load = (mos["M12"].per_width("cdb_w", *args12) + mos["M12"].per_width("cgd_w", *args12)
+              + ends["R11"])
+
+    # stage-1 loop: M8 from its source into D8, M9 from D8 into OUT1, back
+    # through R3 to the source of M8; poles at D8 (with M9's Miller
+    # capacitance) and at OUT1
+    i9 = amps["MN9"] + (v_out1 - v_s8) / ohms["R3"]
+    args9 = (i9, vdd - v_out1, 0.0)
+    gm9 = mos["M9"].per_width("gm_w", *args9)
+    argsp8 = (amps["M8"], vdd - v_d8, 0.0)
+    argsn9 = (amps["MN9"], v_out1, 0.0)
+    source8 = 1 / ((gm8 + gmb8) * block.mos["M8"].w * UM)
+    r_out1 = 1 / (1 / (ohms["R3"] + ohms["R4"]) + mos["M9"].per_width("gds_w", *args9)
+                  + mos["MN9"].per_width("gds_w", *argsn9))
+    r_d8 = 1 / mos["MP8"].per_width("gds_w", *argsp8)
+    r_source = 1 / (1 / ohms["R4"] + 1 / source8)
+    loop_gain = r_d8 / source8 * gm9 * r_out1 * r_source / (ohms["R3"] + r_source)
+    c_d8 = (mos["M9"].per_width("cgs_w", *args9)
+            + mos["M9"].per_width("cgd_w", *args9) * (1 + gm9 * r_out1)
+            + mos["M8"].per_width("cdb_w", *args8) + mos["MP8"].per_width("cdb_w", *argsp8))
+    c_out1 = (mos["M9"].per_width("cdb_w", *args9) + mos["MN9"].per_width("cdb_w", *argsn9)
+              + c3 + ends["R3"] + ends["RF"] + mos["M12"].per_width("cgd_w", *args12)
+              + mos["M12"].per_width("cgs_w", *args12) * (1 - gm12 / (gm12 + gmb12)))
+    tau3 = ohms["R3"] * c3
+    stage1 = closed_loop(integrating_gain(ratio, tau3, follower),
+                                   loop_gain, 1 / (r_d8 * c_d8), 1 / (r_out1 * c_out1),
+                                   zero=1 / tau3,
+                                   feedback_pole=(ohms["R3"] + r_source) / (r_source * tau3))
+
+    # the preamplifier output sees CC1 in series with the gate of M8
+    c_input = cc1 * c_gate8 / (cc1 + c_gate8)
+    return [
+        highpass(ohms["RB1"] * (cc1 + c_gate8), cc1 / (cc1 + c_gate8)),
+        stage1,
+        highpass(ohms["RF"] * c_filter, transconductance * ohms["R11"]),
+        lowpass(ohms["R11"] * c_load),
+    ], c_input
+
+
+def preamp_figures(table, block, corner, vdd):
+    model, get = preamp_model(table, block, corner, vdd)
+    peak, at = preamp_pulse(model)
+    m1 = block.mos["M1"]
+    current = preamp_currents(block)["M1"]
+    v, _ = preamp_point(table, block, vdd)
+    gm1 = gm_from_current(table, "nmos", m1.l, current, m1.w, v["d1"])
+    return {"gm_m1": gm1, "peak_mv_fc": peak * 1e3, "peaking_ns": at * 1e9}
+
+
+def chain_figures(table, preamp, shaper, corner, vdd):
+    stages, c_input = shaper_stages(table, shaper, corner, vdd)
+    model, _ = preamp_model(table, preamp, corner, vdd, c_load=c_input)
+    peak, at = chain_pulse(model, stages)
+    return {"gain_mv_fc": peak * 1e3, "chain_peaking_ns": at * 1e9}
+
+
+# The offset bench holds the threshold common mode this far under the supply
+THRESHOLD_DROP = 0.3
+
+
+def resistor_values(blocks, corner):
+    ohms, contacts = {}, {}
+    for block in blocks:
+        for name, item in (block.res or {}).items():
+            if name in ohms:
+                raise ValueError(f"resistor {name} is in two blocks")
+            ohms[name] = kit.rppd_ohms(item.w, item.l, corner.res)
+            contacts[name] = kit.rppd_contact_ohms(item.w)
+    return ohms, contacts
+
+
+def offset_figure(table, preamp, shaper, comparator, corner, vdd, coefficients):
+    ohms, contacts = resistor_values((shaper, comparator), corner)
+    _, v_out1 = stage1_levels(shaper_currents(shaper), ohms)
+    budget = offset_budget(table, shaper, comparator, ohms, contacts, coefficients,
+                                     vdd, v_out1, vdd - THRESHOLD_DROP)
+    gain = chain_figures(table, preamp, shaper, corner, vdd)["gain_mv_fc"]
+    return budget, budget.total_mv / gain
