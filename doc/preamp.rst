@@ -92,7 +92,7 @@ The figure below gives the worst-corner ENC against the width at 0.45 um for eve
 .. image:: input_study.png
    :alt: Worst-corner ENC of M1 against its width at 0.45 um, one curve per drain current
 
-The table below gives, for every study current, the width of least worst-corner ENC and the device there, followed by the chosen point and the strong-inversion width at the chosen current. Figure and table were produced by `python doc/study_input.py` on the working tree after commit a0008e8, which held uncommitted sizing changes. They are figures of the sizing's derivation and not of the committed sizes in the Design section (3000 um / 0.5 um at 415 uA).
+The table below gives, for every study current, the width of least worst-corner ENC and the device there, followed by the chosen point and the strong-inversion width at the chosen current. Figure and table were produced by `python doc/study_input.py` at commit 5f6fa15. They are figures of the sizing's derivation and not of the committed sizes in the Design section (3000 um / 0.5 um at 415 uA).
 
 .. list-table:: Table 3. Least worst-corner ENC of M1 at each study current, L = 0.45 um
    :header-rows: 1

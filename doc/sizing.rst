@@ -44,7 +44,7 @@ The chain equations put the peaking time early, by 3.4 ns to 4.2 ns on the commi
 2 Sized design
 ==============
 
-The table below sets the main sizes of the sized design beside the committed ones. The sized design is the output of `llampsizer size` on the tables of `make tables` (five corners), run on the working tree after commit a0008e8 with the changes of the sizing commit.
+The table below sets the main sizes of the sized design beside the committed ones. The sized design is the output of `llampsizer size` on the tables of `make tables` (five corners), at commit 5f6fa15.
 
 .. list-table:: Table 2. Main sizes, sized and committed
    :header-rows: 1
@@ -82,7 +82,7 @@ The sized channel draws 557.3 um by 78.755 um, inside the 80 um pitch (committed
 3 Figures
 =========
 
-The table below gives the worst figure of every row with its corner and supply, for the sized design and the committed one, both on the schematic. Both columns are from `signoff sim signoff/channel.toml preamp response noise shaperdc offset timewalk cmpdelay --schematic` on the working tree after commit a0008e8 with the changes of the sizing commit, the sized column with `-D netlist=build/size/netlist` (`make sized-sim`). The offset is the sigma of 40 mismatch samples. For a row with two bounds both ends are given.
+The table below gives the worst figure of every row with its corner and supply, for the sized design and the committed one, both on the schematic. Both columns are from `signoff sim signoff/channel.toml preamp response noise shaperdc offset timewalk cmpdelay --schematic` on the design files of commit 5f6fa15, the sized column with `-D netlist=build/size/netlist` (`make sized-sim`). The offset is the sigma of 40 mismatch samples. For a row with two bounds both ends are given.
 
 .. list-table:: Table 3. Worst figure of each row on the schematic, sized and committed design
    :header-rows: 1
@@ -145,7 +145,7 @@ The sized design misses two rows on its schematic. preamp_peaking is 14.26 ns at
 4 Predictions
 =============
 
-The predictions of acceptance check 1 hold on the sized design as well. The table below is from `make sized-predict` (`llampsizer predict --sizes build/size/channel.toml --netlist build/size/netlist --jobs 3`) and `llampsizer predict --jobs 3` for the committed design, on the same working tree. The chain pulse of the prediction is computed with the exact matrix exponential of the preamplifier and the stages as one state-space system. The earlier form fed the charge pulse to a linear-interpolating simulation of the samples, which lost 2.5 % of the charge, so the committed design's gain error now reads 5.7 % to 9.5 % where the shaper notes give 5.7 % at most.
+The predictions of acceptance check 1 hold on the sized design as well. The table below is from `make sized-predict` (`llampsizer predict --sizes build/size/channel.toml --netlist build/size/netlist --jobs 3`) and `llampsizer predict --jobs 3` for the committed design, on the same files. The chain pulse of the prediction is computed with the exact matrix exponential of the preamplifier and the stages as one state-space system. The earlier form fed the charge pulse to a linear-interpolating simulation of the samples, which lost 2.5 % of the charge, so the committed design's gain error now reads 5.7 % to 9.5 % where the shaper notes give 5.7 % at most.
 
 .. list-table:: Table 4. Largest prediction error over the corners and supplies (gate 20 %)
    :header-rows: 1
