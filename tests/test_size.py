@@ -146,14 +146,18 @@ def test_enc_far_under_the_power_row_names_the_row(tmp_path):
     assert not out.exists()
 
 
-def test_power_just_under_the_sized_total_names_the_row(tmp_path, sized):
+def test_power_just_under_the_sized_total_names_the_row(sized):
+    # the power step of the shared sizing, against a row 0.1 % under its total
     sizing, _ = sized
-    total = sum(sizing.figures["power"].values()) * 1e3
-    limits = limits_with(tmp_path, "power", "max", f"{total * 0.999:.6f}")
-    out = tmp_path / "out"
-    with pytest.raises(size.SizingError, match=r"row (power|enc)"):
-        size.size(limits=limits, tables=TABLES, out=out)
-    assert not out.exists()
+    total = sum(sizing.figures["power"].values())
+    saved = sizing.rows["power"]
+    sizing.rows["power"] = size.Row("power", None, total * 1e3 * 0.999)
+    try:
+        with pytest.raises(size.SizingError, match=r"row power"):
+            sizing.power()
+    finally:
+        sizing.rows["power"] = saved
+    sizing.power()
 
 
 # ---------------------------------------------------------------------------
