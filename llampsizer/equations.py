@@ -96,16 +96,41 @@ def enc_electrons(capacitance, peaking, series_white=0.0, series_flicker=0.0,
     return math.sqrt(charge2) / ELECTRON
 
 
-def input_width_min_enc(table, l, current, vds, capacitance, peaking, temp_c,
-                        widths):
+@dataclass
+class InputPoint:
+    width:   float      # um
+    length:  float      # um
+    current: float      # A
+    gm:      float
+    cgg:     float      # F, overlaps included
+    gamma:   float
+    enc:     float      # e rms of the input device alone
+
+    @property
+    def gm_id(self):
+        return self.gm / self.current
+
+
+def input_point(table, width, length, current, vds, capacitance, peaking, flicker=True):
+    """The input device at one width, its series noise referred to the gate
+    and its Cgg added to capacitance, CR-RC equivalent."""
+    id_w  = current / (width * UM)
+    scale = width * UM
+    gm    = table.at_density("nmos", "gm_id", length, id_w, vds, 0.0) * current
+    cgg   = table.at_density("nmos", "cgg_w", length, id_w, vds, 0.0) * scale
+    white = table.at_density("nmos", "sid_white_w", length, id_w, vds, 0.0) * scale
+    pink  = (table.at_density("nmos", "sid_flicker_w", length, id_w, vds, 0.0) * scale
+             if flicker else 0.0)
+    gamma = white / (4 * BOLTZMANN * kelvin(table.temp) * gm)
+    enc   = enc_electrons(capacitance + cgg, peaking, series_white=white / gm ** 2,
+                          series_flicker=pink / gm ** 2)
+    return InputPoint(width, length, current, gm, cgg, gamma, enc)
+
+
+def input_width_min_enc(table, l, current, vds, capacitance, peaking, widths):
     best = None
     for width in widths:
-        id_w   = current / (width * UM)
-        gm_id  = table.at_density("nmos", "gm_id", l, id_w, vds, 0.0)
-        gm     = gm_id * current
-        cgg    = table.at_density("nmos", "cgg_w", l, id_w, vds, 0.0) * width * UM
-        white  = table.at_density("nmos", "sid_white_w", l, id_w, vds, 0.0) * width * UM
-        enc    = enc_electrons(capacitance + cgg, peaking, series_white=white / gm ** 2)
+        enc = input_point(table, width, l, current, vds, capacitance, peaking, flicker=False).enc
         if best is None or enc < best[1]:
             best = (width, enc)
     if best is None:
@@ -207,6 +232,24 @@ def preamp_power(block, vdd):
     total = (currents["M1"] + currents["MF1"] + iref_in + iref_fb
              + currents["MB1"] + currents["MB3"] + currents["MB6"])
     return total * vdd
+
+
+def shaper_power(block, vdd):
+    mos = block.mos
+    iref = block.bias["iref_sh_ua"] * 1e-6
+    amps = shaper_currents(block)
+    ohms = {name: kit.rppd_ohms(item.w, item.l, "typ") for name, item in block.res.items()}
+    master = mirrored(iref, mos["MS0"], mos["MS1"])
+    return (iref + master + amps["M8"] + m9_current(amps, ohms) + amps["MR8"]
+            + 2 * amps["M12"]) * vdd
+
+
+def comparator_power(block, vdd):
+    mos = block.mos
+    iref = block.bias["iref_cmp_ua"] * 1e-6
+    master = mirrored(iref, mos["MC0"], mos["MC1"])
+    stages = sum(mirrored(master, mos["MCP"], mos[name]) for name in ("MT17", "MT23", "MT27"))
+    return (iref + master + stages) * vdd
 
 
 def cmim(block, name, corner):
@@ -510,6 +553,16 @@ def offset_budget(table, shaper, comparator, ohms, contacts, coefficients, vdd, 
 
 PASSES = 12
 
+# A MOS capacitor is read in strong inversion, its gate well above its channel
+MOSCAP_GM_ID = 3.0
+MOSCAP_VDS   = 0.2
+
+
+def moscap_per_area(table, length):
+    """Gate capacitance of an NMOS capacitor of this length, F per um2."""
+    return table.lookup("nmos", "cgg_w", length, MOSCAP_GM_ID, MOSCAP_VDS, 0.0) * UM / length
+
+
 def preamp_point(table, block, vdd):
     mos = {name: Device(table, item) for name, item in block.mos.items()}
     amps = preamp_currents(block)
@@ -589,6 +642,12 @@ def stage1_levels(amps, ohms):
     return v_s8, v_s8 * (1 + ohms["R3"] / ohms["R4"]) - amps["M8"] * ohms["R3"]
 
 
+def m9_current(amps, ohms):
+    # M9 feeds MN9 and the R3, R4 divider
+    v_s8, v_out1 = stage1_levels(amps, ohms)
+    return amps["MN9"] + (v_out1 - v_s8) / ohms["R3"]
+
+
 def shaper_stages(table, block, corner, vdd):
     mos = {name: Device(table, item) for name, item in block.mos.items()}
     amps = shaper_currents(block)
@@ -601,8 +660,8 @@ def shaper_stages(table, block, corner, vdd):
     v_s12 = 0.5
     for _ in range(PASSES):
         v_s12 = v_out1 - mos["M12"].at("vgs", amps["M12"], 0.6, v_s12)
-    v_d8 = vdd - mos["M9"].at("vgs", amps["MN9"] + (v_out1 - v_s8) / ohms["R3"],
-                              vdd - v_out1)
+    i9 = m9_current(amps, ohms)
+    v_d8 = vdd - mos["M9"].at("vgs", i9, vdd - v_out1)
 
     # stage 1: M8 follows its gate to its source with gm / (gm + gmb)
     args8 = (amps["M8"], v_d8 - v_s8, v_s8)
@@ -620,14 +679,13 @@ def shaper_stages(table, block, corner, vdd):
     # stage 2: degenerated pair, M13 side low-passed by RF and the MOS capacitor
     transconductance = gm12 / (1 + (gm12 + gmb12) * (ohms["RD1"] + ohms["RD2"]) / 2)
     cap_mos = block.mos["MCF"]
-    c_filter = table.lookup("nmos", "cgg_w", cap_mos.l, 3.0, 0.2, 0.0) * cap_mos.w * UM
+    c_filter = moscap_per_area(table, cap_mos.l) * cap_mos.w * cap_mos.l
     c_load = (mos["M12"].per_width("cdb_w", *args12) + mos["M12"].per_width("cgd_w", *args12)
               + ends["R11"])
 
     # stage-1 loop: M8 from its source into D8, M9 from D8 into OUT1, back
     # through R3 to the source of M8; poles at D8 (with M9's Miller
     # capacitance) and at OUT1
-    i9 = amps["MN9"] + (v_out1 - v_s8) / ohms["R3"]
     args9 = (i9, vdd - v_out1, 0.0)
     gm9 = mos["M9"].per_width("gm_w", *args9)
     argsp8 = (amps["M8"], vdd - v_d8, 0.0)
@@ -646,9 +704,9 @@ def shaper_stages(table, block, corner, vdd):
               + mos["M12"].per_width("cgs_w", *args12) * (1 - gm12 / (gm12 + gmb12)))
     tau3 = ohms["R3"] * c3
     stage1 = closed_loop(integrating_gain(ratio, tau3, follower),
-                                   loop_gain, 1 / (r_d8 * c_d8), 1 / (r_out1 * c_out1),
-                                   zero=1 / tau3,
-                                   feedback_pole=(ohms["R3"] + r_source) / (r_source * tau3))
+                         loop_gain, 1 / (r_d8 * c_d8), 1 / (r_out1 * c_out1),
+                         zero=1 / tau3,
+                         feedback_pole=(ohms["R3"] + r_source) / (r_source * tau3))
 
     # the preamplifier output sees CC1 in series with the gate of M8
     c_input = cc1 * c_gate8 / (cc1 + c_gate8)
@@ -696,6 +754,6 @@ def offset_figure(table, preamp, shaper, comparator, corner, vdd, coefficients):
     ohms, contacts = resistor_values((shaper, comparator), corner)
     _, v_out1 = stage1_levels(shaper_currents(shaper), ohms)
     budget = offset_budget(table, shaper, comparator, ohms, contacts, coefficients,
-                                     vdd, v_out1, vdd - THRESHOLD_DROP)
+                           vdd, v_out1, vdd - THRESHOLD_DROP)
     gain = chain_figures(table, preamp, shaper, corner, vdd)["gain_mv_fc"]
     return budget, budget.total_mv / gain

@@ -13,11 +13,6 @@ SUPPLIES   = (3.0, 3.3)
 GATE_PCT   = 20.0
 LISTED_PCT = 10.0
 
-# The equations live in llampsizer.equations, which the sizing reads too
-predicted        = equations.preamp_figures
-predicted_chain  = equations.chain_figures
-predicted_offset = equations.offset_figure
-
 
 # ---------------------------------------------------------------------------
 #  ngspice on the schematic
@@ -80,8 +75,8 @@ def compare(tables="build/tables", sizes="design/channel.toml",
     for corner in corners:
         table = Table.load(Path(tables) / f"{corner.name}.npz")
         for vdd in SUPPLIES:
-            figures = predicted(table, block, corner, vdd)
-            figures.update(predicted_chain(table, block, shaper, corner, vdd))
+            figures = equations.preamp_figures(table, block, corner, vdd)
+            figures.update(equations.chain_figures(table, block, shaper, corner, vdd))
             rows.append(Row(corner.name, vdd, figures, sims[(corner.name, vdd)]))
     return rows
 
@@ -163,7 +158,7 @@ def compare_offset(tables="build/tables", sizes="design/channel.toml",
     for corner in corners:
         table = Table.load(Path(tables) / f"{corner.name}.npz")
         for vdd in SUPPLIES:
-            budget, spread = predicted_offset(table, *blocks, corner, vdd, coefficients)
+            budget, spread = equations.offset_figure(table, *blocks, corner, vdd, coefficients)
             rows.append(OffsetRow(corner.name, vdd, budget, spread, runs[(corner.name, vdd)]))
     return rows
 

@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from llampsizer import channel, equations, kit
-from llampsizer.equations import BOLTZMANN, DETECTOR, UM, EquationError
+from llampsizer.equations import DETECTOR, UM, EquationError
 from llampsizer.tables import Table, TableError
 
 SETTINGS = "design/sizing.toml"
@@ -30,7 +30,7 @@ PASSES   = 8
 STRONG_GM_ID = 5.0
 
 # Bias at which the tables are read before the DC levels are solved, in V:
-# the VDS of a device in its role, and the gm/ID of a MOS capacitor
+# the VDS of a device in its role
 READ = {
     "source":          1.0,     # current sources and mirror masters
     "cascode":         1.0,     # M2 between D1 and OUT
@@ -48,8 +48,6 @@ READ = {
     "stage_b_mirror":  0.9,
     "stage_c":         1.5,
     "diode":           0.8,     # MK before its VGS is read
-    "moscap_vds":      0.2,
-    "moscap_gm_id":    3.0,     # a MOS capacitor in strong inversion
 }
 
 
@@ -274,34 +272,9 @@ def width_for_vgs(table, kind, l, current, vgs, vds, vsb=0.0, name="?"):
 #  Input-device noise, the study's equation
 # ---------------------------------------------------------------------------
 
-@dataclass
-class InputPoint:
-    width:   float      # um
-    length:  float      # um
-    current: float      # A
-    gm:      float
-    cgg:     float      # F, overlaps included
-    gamma:   float
-    enc:     float      # e rms, white and flicker of M1
-
-    @property
-    def gm_id(self):
-        return self.gm / self.current
-
-
 def input_noise(table, width, length, current, vds, c_extra, peaking):
-    """ENC of M1's white and flicker noise at the detector, CR-RC equivalent."""
-    id_w  = current / (width * UM)
-    gm    = table.at_density("nmos", "gm_id", length, id_w, vds, 0.0) * current
-    scale = width * UM
-    cgg   = table.at_density("nmos", "cgg_w", length, id_w, vds, 0.0) * scale
-    white = table.at_density("nmos", "sid_white_w", length, id_w, vds, 0.0) * scale
-    flick = table.at_density("nmos", "sid_flicker_w", length, id_w, vds, 0.0) * scale
-    gamma = white / (4 * BOLTZMANN * equations.kelvin(table.temp) * gm)
-    enc   = equations.enc_electrons(DETECTOR + c_extra + cgg, peaking,
-                                    series_white=white / gm ** 2,
-                                    series_flicker=flick / gm ** 2)
-    return InputPoint(width, length, current, gm, cgg, gamma, enc)
+    """ENC of M1's white and flicker noise at the detector with c_extra of wiring."""
+    return equations.input_point(table, width, length, current, vds, DETECTOR + c_extra, peaking)
 
 
 def width_grid(bounds):
@@ -596,8 +569,8 @@ class Sizing:
         design["res"]["R3"] = self.rules.res("R3", r4 * ratio, wres)
         design["res"]["RR8"] = self.rules.res("RR8", v_s8 / i_r8, wres)
 
-        # M9 feeds MN9 and the R3 and R4 divider
-        i9_total = i9 + (v_out1 - v_s8) / (r4 * ratio)
+        i9_total = equations.m9_current({"MN9": i9, "MR8": i_r8, "M8": i8},
+                                        {"RR8": v_s8 / i_r8, "R3": r4 * ratio, "R4": r4})
         self.put("shaper", "M9", "pmos", width_for(t, "pmos", l1, i9_total,
                                                    g1 * self.s("pmos_gm_id_share"),
                                                    READ["stage1_load"]), l1)
@@ -644,8 +617,7 @@ class Sizing:
         # the M13 side's low-pass; the MOS capacitor grows where the resistor
         # would pass its bound, with 1 % left for the length's rounding
         lcap = self.s("moscap_length_um")
-        per_um2 = t.lookup("nmos", "cgg_w", lcap, READ["moscap_gm_id"], READ["moscap_vds"],
-                           0.0) * UM / lcap
+        per_um2 = equations.moscap_per_area(t, lcap)
         area = max(self.s("moscap_area_um2"), tau / (r_max * 0.99) / per_um2)
         mcf = self.put("shaper", "MCF", "nmos", area / lcap, lcap)
         c_filter = per_um2 * mcf["w"] * mcf["l"]
@@ -857,8 +829,8 @@ class Sizing:
         preamp, shaper, comparator = (self.block(name) for name in BLOCKS)
         vdd = max(SUPPLIES)
         parts = {"preamp": equations.preamp_power(preamp, vdd),
-                 "shaper": shaper_power(shaper, vdd),
-                 "comparator": comparator_power(comparator, vdd)}
+                 "shaper": equations.shaper_power(shaper, vdd),
+                 "comparator": equations.comparator_power(comparator, vdd)}
         total = sum(parts.values())
         limit_power = limit(self.rows, "power", "high") * 1e-3
         preamp_limit = limit(self.rows, "preamp_power", "high") * 1e-3
@@ -965,29 +937,6 @@ def template_names(block):
     from llampsizer.netlist import TEMPLATES
     text = (TEMPLATES / f"{block}.spice.j2").read_text()
     return set(re.findall(r"\{\{\s*(?:mos|res|cap)\.(\w+)\s*\}\}", text))
-
-
-# ---------------------------------------------------------------------------
-#  Power of the shaper and the comparator
-# ---------------------------------------------------------------------------
-
-def shaper_power(block, vdd):
-    mos = block.mos
-    iref = block.bias["iref_sh_ua"] * 1e-6
-    amps = equations.shaper_currents(block)
-    ohms = {name: kit.rppd_ohms(item.w, item.l, "typ") for name, item in block.res.items()}
-    v_s8, v_out1 = equations.stage1_levels(amps, ohms)
-    master = equations.mirrored(iref, mos["MS0"], mos["MS1"])
-    i9 = amps["MN9"] + (v_out1 - v_s8) / ohms["R3"]
-    return (iref + master + amps["M8"] + i9 + amps["MR8"] + 2 * amps["M12"]) * vdd
-
-
-def comparator_power(block, vdd):
-    mos = block.mos
-    iref = block.bias["iref_cmp_ua"] * 1e-6
-    master = equations.mirrored(iref, mos["MC0"], mos["MC1"])
-    stages = sum(equations.mirrored(master, mos["MCP"], mos[name]) for name in ("MT17", "MT23", "MT27"))
-    return (iref + master + stages) * vdd
 
 
 # ---------------------------------------------------------------------------

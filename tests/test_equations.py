@@ -157,6 +157,7 @@ class SquareLawTable:
     # gm/ID = sqrt(2 kp / (L ID/W)) and a constant Cgg per width: the
     # strong-inversion optimum puts Cgg at a third of the other capacitance.
     kp, cgg_w = 100e-6, 2e-9
+    temp = 27.0
 
     def at_density(self, device, quantity, l, id_w, vds, vsb):
         gm_id = math.sqrt(2 * self.kp / (l * equations.UM * id_w))
@@ -167,7 +168,7 @@ class SquareLawTable:
 def test_input_width_at_minimum_enc_by_hand():
     widths = np.geomspace(100, 100000, 2000)
     width, _ = equations.input_width_min_enc(SquareLawTable(), 0.5, 400e-6, 0.8, 20e-12,
-                                             20e-9, 27.0, widths)
+                                             20e-9, widths)
     # C_gg = C_det / 3: W = 20 pF / 3 / 2 fF/um = 3333 um
     assert width == pytest.approx(3333, rel=0.01)
 
@@ -182,7 +183,7 @@ def test_enc_at_the_minimum_by_hand():
     #   ENC   = 1.535e-16 C = 958 e
     widths = np.geomspace(100, 100000, 2000)
     _, enc = equations.input_width_min_enc(SquareLawTable(), 0.5, 400e-6, 0.8, 20e-12,
-                                           20e-9, 27.0, widths)
+                                           20e-9, widths)
     assert enc == pytest.approx(958, rel=0.005)
 
 

@@ -163,12 +163,12 @@ def test_budget_of_the_design_at_tt():
     #   loads   30 uA x 260 x 115 / 2.012 ohm x 1.0913e-3 x sqrt(2) = 0.688 mV
     assert (TABLES / "tt.npz").is_file(), "tables missing, run `make tables`"
     blocks = [channel.load(block=name) for name in ("preamp", "shaper", "comparator")]
-    budget, spread = predict.predicted_offset(Table.load(TABLES / "tt.npz"), *blocks,
+    budget, spread = equations.offset_figure(Table.load(TABLES / "tt.npz"), *blocks,
                                               corner("tt"), 3.3, kit.mismatch())
     groups = budget.groups_mv
     assert groups["comparator pair M17, M18"] == pytest.approx(3.182, rel=1e-3)
     assert groups["stage-2 loads R11, R12"] == pytest.approx(0.688, rel=2e-3)
-    assert spread == pytest.approx(budget.total_mv / predict.predicted_chain(
+    assert spread == pytest.approx(budget.total_mv / equations.chain_figures(
         Table.load(TABLES / "tt.npz"), blocks[0], blocks[1], corner("tt"), 3.3)["gain_mv_fc"])
 
 
