@@ -13,7 +13,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib import ticker  # noqa: E402
 
 from llampsizer import kit, size  # noqa: E402
-from llampsizer.tables import TableError  # noqa: E402
 
 TABLES = "build/tables"
 FIGURE = Path("doc/input_study.png")
@@ -31,18 +30,11 @@ def run_label():
 
 def worst_corner(tables, width, length, current, conditions):
     """The corner of greatest ENC and its point, or None past a table's reach."""
-    try:
-        points = {name: size.input_noise(table, width, length, current, *conditions)
-                  for name, table in tables.items()}
-    except TableError:
-        return None
-    corner = max(points, key=lambda name: points[name].enc)
-    return corner, points[corner]
+    return size.input_search(tables, [length], [width], current, *conditions).get((length, width))
 
 
 def sweep(tables, widths, length, current, conditions):
-    curve = [worst_corner(tables, width, length, current, conditions) for width in widths]
-    return [entry for entry in curve if entry is not None]
+    return list(size.input_search(tables, [length], widths, current, *conditions).values())
 
 
 def least(curve):

@@ -277,6 +277,23 @@ def input_noise(table, width, length, current, vds, c_extra, peaking):
     return equations.input_point(table, width, length, current, vds, DETECTOR + c_extra, peaking)
 
 
+def input_search(tables, lengths, widths, current, vds, c_extra, peaking):
+    """Worst corner and its point for every length and width that the tables
+    reach: (length, width) -> (corner, point)."""
+    found = {}
+    for length in lengths:
+        for width in widths:
+            try:
+                by_corner = {name: input_noise(table, width, length, current, vds, c_extra, peaking)
+                             for name, table in tables.items()}
+            except TableError:
+                # past the gm/ID peak, deeper than the tables reach
+                continue
+            corner, _ = worst({name: point.enc for name, point in by_corner.items()}, "max")
+            found[(length, width)] = (corner, by_corner[corner])
+    return found
+
+
 def width_grid(bounds):
     low, high = (float(value) for value in bounds["input_width_um"])
     step = 1 + float(bounds["input_width_step_pct"]) / 100
@@ -348,19 +365,9 @@ class Sizing:
         current = self.s("input_power_share") * limit_power * 1e-3 / max(SUPPLIES)
         vds, c_extra = self.s("input_vds_v"), self.s("input_wiring_pf") * 1e-12
         peaking = self.s("enc_peaking_ns") * 1e-9
-        candidates, points = {}, {}
-        for length in self.setup.bounds["input_length_um"]:
-            for width in width_grid(self.setup.bounds):
-                try:
-                    by_corner = {name: input_noise(table, width, length, current, vds, c_extra,
-                                                   peaking)
-                                 for name, table in self.tables.items()}
-                except TableError:
-                    # past the gm/ID peak, deeper than the tables reach
-                    continue
-                corner, enc = worst({name: point.enc for name, point in by_corner.items()}, "max")
-                candidates[(length, width)] = enc
-                points[(length, width)] = (corner, by_corner[corner])
+        points = input_search(self.tables, self.setup.bounds["input_length_um"],
+                              width_grid(self.setup.bounds), current, vds, c_extra, peaking)
+        candidates = {key: point.enc for key, (_, point) in points.items()}
         (length, width), enc = best(candidates)
         corner, point = points[(length, width)]
         budget = limit_enc * self.s("input_noise_share")
