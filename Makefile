@@ -10,10 +10,14 @@ PY      := $(VENV)/bin/python
 SIGNOFF ?= signoff
 JOBS    ?= 2
 
-.PHONY: all venv tables netlist layout size sized adopt sized-sim sized-predict study predict test \
-        signoff extracted-time clean
+.PHONY: all build venv tables netlist layout size sized adopt sized-sim sized-predict study predict \
+        refine refined adopt-refined refine-sim test signoff extracted-time clean
 
-all: tables netlist layout sized
+# The main job ends with a refinement of the default counts; CI builds
+# without it
+all: build refined
+
+build: tables netlist layout sized
 
 # ---------------------------------------------------------------------------
 #  Environment
@@ -76,6 +80,34 @@ sized-predict: sized
 	$(PY) -m llampsizer predict --sizes $(SIZED)/channel.toml --netlist $(SIZED)/netlist \
 	    --runs $(SIZED)/predict --jobs $(JOBS)
 
+# ---------------------------------------------------------------------------
+#  Refinement over batch ngspice runs
+# ---------------------------------------------------------------------------
+# From the sized design by default, with the counts of the [refine] table in
+# design/channel.toml; START, STORAGE and REFINE_FLAGS override them. An
+# interrupted run resumes from its study under build/refine.
+
+REFINED ?= build/refine
+START   ?= $(SIZED)/channel.toml
+
+refine: size
+	$(PY) -m llampsizer refine --start $(START) --out $(REFINED) --jobs $(JOBS) \
+	    $(if $(STORAGE),--storage $(STORAGE)) $(REFINE_FLAGS)
+
+refined: refine
+	$(PY) -m llampsizer netlist --sizes $(REFINED)/channel.toml --out $(REFINED)/netlist
+	$(PY) -m llampsizer layout --sizes $(REFINED)/channel.toml --netlist $(REFINED)/netlist \
+	    --out $(REFINED)/layout
+
+adopt-refined:
+	cp $(REFINED)/channel.toml design/channel.toml
+	$(MAKE) --no-print-directory netlist layout
+
+# every bench of the refined design on its schematic, at every corner and supply
+refine-sim:
+	$(SIGNOFF) sim signoff/channel.toml preamp response noise shaperdc offset timewalk cmpdelay \
+	    --schematic -D netlist=$(REFINED)/netlist --out $(REFINED)/sim -j $(JOBS) | tee $(REFINED)/sim.txt
+
 # the input-device study of the preamplifier notes
 study: tables
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[doc]'
@@ -85,7 +117,7 @@ study: tables
 #  Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test: all
+test: build
 	time $(PY) -m pytest -q
 	time $(MAKE) --no-print-directory signoff
 

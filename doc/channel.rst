@@ -7,7 +7,7 @@ Channel layout notes
 
 The channel cell places the preamplifier, the shaper and the comparator as subcells in a row, from IN on the left edge to OUT on the right edge, on a ground rail along the lower edge and under a supply rail along the upper edge. It is drawn by llampsizer/layout/channel.py from the three block cells as `make layout` draws them, and the connections between the blocks come from the channel subcircuit of netlist/channel.spice. The blocks lose their own labels inside the channel, so that every name in the extracted channel is one of its own ports or probe labels.
 
-The cell is 510.1 um wide and 78.22 um high, 39900 um2, which is its pitch in a tile column (the row channel_pitch holds it at 80 um or less). Both rails are Metal1 strips 1.5 um wide, joined to the guard ring of M1, to the ntap rings and to the tap rails of the blocks by Metal1 straps 1 um wide. The straps to the upper rail cross the routing channels of the blocks, which hold no Metal1. The bias and threshold lines leave each block on its Metal3 pin and run down on Metal2 in the gap after that block to the lower edge, so that a tile can run vertical bias lines across a column. PA_OUT, CMP_P and CMP_N are joined on Metal2 in the gaps and labelled there for the benches.
+The cell is 510.5 um wide and 79.17 um high, 40420 um2, which is its pitch in a tile column (the row channel_pitch holds it at 80 um or less). Both rails are Metal1 strips 1.5 um wide, joined to the guard ring of M1, to the ntap rings and to the tap rails of the blocks by Metal1 straps 1 um wide. The straps to the upper rail cross the routing channels of the blocks, which hold no Metal1. The bias and threshold lines leave each block on its Metal3 pin and run down on Metal2 in the gap after that block to the lower edge, so that a tile can run vertical bias lines across a column. PA_OUT, CMP_P and CMP_N are joined on Metal2 in the gaps and labelled there for the benches.
 
 The pins are listed below.
 
@@ -75,7 +75,7 @@ The strap check reads connectivity. A source strip that keeps its via to one str
 3 Figures after RC extraction
 =============================
 
-Every cell is extracted with wire resistance. The extracted channel holds 187 MOS fingers, 70 rppd segments, 3950 resistors and 2252 capacitors of wiring, 2166 fF in all. The table below gives the worst figure of each row, with its corner and supply, on the schematic and on the RC-extracted netlist. The extracted column is from `signoff run signoff/channel.toml` at commit 75799f8 (2026-12-23, SIGNOFF OPEN), and the schematic column from `signoff sim signoff/channel.toml BENCH --schematic` on the same design.
+Every cell is extracted with wire resistance. The table below gives the worst figure of each row, with its corner and supply, on the schematic and on the RC-extracted netlist, for the design that the refinement adopted (refinement notes, section 4.1). The extracted column is from `signoff run signoff/channel.toml` on the working tree after commit f8c78e7 with that design (2026-12-24, SIGNOFF OPEN), and the schematic column from the refinement's batch decks for the same design (trial 44), whose figures agree with the sign-off benches on the schematic within 0.06 % (refinement notes, section 4.4). The offset of the schematic column is that of the sensitivity run, and the extracted one the sigma of 40 mismatch samples.
 
 .. list-table:: Table 3. Worst figure of each row, schematic and RC-extracted
    :header-rows: 1
@@ -86,58 +86,60 @@ Every cell is extracted with wire resistance. The extracted channel holds 187 MO
      - RC-extracted
    * - peaking_time (ns)
      - 15 to 30
-     - 19.36 (ff_cold, 3.3 V) to 23.73 (ss_hot, 3.0 V)
-     - 20.71 (ff_cold, 3.3 V) to 25.44 (ss_hot, 3.0 V)
+     - 20.57 (ff_cold, 3.3 V) to 25.40 (ss_hot, 3.0 V)
+     - 21.65 (ff_cold, 3.3 V) to 26.65 (ss_hot, 3.0 V)
    * - gain (mV/fC)
      - at least 40
-     - 60.72 (ss_hot, 3.0 V)
-     - 59.96 (ss_hot, 3.0 V)
+     - 66.05 (ss_hot, 3.0 V)
+     - 65.58 (ss_hot, 3.0 V)
    * - enc (e rms)
      - at most 1600
-     - 1490 (ss_hot, 3.3 V)
-     - 1442 (ss_hot, 3.3 V)
-   * - offset_spread (fC rms, 40 samples)
+     - 1444 (ss_hot, 3.3 V)
+     - 1428 (ss_hot, 3.3 V)
+   * - offset_spread (fC rms)
      - at most 0.1
-     - 0.0714 (ss_hot, 3.0 V)
-     - 0.0779 (ss_hot, 3.0 V)
+     - 0.0621 (ss_hot, 3.0 V), sensitivity run
+     - 0.0722 (ss_hot, 3.0 V), 40 samples
    * - time_walk (ns)
      - at most 16
-     - 11.50 (ss_hot, 3.0 V)
-     - 13.52 (ss_hot, 3.0 V)
+     - 12.35 (ss_hot, 3.0 V)
+     - 14.28 (ss_hot, 3.0 V)
    * - power (mW)
      - at most 2.5
-     - 2.048 (ff_cold, 3.3 V)
-     - 2.048 (ff_cold, 3.3 V)
+     - 2.034 (ff_cold, 3.3 V)
+     - 2.034 (ff_cold, 3.3 V)
    * - preamp_peak (mV/fC)
      - at least 3.1
-     - 3.500 (ss_hot, 3.0 V)
-     - 3.449 (ss_hot, 3.0 V)
+     - 3.506 (ss_hot, 3.0 V)
+     - 3.454 (ss_hot, 3.0 V)
    * - preamp_peaking (ns)
      - 15 to 20
-     - 14.54 (ff_cold, 3.3 V) to 18.79 (ss_hot, 3.0 V), not met on the schematic
-     - 15.31 (ff_cold, 3.3 V) to 19.62 (ss_hot, 3.0 V)
+     - 14.44 (ff_cold, 3.3 V) to 18.66 (ss_hot, 3.0 V), not met on the schematic
+     - 15.22 (ff_cold, 3.3 V) to 19.50 (ss_hot, 3.0 V)
    * - preamp_power (mW)
      - at most 1.56
      - 1.474 (ff_cold, 3.3 V)
      - 1.475 (ff_cold, 3.3 V)
    * - stage1_dc_gain (V/V)
      - at most 1
-     - 1.2e-10 (fs, 3.3 V)
-     - 1.1e-4 (ff_cold, 3.0 V)
+     - 1.8e-10 (sf, 3.3 V)
+     - 2.0e-4 (ff_cold, 3.0 V)
    * - out_polarity, quiet_at_zero, fires_at_3p5
      - 1
      - 1 at every point
      - 1 at every point
    * - comparator_delay (ns)
      - at most 3 (ss_hot, 3.0 V)
-     - 10.10
+     - not run
      - no figure, the comparator does not fire at 8 mV of overdrive
    * - channel_pitch (um)
      - at most 80
      - none
-     - 78.22
+     - 79.17
 
-The wiring slows the chain by about 1.7 ns of peaking time at ss_hot and adds 2 ns of walk. The ENC falls by 3 % with the slower pulse; its contributions were not broken down on the extracted netlist. The 40-sample offset spread is a draw of 40 fixed seeds over a netlist with other devices than the schematic's, so it scatters by about 11 % between the two. 160 samples at tt and 3.3 V read 0.0714 fC on the schematic and 0.0758 fC on the extracted channel, 6 % apart (2026-12-23, scratch runs of benches/offset.sp).
+On the design before the refinement (commit 75799f8, the same commands) the extracted column read: peaking 20.71 ns to 25.44 ns, gain 59.96 mV/fC, ENC 1442 e, offset 0.0779 fC, walk 13.52 ns, power 2.048 mW, preamplifier peak 3.449 mV/fC and peaking 15.31 ns to 19.62 ns, stage-1 DC gain 1.1e-4 and a height of 78.22 um, all at the same corners. The least normalised margin of the binding rows on the extracted channel, the offset judged against 0.08 fC, rose from +0.026 (the offset) to +0.098 (the offset), and on the ENC from +0.099 to +0.108.
+
+The wiring slows the chain by 1.1 ns to 1.3 ns of peaking time and adds 1.9 ns of walk at ss_hot (1.7 ns and 2.0 ns on the design before the refinement, which set the refinement's extraction settings). The ENC falls by 1 % with the slower pulse (3 % on the design before); its contributions were not broken down on the extracted netlist. The 40-sample offset spread is a draw of 40 fixed seeds over a netlist with other devices than the schematic's, so it scatters by about 11 % between the two. 160 samples at tt and 3.3 V read 0.0714 fC on the schematic and 0.0758 fC on the extracted channel, 6 % apart (2026-12-23, scratch runs of benches/offset.sp).
 
 Three changes were made for the extracted channel. The first sign-off run on the RC-extracted channel (2026-12-23, before commit 75799f8) read a preamplifier peaking time of 20.16 ns at ss_hot and 3.0 V, over its 20 ns row, so C1 was cut from 10.25 um to 9.75 um square, which moves the window to 15.31 ns to 19.62 ns. The same run read 0.0998 fC of offset spread at ss_hot and 3.0 V, 0.2 % under the row, so RD1 and RD2, which gave 2.1 mV of the 4.6 mV at the comparator input (comparator notes, table 2), were drawn 2.5 um wide and 31 um long instead of 1 um and 12.5 um, at the same resistance. The noise bench now sets the threshold to 70 mV at the pins, as the response bench does: at zero threshold the comparator of the extracted channel rests within its own offset of the trip point, and .noise read 164 e where the transient of the same deck gave the normal gain.
 

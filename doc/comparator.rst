@@ -15,7 +15,7 @@ The comparator follows section II.C of "Fast CMOS Transimpedance Amplifier and C
      - Devices
      - Current
    * - A
-     - PMOS pair M17 and M18, 8 um / 0.5 um (4 um2 each), in one well on their tail node SA; rppd loads RA1 and RA2 (60 kOhm) that return to the diode MK, which lifts A1 and A2 to about 1.15 V for stage B; PMOS swing limiter ML1 and ML2 across the loads
+     - PMOS pair M17 and M18, 8.97 um / 0.5 um (4.485 um2 each), in one well on their tail node SA; rppd loads RA1 and RA2 (65 kOhm) that return to the diode MK, which lifts A1 and A2 to about 1.15 V for stage B; PMOS swing limiter ML1 and ML2 across the loads
      - 20 uA (MT17)
    * - B
      - PMOS pair M23 and M24, 6 um / 1 um, into the NMOS mirror M25 and M26, with RB (60 kOhm, 116 um of rppd 0.5 um wide) across the mirror so that B1 swings about the diode voltage and never rests at a rail
@@ -30,14 +30,14 @@ The comparator follows section II.C of "Fast CMOS Transimpedance Amplifier and C
      - IREF_CMP (5 uA) into MC0, MC1 and the PMOS diode MCP
      - 10 uA
 
-The comparator draws 60 uA with its reference, the plan's budget line. `doc/probes/comparator_gain.py` sweeps the threshold of the whole channel and reads the stage gains round the trip point: stage A gains 5.2 at tt and 3.3 V (4.9 at ss_hot and 3.0 V), B1 moves 8.6 times the input and B2 853 times (756 at ss_hot), and the limiter holds stage A within plus or minus 0.98 V (0.87 V at ss_hot) for half a volt at the input. Stage A thus gains 14 dB, not the plan's 28 dB, and the second section about 44 dB before the inverter, not 70 dB: the higher gains cost either the offset or the speed below, and the total still switches OUT within a few tens of microvolts at DC.
+The comparator draws 60 uA with its reference, the plan's budget line. `doc/probes/comparator_gain.py` sweeps the threshold of the whole channel and reads the stage gains round the trip point: stage A gains 5.2 at tt and 3.3 V (4.9 at ss_hot and 3.0 V), B1 moves 8.6 times the input and B2 853 times (756 at ss_hot), and the limiter holds stage A within plus or minus 0.98 V (0.87 V at ss_hot) for half a volt at the input. Stage A thus gains 14 dB, not the plan's 28 dB, and the second section about 44 dB before the inverter, not 70 dB: the higher gains cost either the offset or the speed below, and the total still switches OUT within a few tens of microvolts at DC. These gains were read on the design before the refinement changed M17, M18, RA1 and RA2 (refinement notes, section 4).
 
-The limiter's PMOS devices sit in the pair's well on SA, so their threshold carries body effect and they conduct only once the loads are near 1 V apart. With all of the tail current in one 60 kOhm load the swing would reach 1.2 V, so the limiter bounds the last fifth of it. It does not act at the thresholds of the specification.
+The limiter's PMOS devices sit in the pair's well on SA, so their threshold carries body effect and they conduct only once the loads are near 1 V apart. With all of the tail current in one 65 kOhm load the swing would reach 1.3 V, so the limiter bounds the last quarter of it. It does not act at the thresholds of the specification.
 
 2 Layout
 ========
 
-The cell (llampsizer/layout/comparator.py) is 58.5 um wide and 36.8 um high. The NMOS row and the resistors sit on the substrate with ptap taps, the SA well (ML1, M17, M18, ML2) and the VDD well each have an ntap ring on their own body net, and the VDDD well holds MIP. Matched pairs (M17 and M18 between ML1 and ML2, M23 and M24, M25 and M26, RA1 and RA2) sit side by side with equal neighbours. Every port is labelled in the top cell. `signoff run` passes its drc, lvs (21 devices, 7 ports) and pex (161 fF of wiring).
+The cell (llampsizer/layout/comparator.py) is 58.5 um wide and 38.7 um high. The NMOS row and the resistors sit on the substrate with ptap taps, the SA well (ML1, M17, M18, ML2) and the VDD well each have an ntap ring on their own body net, and the VDDD well holds MIP. Matched pairs (M17 and M18 between ML1 and ML2, M23 and M24, M25 and M26, RA1 and RA2) sit side by side with equal neighbours. Every port is labelled in the top cell. `signoff run` passes its drc, lvs (21 devices, 7 ports) and pex (161 fF of wiring). That run was on the layout before the refinement changed M17, M18, RA1 and RA2 (refinement notes, section 4).
 
 3 Offset
 ========
@@ -186,7 +186,7 @@ The offset budget of the plan's section 4.5 is in llampsizer.equations: each dev
 
 Table 2a was made before the budget took the width growth of an rppd from the kit's model file (0.012 um, where a value typed into llampsizer.kit had 0.006 um); with it, the budget in fC moves by at most 0.3 % at every corner and supply, and the sensitivity run and samples, which are ngspice runs, do not change. The budget reads 2.5 % to 6.5 % under the sensitivity run, most of it from the predicted gain, which is 3.5 % to 7.5 % over the AC gain; at the comparator input the two agree within 2 %. The samples read 1.8 % to 5.2 % over the sensitivity run, within the 11 % scatter of a 40-sample sigma.
 
-The first comparator of this work, with the smallest stage B and stage C devices, had 9.5 mV rms from those stages alone (section 4, attempt 5), because stage A's gain near 2 divided them too little. The stage-B devices were made larger and stage A's gain raised with resistive loads. The tails of the shaper's stage 2 sat on the sources of M12 and M13 and gave 1.3 mV rms; they now share one node between the two halves of the degeneration (doc/shaper.rst), and their share falls to the scatter of the probe.
+The first comparator of this work, with the smallest stage B and stage C devices, had 9.5 mV rms from those stages alone (section 4, attempt 5), because stage A's gain near 2 divided them too little. The stage-B devices were made larger and stage A's gain raised with resistive loads. The tails of the shaper's stage 2 sat on the sources of M12 and M13 and gave 1.3 mV rms; they now share one node between the two halves of the degeneration (shaper notes), and their share falls to the scatter of the probe.
 
 4 Delay, and the attempts at the 3 ns line
 ==========================================

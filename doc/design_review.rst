@@ -40,7 +40,7 @@ The plan was read by three reviewers before any design work, and their findings 
      - One deck holding a whole refinement batch loses the batch to one non-converging candidate, and a transient that stops early still prints the figures of earlier events.
      - medium
      - One ngspice process for each corner and supply steps through the candidates with alterparam and reset. A run counts only with a clean exit, no error or abort in its log and every figure printed exactly once.
-     - Now: tests/test_ngspice.py feeds the runner an aborted transient, a missing figure, a figure printed twice, a garbled line and a non-zero exit, and each fails. Step 5: the refinement test with one planted non-converging candidate.
+     - tests/test_ngspice.py feeds the runner an aborted transient, a missing figure, a figure printed twice, a garbled line and a non-zero exit, and each fails. The refinement runs one ngspice process for each corner and supply and netlist, and tests/test_refine.py plants a candidate with a singular operating point in an RC batch (tests/cases/refine): it fails alone and the others return their figures (test_candidate_that_cannot_converge_fails_alone).
    * - R6
      - A loop-gain probe can't be inserted into the flat extracted netlist.
      - medium
@@ -141,12 +141,12 @@ The plan's sections from the commands to the later blocks were rewritten once th
      - One ngspice process steps through a batch of candidates, so one candidate that fails its operating point leaves an error in the log and the acceptance rule of a whole run rejects the batch. alterparam cannot change instance counts, so a batch that varies them simulates sizes other than those the optimiser records.
      - high
      - Each candidate is framed by begin and end markers and accepted on its own, the unfinished candidates of a crashed process run again alone, and a batch holds only candidates with equal instance and finger counts.
-     - Step 7, the refinement, with a test that plants one non-converging candidate in a batch (as for R5) and a test that a batch refuses candidates whose counts differ. Until then sizer:refine stands in signoff/pending.
+     - tests/test_refine.py: a missing, doubled or garbled figure fails its candidate and never the others of its log, a singular candidate fails alone (as for R5), candidates left by a crashed process run again alone and fail if they end their process again, a failed candidate is told to the study as the worst objective while its batch keeps its figures, and a batch refuses candidates whose finger counts, or whose sizes outside the variables, differ (test_batch_refuses_candidates_with_other_counts). The refinement notes record the two refinements of the channel that ran on these batches.
    * - A4
      - The offset table of the plan summed lower than the built channel spreads, and a sizing aimed at the gain of the lowest corner would leave the offset well under one standard error of a 40-sample sigma below its limit.
      - medium
      - The built budget holds the second comparator stage and the load resistors. The sizing and the refinement hold the offset at 0.08 fC or less, two standard errors of a 40-sample sigma inside the limit, which eases nothing.
-     - Now, in part: tests/test_offset_budget.py holds the offset budget within 20 % of the deterministic sensitivity run at five corners and two supplies. The comparator step of `llampsizer size` widens the pair until the predicted offset is 0.08 fC or less at the lowest-gain point, and tests/test_size.py (test_design_with_more_offset_is_not_returned, with test_offset_held_at_the_lowest_gain_point) shows that a design with more predicted offset is refused and that the returned one holds the target at every corner and supply. Step 7: the refinement report gives the sensitivity run and the sampled spread of the final design, and the offset of the quarter-area copy.
+     - tests/test_offset_budget.py holds the offset budget within 20 % of the deterministic sensitivity run at five corners and two supplies. The comparator step of `llampsizer size` widens the pair until the predicted offset is 0.08 fC or less at the lowest-gain point, and tests/test_size.py (test_design_with_more_offset_is_not_returned, with test_offset_held_at_the_lowest_gain_point) shows that a design with more predicted offset is refused and that the returned one holds the target at every corner and supply. The refinement judges the offset row against 0.08 fC from its deterministic sensitivity run, and its report gives the final design's offset and that of its quarter-area copy from the same decks: 0.0621 fC and 0.1066 fC for the adopted design (refinement notes, section 4.1). The adopted design's 40-sample spread is in the channel notes (section 3), from the sign-off run of its extracted channel.
    * - A5
      - The tile's crosstalk row asked for at most 2 % with 2 pF to each neighbour. The neighbour's share is set by the preamplifier's input time constant, so this preamplifier could never meet the row, and a locked row could not be revised.
      - medium

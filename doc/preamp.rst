@@ -71,7 +71,7 @@ The table below gives the rows of the project's own on the netlist extracted wit
      - 17.71 / 17.61
      - 1.321 / 1.466
 
-The peaking time uses 4.3 ns of its 5 ns window, with 0.31 ns to spare at ff_cold and 0.38 ns at ss_hot. The spread comes from the temperature of the corners, which moves gm of M1 (the loop's rise) and gm of Mf1 (the decay) the same way, and from the MIM corner, which moves CF1 and with it the decay. With wire resistance the preamplifier peaks about 0.4 ns later than with capacitance alone (Kit and flow notes, section 5), and read 20.16 ns at ss_hot and 3.0 V with C1 at 10.25 um square, so C1 is now 9.75 um square. On the schematic the window is then 14.54 ns to 18.79 ns, under the row at ff_cold, which only the extracted netlist is held to.
+The peaking time uses 4.3 ns of its 5 ns window, with 0.31 ns to spare at ff_cold and 0.38 ns at ss_hot. The spread comes from the temperature of the corners, which moves gm of M1 (the loop's rise) and gm of Mf1 (the decay) the same way, and from the MIM corner, which moves CF1 and with it the decay. With wire resistance the preamplifier peaks about 0.4 ns later than with capacitance alone (Kit and flow notes, section 5), and read 20.16 ns at ss_hot and 3.0 V with C1 at 10.25 um square, so C1 was made 9.75 um square. On the schematic the window was then 14.54 ns to 18.79 ns, under the row at ff_cold, which only the extracted netlist is held to. Table 2 and these figures are of that design, before the refinement set C1 to 9.63 um square (refinement notes, section 4).
 
 4 Prediction
 ============

@@ -108,3 +108,22 @@ The plan's further lever, a reduction of Magic's network that eliminates its res
      - 39 min 49 s, SIGNOFF OPEN, exit 0
 
 That run's post script still started numpy with a BLAS thread for each core, about 0.85 s of CPU more in each of its 800 runs, which the one-thread setting of the next commit takes off. The run stays under the 45 minutes that the plan holds CI to, with about 5 minutes to spare, so the later benches of the plan need the time that the faster post script frees and more.
+
+4 Refinement batches
+====================
+
+The refinement steps the candidates of a batch through one ngspice process for each corner and supply and netlist (refinement notes, section 3). `python -m llampsizer refine-timing --candidates 8 --corner tt --corner ss_hot --vdd 3.0 --vdd 3.3 --jobs 2` timed that against one process for each candidate, side by side in one run on cores 0 and 1 (taskset), with the same eight candidates drawn from the variables' bounds with the refinement's seed and the same two workers. The figures of the two forms were equal and no candidate failed. The times of that run, on the working tree after commit f8c78e7, are given below.
+
+.. list-table:: Table 4. Eight candidates at four points on two workers
+   :header-rows: 1
+
+   * - Form
+     - Wall time
+   * - one process for each point and netlist, stepping through the batch
+     - 132.0 s
+   * - one process for each candidate, point and netlist
+     - 119.2 s
+   * - ratio, one process each over the batch
+     - 0.90
+
+The batch saves no time here, and costs 11 % more. A fresh ngspice run of the channel deck without analyses (loading the kit's models and the netlist) takes about 0.6 s of one core, against about 7 s of analyses for each candidate at each point, so the most that reading the models once can save is under a tenth, and the reset before each candidate takes part of that back. The batch's four long channel processes also share two workers less evenly than 32 short ones. The plan (section 5.6) asks for the batch form, and it is kept for its candidate-by-candidate acceptance, which tests/test_refine.py covers. The refinements of the refinement notes ran on it.

@@ -6,6 +6,7 @@ import argparse
 import resource
 import sys
 import time
+import zlib
 from pathlib import Path
 
 from llampsizer import kit, netlist, ngspice
@@ -35,6 +36,51 @@ def command_size(args):
     for line in sizing.report:
         print(line)
     print(f"wrote {path} and {Path(args.out) / 'report.txt'}")
+
+
+def command_refine(args):
+    from llampsizer import refine, size
+    try:
+        if args.worker:
+            settings = refine.load_settings(args.variables)
+            binding, constraints = refine.load_limits(settings, args.limits)
+            points = refine.points_of(kit.load_corners(args.limits))
+            design = refine.load_design(args.start)
+            pitch = size.limit(size.load_rows(args.limits), "channel_pitch", "high")
+            simulator = refine.Simulator(design, settings, points, binding, constraints,
+                                         Path(args.out) / f"runs_{args.worker}", args.jobs,
+                                         pitch=pitch)
+            # each worker samples with a seed of its own, fixed by its name
+            seed = settings.seed + zlib.crc32(args.worker.encode()) % 100000
+            refine.search(refine.storage_url(args.storage, args.out), args.study,
+                          settings.variables, simulator, args.trials or settings.trials,
+                          args.batch or settings.batch, seed)
+            print()
+            return
+        _, best, path = refine.refine(args.start, out=args.out, url=args.storage,
+                                      study_name=args.study, variables_path=args.variables,
+                                      limits=args.limits, tables=args.tables, jobs=args.jobs,
+                                      trials=args.trials, batch=args.batch)
+    except refine.RefineError as error:
+        sys.exit(f"llampsizer refine: {error}")
+    print((Path(args.out) / "report.txt").read_text(), end="")
+    print(f"wrote {path}")
+
+
+def command_refine_timing(args):
+    from llampsizer import refine
+    settings = refine.load_settings(args.variables)
+    corners = {corner.name: corner for corner in kit.load_corners(args.limits)}
+    points = [refine.Point(corners[name], vdd) for name in (args.corner or ["tt"])
+              for vdd in (args.vdd or [3.3])]
+    batch_s, single_s, batch, single = refine.timing(args.start, settings, points, args.out,
+                                                     args.jobs, args.candidates, settings.seed)
+    passed, failed = batch
+    same = all(abs(passed[index][tag][name] / single[index][tag][name] - 1) < 1e-6
+               for index in passed for tag in passed[index] for name in passed[index][tag])
+    print(f"{args.candidates} candidates at {len(points)} points with {args.jobs} workers: "
+          f"batch {batch_s:.1f} s, one process each {single_s:.1f} s, ratio {single_s / batch_s:.2f}; "
+          f"{len(failed)} failed in the batch; figures of both {'equal' if same else 'differ'}")
 
 
 def command_layout(args):
@@ -135,6 +181,34 @@ def parser():
     item.add_argument("--tables", default="build/tables")
     item.add_argument("--out", default="build/size")
     item.set_defaults(run=command_size)
+
+    item = sub.add_parser("refine", help="refine a design on the equations and batch ngspice runs")
+    item.add_argument("--start", default="build/size/channel.toml")
+    item.add_argument("--variables", default="design/channel.toml",
+                      help="file whose [refine] table gives the free sizes and the counts")
+    item.add_argument("--limits", default=kit.LIMITS)
+    item.add_argument("--tables", default="build/tables")
+    item.add_argument("--out", default="build/refine")
+    item.add_argument("--storage", default=None,
+                      help="optuna storage URL; an sqlite file under --out by default")
+    item.add_argument("--study", default="refine")
+    item.add_argument("--trials", type=int, default=None, help="trials of the study in all")
+    item.add_argument("--batch", type=int, default=None, help="candidates of one batch")
+    item.add_argument("--jobs", type=int, default=1, help="ngspice processes at once")
+    item.add_argument("--worker", default=None,
+                      help="join the study as a worker of this name, with no stage one or report")
+    item.set_defaults(run=command_refine)
+
+    item = sub.add_parser("refine-timing", help="time a batch against one process a candidate")
+    item.add_argument("--start", default="design/channel.toml")
+    item.add_argument("--variables", default="design/channel.toml")
+    item.add_argument("--limits", default=kit.LIMITS)
+    item.add_argument("--out", default="build/refine_timing")
+    item.add_argument("--candidates", type=int, default=8)
+    item.add_argument("--corner", action="append", default=None)
+    item.add_argument("--vdd", type=float, action="append", default=None)
+    item.add_argument("--jobs", type=int, default=2)
+    item.set_defaults(run=command_refine_timing)
 
     item = sub.add_parser("netlist", help="render the subcircuits from the sizes")
     item.add_argument("--sizes", default="design/channel.toml")

@@ -44,9 +44,11 @@ class Step:
 
 
 def steps(sizes="design/channel.toml", coefficients=None):
+    return steps_of(channel.load(sizes, "shaper"), channel.load(sizes, "comparator"), coefficients)
+
+
+def steps_of(shaper, comparator, coefficients=None):
     coefficients = coefficients or kit.mismatch()
-    shaper = channel.load(sizes, "shaper")
-    comparator = channel.load(sizes, "comparator")
     chosen = [(shaper, SHAPER_MOS, SHAPER_RES),
               (comparator, tuple(comparator.mos), tuple(comparator.res or {}))]
     found = []
@@ -79,14 +81,19 @@ def metres(text):
     return float(match[1]) * SI[match[2].lower()]
 
 
-def perturbed_block(text, chosen):
-    # chosen maps an instance name to its step; a positive gate source raises
-    # the gate above its net
-    lines, seen = [], set()
-    nets = set(re.findall(r"\S+", text))
+def device_lines(text, chosen):
+    """Each line of a block with its words and the step of its instance, or
+    None where chosen, which maps an instance name to its step, has none."""
     for line in text.splitlines():
         words = line.split()
-        step = chosen.get(words[0][1:]) if words and words[0].startswith("X") else None
+        yield line, words, chosen.get(words[0][1:]) if words and words[0].startswith("X") else None
+
+
+def perturbed_block(text, chosen):
+    # a positive gate source raises the gate above its net
+    lines, seen = [], set()
+    nets = set(re.findall(r"\S+", text))
+    for line, words, step in device_lines(text, chosen):
         if step is None:
             lines.append(line)
             continue

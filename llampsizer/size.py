@@ -977,8 +977,10 @@ def design_text(design, setup_path, limits, tables):
 
 def trial_draw(text):
     """Render and draw the design in a scratch folder, so that a size the
-    layout cannot draw stops here."""
+    layout cannot draw stops here. Returns the channel cell's height in um."""
     import tempfile
+
+    import klayout.db as kdb
 
     from llampsizer import layout, netlist
     from llampsizer.layout.draw import LayoutError
@@ -989,10 +991,13 @@ def trial_draw(text):
             for block in BLOCKS:
                 netlist.write_block(sizes, block, scratch)
             netlist.write_top("channel", scratch)
-            layout.build_all(sizes=sizes, netlist_dir=scratch, out_dir=scratch,
-                             cells=("channel",))
+            paths = layout.build_all(sizes=sizes, netlist_dir=scratch, out_dir=scratch,
+                                     cells=("channel",))
         except (LayoutError, ValueError) as error:
-            raise SizingError(f"the layout cannot draw the sized channel: {error}") from None
+            raise SizingError(f"the layout cannot draw the channel: {error}") from None
+        drawn = kdb.Layout()
+        drawn.read(str(paths["channel"]))
+        return drawn.top_cell().dbbox().height()
 
 
 def size(settings=SETTINGS, limits=kit.LIMITS, project=PROJECT, tables="build/tables", out=OUT):

@@ -159,14 +159,14 @@ def test_budget_needs_every_sigma():
 
 def test_budget_of_the_design_at_tt():
     # the pair and the stage-2 loads need no table:
-    #   pair    2.25 mV x sqrt(2)                                  = 3.182 mV
+    #   pair    4.5 mV um / sqrt(8.97 um x 0.5 um) x sqrt(2)       = 3.005 mV
     #   loads   30 uA x 260 x 115 / 2.012 ohm x 1.0913e-3 x sqrt(2) = 0.688 mV
     assert (TABLES / "tt.npz").is_file(), "tables missing, run `make tables`"
     blocks = [channel.load(block=name) for name in ("preamp", "shaper", "comparator")]
     budget, spread = equations.offset_figure(Table.load(TABLES / "tt.npz"), *blocks,
                                               corner("tt"), 3.3, kit.mismatch())
     groups = budget.groups_mv
-    assert groups["comparator pair M17, M18"] == pytest.approx(3.182, rel=1e-3)
+    assert groups["comparator pair M17, M18"] == pytest.approx(3.005, rel=1e-3)
     assert groups["stage-2 loads R11, R12"] == pytest.approx(0.688, rel=2e-3)
     assert spread == pytest.approx(budget.total_mv / equations.chain_figures(
         Table.load(TABLES / "tt.npz"), blocks[0], blocks[1], corner("tt"), 3.3)["gain_mv_fc"])

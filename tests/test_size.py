@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 from scipy import integrate
 
-from llampsizer import channel, equations, kit, size
+from llampsizer import channel, equations, kit, refine, size
 from llampsizer.equations import DETECTOR, ELECTRON, UM
 from llampsizer.tables import Table
 
@@ -248,8 +248,8 @@ def test_garbled_setting_fails(tmp_path):
         size.load_setup(path)
 
 
-def test_every_setting_is_read_by_the_sizing():
-    source = Path(size.__file__).read_text()
+def test_every_setting_is_read_by_the_sizing_or_the_refinement():
+    source = Path(size.__file__).read_text() + Path(refine.__file__).read_text()
     for name in size.load_setup().settings:
         assert f'"{name}"' in source or f"'{name}'" in source, name
 

@@ -235,13 +235,25 @@ class Channel:
         raise LayoutError(f"no order of {', '.join(nets)} joins {left.name} to {right.name} cleanly")
 
     def _draw_links(self, canvas, left, right, order, xs):
-        half = self.rules.pad / 2
+        rules = self.rules
+        half = rules.pad / 2
         for net, x in zip(order, xs):
             low  = self._stub(canvas, left, net, x, "right")
             high = self._stub(canvas, right, net, x, "left")
-            canvas.rect("Metal2", x - half, min(low, high) - half, x + half, max(low, high) + half, net)
-            via(canvas, "Metal2", "Metal3", x, low, net, pads=False)
-            via(canvas, "Metal2", "Metal3", x, high, net, pads=False)
+            bottom, top = min(low, high), max(low, high)
+            if top - bottom >= rules.via + rules.via_space:
+                canvas.rect("Metal2", x - half, bottom - half, x + half, top + half, net)
+                via(canvas, "Metal2", "Metal3", x, low, net, pads=False)
+                via(canvas, "Metal2", "Metal3", x, high, net, pads=False)
+            else:
+                # Two cuts this close would merge into one oblong cut, so the
+                # stubs are joined on Metal3 and one cut drops to a Metal2
+                # pad of the least area that carries the label
+                middle = canvas.snap((low + high) / 2)
+                reach = max(half, canvas.snap(rules.area_pad ** 2 / rules.pad / 2 + rules.grid))
+                canvas.rect("Metal3", x - half, bottom - half, x + half, top + half, net)
+                canvas.rect("Metal2", x - half, middle - reach, x + half, middle + reach, net)
+                via(canvas, "Metal2", "Metal3", x, middle, net, pads=False)
             self.links[net] = (x, low, high)
 
     # -----------------------------------------------------------------------

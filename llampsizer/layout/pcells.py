@@ -4,6 +4,7 @@
 
 import json
 import sys
+import tempfile
 from functools import cache
 from xml.dom import minidom
 
@@ -37,7 +38,16 @@ def load_library():
             raise KitError(f"{folder} is missing")
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
-    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+    # The kit's library writes each PCell module to <temp>/<module>_pre.py and
+    # deletes it after the import, so two processes that load it at once can
+    # lose each other's files; each load gets a temporary folder of its own.
+    previous = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="llampsizer-pcells-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+        finally:
+            tempfile.tempdir = previous
     if db.Library.library_by_name(LIBRARY) is None:
         raise KitError(f"the PCell library {LIBRARY} did not register")
     return LIBRARY
