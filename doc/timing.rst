@@ -83,7 +83,7 @@ The plan's further lever, a reduction of Magic's network that eliminates its res
 3 CI on a clean clone
 =====================
 
-.ci/run ran on a clean clone of commit 360d3f6, with a copy of the shared folder beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-23.
+.ci/run ran on a clean clone of commit 57f5180 (the refined design adopted), with a copy of the shared folder beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-24, with the other cores idle.
 
 .. list-table:: Table 3. Stages of .ci/run on two cores
    :header-rows: 1
@@ -91,23 +91,23 @@ The plan's further lever, a reduction of Magic's network that eliminates its res
    * - Stage
      - Wall time
    * - install
-     - 18 s
-   * - build (tables, netlists, five layouts)
-     - 16 s
-   * - pytest, 264 tests and one expected failure
-     - 153 s
+     - 21 s
+   * - build (tables, netlists and layouts of the committed design, and the sized design)
+     - 33 s
+   * - pytest, 327 tests and two expected failures
+     - 207 s
    * - signoff: drc, lvs and pex of the five cells
-     - 27 s, 34 s and 49 s, overlapping
+     - 39 s, 18 s and 40 s, overlapping
    * - signoff: spec, every row on the extracted netlists
-     - 969 s
+     - 970 s
    * - signoff: faults, the quarter-area copy's 400 offset runs among them
-     - 1231 s
+     - 1365 s
    * - signoff, whole
-     - 2201 s
+     - 2336 s
    * - whole .ci/run
-     - 39 min 49 s, SIGNOFF OPEN, exit 0
+     - 43 min 33 s, SIGNOFF OPEN, exit 0
 
-That run's post script still started numpy with a BLAS thread for each core, about 0.85 s of CPU more in each of its 800 runs, which the one-thread setting of the next commit takes off. The run stays under the 45 minutes that the plan holds CI to, with about 5 minutes to spare, so the later benches of the plan need the time that the faster post script frees and more.
+The run stays under the 45 minutes that the plan holds CI to, with 1.5 minutes to spare. The refinement's tests add about 27 s to pytest (the short refinement on the channel 22 s of it). An earlier clean-clone run, of commit 360d3f6 on 2026-12-23, took 39 min 49 s with 153 s of pytest, 969 s of spec and 1231 s of faults. The later benches of the plan need time that CI does not have now.
 
 4 Refinement batches
 ====================
