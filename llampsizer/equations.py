@@ -593,6 +593,17 @@ def preamp_point(table, block, vdd):
     return v, get
 
 
+def preamp_noise(get, c_extra):
+    """Series white and flicker noise of M1 and M5 referred to the gate of M1
+    (V^2/Hz), parallel noise of Mf1 and Mf2 (A^2/Hz) and the capacitance at
+    the input, from the getter of preamp_point."""
+    gm1 = get("M1", "gm_w")
+    series = (get("M1", "sid_white_w") + get("M5", "sid_white_w")) / gm1 ** 2
+    flicker = (get("M1", "sid_flicker_w") + get("M5", "sid_flicker_w")) / gm1 ** 2
+    parallel = get("MF1", "sid_white_w") + get("MF2", "sid_white_w")
+    return series, flicker, parallel, DETECTOR + c_extra + get("M1", "cgg_w")
+
+
 def preamp_model(table, block, corner, vdd, c_load=0.0):
     _, get = preamp_point(table, block, vdd)
     area = kit.cmim_area_cap(corner.cap)

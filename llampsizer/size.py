@@ -881,10 +881,7 @@ class Sizing:
             table = self.table(corner.name)
             v, get = equations.preamp_point(table, block, min(SUPPLIES))
             gm1 = get("M1", "gm_w")
-            series = (get("M1", "sid_white_w") + get("M5", "sid_white_w")) / gm1 ** 2
-            flicker = (get("M1", "sid_flicker_w") + get("M5", "sid_flicker_w")) / gm1 ** 2
-            parallel = get("MF1", "sid_white_w") + get("MF2", "sid_white_w")
-            c_total = DETECTOR + c_extra + get("M1", "cgg_w")
+            series, flicker, parallel, c_total = equations.preamp_noise(get, c_extra)
             values[corner.name] = equations.enc_electrons(c_total, peaking, series, flicker, parallel)
             parts[corner.name] = {
                 "M1": equations.enc_electrons(c_total, peaking, get("M1", "sid_white_w") / gm1 ** 2,
