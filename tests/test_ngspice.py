@@ -250,3 +250,9 @@ def test_a_line_written_into_the_first_word_is_kept(cut):
     text = WHOLE[:cut] + "Warning: singular matrix:  check node x\n\n" + WHOLE[cut:] + \
         "Note: Dynamic gmin stepping completed\ntrip_mv = 0.5\n"
     assert ngspice.parse_log(text, ("trip_mv",)) == ({"trip_mv": 0.5}, [])
+
+
+def test_a_warning_split_at_the_end_of_its_first_line_is_taken_out():
+    # the other stream starts a line right where the warning's first line ends
+    text = WHOLE[:-4] + "\nNote: Starting dynamic gmin stepping\n" + WHOLE[-4:] + "trip_mv = 0.5\n"
+    assert ngspice.without_osdi_warnings(text) == "\nNote: Starting dynamic gmin stepping\ntrip_mv = 0.5\n"

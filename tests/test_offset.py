@@ -243,3 +243,16 @@ def test_post_script_without_a_sweep_fails(tmp_path):
     with pytest.raises(SystemExit) as stop:
         offset.main(["--folder", str(tmp_path)])
     assert stop.value.code != 0
+
+
+# The parabola through the largest fine sample and its neighbours lifts the
+# sample to the peak: for a 3 ns CR-RC^2 pulse sampled every 0.02 ns the
+# sample lies 9e-6 under the peak of a 0.0005 ns sampling, the parabola
+# 3e-7 over it, and a parabola of the wrong sense 1.8e-5 under it.
+
+def test_the_parabola_lifts_the_largest_sample_to_the_peak():
+    freq = sweep()
+    h = cr_rc2(freq, tau=3e-9)
+    reference, _ = offset.pulse_peak(freq, h, fine=0.0005e-9)
+    peak, _ = offset.pulse_peak(freq, h)
+    assert peak == pytest.approx(reference, rel=3e-6)
