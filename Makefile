@@ -47,6 +47,7 @@ predict: tables netlist
 
 netlist: venv
 	$(PY) -m llampsizer netlist
+	$(PY) -m llampsizer nodeset
 
 layout: netlist
 	$(PY) -m llampsizer layout

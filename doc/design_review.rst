@@ -152,3 +152,73 @@ The plan's sections from the commands to the later blocks were rewritten once th
      - medium
      - The tile row is at most 5 %, derived from that share, and a faster preamplifier is named as the way to 2 %.
      - Step 13, the tile, in its own review before its limits are locked, and with a crosstalk bench on two abutted channels joined by the coupling capacitance. Until then block:tile stands in signoff/pending.
+
+4 Findings of the review of the later blocks
+============================================
+
+Section 11 of the plan (trim DAC, injector and tile) was read by one reader who had no part in it, and the findings B1 to B3 were given (Design review of the channel plan, section 5). The table below keeps each with the fix in the plan and the step of the order of work that will cover it. None of the three blocks is built, so all three stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - B1
+     - The channel's items already took the 45-minute hold, and the tile's channel rows with their samples, corners and supplies on an eight-channel netlist, with a code search for each sample, would cost many times that. Rows that show the DAC and the injector cost nothing would repeat every channel run.
+     - high
+     - The trim DAC and the injector sit inside the channel cell, so the channel's own runs are their no-cost rows. Their rows and the tile's run at tt and the two extreme corners, and the trim code comes from two searches.
+     - Steps 11 to 13, each with its measured line in doc/timing.rst and .ci/run within 45 minutes on two cores. The two CI-budget issues before them cut the channel's present items first (section 5, C2).
+   * - B2
+     - A disabled channel held its injection plate on the shared calibration level, which the enabled plates kick at each strobe edge, so each idle channel received many times the idle_charge limit and could fire at a 1 fC threshold. A net-charge reading over a strobe cycle reads zero and misses it.
+     - high
+     - A disabled plate parks on its local VSS, both levels are decoupled in each channel, the strobe's return edge is a slow ramp, and idle_charge is the peak at the comparator input over the gain at each edge while a neighbour injects 12 fC.
+     - Step 12, the injector: the bench idle on the two-channel cell, reading each edge, and the fault of a disabled plate following the calibration level, caught by spec:idle_charge.
+   * - B3
+     - A trim full scale sized at the typical resistor value falls short of four sigma at the low-resistor corner.
+     - medium
+     - The full scale is sized at bcs with the follower's output resistance in series, or from an rppd-referenced unit current, and the magnitude bits are checked against the residual.
+     - Step 11, the trim DAC: trim_range at the extreme corners and a test of the trim equation against a hand calculation at bcs.
+
+5 Findings of the review of the CI budget, the main job's sign-off, the trim DAC and the injector
+================================================================================================
+
+The plan's sections on the main job's design, the sign-off budget, the order of work, the trim DAC and the injector were rewritten after the channel had been signed off on its RC-extracted netlist, and one reader who had no part in them gave the findings C1 to C5 (Design review of the channel plan, section 6). The table below keeps each with the fix in the plan and names the test or run that covers it, or the step that will. C2 is covered in part by the offset bench's cut; the other four wait for their steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C1
+     - Signing off the main job's design with `-D netlist=... -D layout=...` ran every fault on the committed design, because the quarter-area patch edited design/channel.toml and the layout faults patched build/layout, so no acceptance check ran on the main job's design.
+     - high
+     - The main job's design is signed off in a scratch clone after `make adopt-refined` with the configuration unchanged, the quarter-area patch acts on the netlist and layout generators, and the sizing gains the trim DAC and injector steps.
+     - The sizing-rules issue moves the quarter-area patch onto the generators, and the main job's sign-off issue runs the whole sign-off in a scratch clone with every patch applied (`git apply --check`). Until then sizer:main_job stands in signoff/pending.
+   * - C2
+     - The budget lines of the plan's run table could not be met: the spec stage gives about 0.75 s of wall time for each second of one core's work, the quarter-area copy runs its 400 offset runs on one core, and the later blocks were priced below the cost of their runs.
+     - high
+     - Every line is priced as runs times the measured cost of one run times 0.75 on two cores (1 for a fault), and the cuts go to the cost of a run, never to the number of runs, samples, corners or supplies.
+     - doc/timing.rst, sections 1 and 3: one run of each bench on the RC-extracted channel split by analysis from ngspice's rusage, and each item of the run table on a clean clone under two cores. The offset bench runs at under half its former cost, measured side by side with the former bench, with its figures compared with its long form (timing notes, section 2) and its arithmetic tested in tests/test_offset_bench.py. The time-walk search, the other benches and the faults are cut in the next CI-budget issue, and each later bench records its cost before its rows leave signoff/pending.
+   * - C3
+     - A 12 fC pulse nearly steers stage 2 fully at the comparator input, so an injected charge read there is compressed, and against a reference of equal nominal charge a capacitor 5 % off reads under 1 %.
+     - high
+     - The injected charge is read at PA_OUT, against a current pulse of the same nominal charge in the same transient.
+     - Step 12, the injector: the inject bench run once at tt with the reference charge scaled by 0.97, which must read 3.0 +- 0.3 % at 1 fC and at 12 fC.
+   * - C4
+     - With a mirrored unit current the full scale follows R, so three magnitude bits step too coarsely at ss_hot and leave a residual near the trimmed_spread limit before any mismatch.
+     - medium
+     - A sign bit and four magnitude bits, with the residual checked by the sizing at each trimmed_spread corner against 0.0216 fC.
+     - Step 11, the trim DAC: a test of the trim equation against the hand figure, and the trimmed bench at ss_hot over 40 samples.
+   * - C5
+     - A sign bit with magnitude bits gives two zero codes whose step moves only leakage, so the monotonic figure read strictly is 0 at every point and read loosely flips between corners.
+     - medium
+     - The locked row counts the two zero codes as one and asks every other step to move the trip point the same way by at least half a nominal step.
+     - Step 11, the trim DAC: tests of the monotonic figure (zero-code leakage of either sign gives 1, one reversed step or one step under half a nominal step gives 0) and the trim bench at ss_hot and ff_cold.

@@ -26,6 +26,15 @@ def command_netlist(args):
         print(f"wrote {netlist.write_top(top, args.out, parts)}")
 
 
+def command_nodeset(args):
+    from llampsizer import nodeset
+    try:
+        path = nodeset.write(args.netlist, args.out, args.runs)
+    except (nodeset.NodesetError, ngspice.RunError) as error:
+        sys.exit(f"llampsizer nodeset: {error}")
+    print(f"wrote {path}")
+
+
 def command_size(args):
     from llampsizer import size
     try:
@@ -214,6 +223,12 @@ def parser():
     item.add_argument("--sizes", default="design/channel.toml")
     item.add_argument("--out", default="netlist")
     item.set_defaults(run=command_netlist)
+
+    item = sub.add_parser("nodeset", help="starting guess of the channel benches' operating points")
+    item.add_argument("--netlist", default="netlist/channel.spice")
+    item.add_argument("--out", default="netlist/channel.nodeset")
+    item.add_argument("--runs", default="build/runs/nodeset")
+    item.set_defaults(run=command_nodeset)
 
     item = sub.add_parser("layout", help="draw the preamplifier, shaper and comparator layouts")
     item.add_argument("--sizes", default="design/channel.toml")

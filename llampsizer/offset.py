@@ -1,17 +1,21 @@
 # ---------------------------------------------------------------------------
 #  offset.py : pulse peak from an AC sweep, and the offset referred to charge
 # ---------------------------------------------------------------------------
-# The offset bench (benches/offset.sp) prints the trip point of the threshold
-# at the pins and the follower gain A_f from its .dc sweeps, and writes the
-# transfer function from IN to the comparator input from one AC sweep. This
-# module turns that sweep into the peak of the pulse that a charge makes, by
-# the inverse Fourier transform of H(f) times the spectrum of the bench's
-# charge pulse, and refers the trip point to the input:
+# The long form of the offset bench (benches/long/offset.sp) prints the trip
+# point of the threshold at the pins and the follower gain A_f from its .dc
+# sweep, and writes the transfer function from IN to the comparator input
+# from one AC sweep. This module turns that sweep into the peak of the pulse
+# that a charge makes, by the inverse Fourier transform of H(f) times the
+# spectrum of the bench's charge pulse, and refers the trip point to the
+# input:
 #
 #     offset_fc = -A_f * trip / gain
 #
 # which is the charge at which a channel with zero threshold at its pins
-# fires. The post script of the bench is `python -m llampsizer.offset`.
+# fires. It is the long form's post script, `python -m llampsizer.offset`,
+# and the sensitivity run's reader. The short form that signoff runs does
+# the same arithmetic in its control block, and tests/test_offset_bench.py
+# holds the two equal.
 
 import argparse
 import math
@@ -235,7 +239,7 @@ def figures(folder, log):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m llampsizer.offset",
-                                     description="post script of benches/offset.sp")
+                                     description="post script of benches/long/offset.sp")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--log", default="run.log", help="the deck's output in that folder")

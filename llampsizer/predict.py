@@ -138,11 +138,11 @@ def sampled_offset(corners, netlist_path, bench, root, jobs, samples, supplies=S
             for seed in range(1, samples + 1):
                 deck = netlist.bench_deck(Path(bench), Path(netlist_path), corner, vdd, seed=seed)
                 runs.append(ngspice.Run(f"offset_{corner.name}_{vdd:g}_{seed}", deck,
-                                        ("trip_mv", "follower_gain")))
+                                        ("trip_mv", "follower_gain", "offset_fc")))
                 keys.append((corner.name, vdd))
     values = {}
     for key, result in zip(keys, ngspice.run_batch(runs, root, jobs, check=True)):
-        values.setdefault(key, []).append(offset.figures(result.folder, ngspice.LOG)["offset_fc"])
+        values.setdefault(key, []).append(result.figures["offset_fc"])
     return {key: sample_spread(found) for key, found in values.items()}
 
 

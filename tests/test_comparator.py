@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from llampsizer import kit, netlist, ngspice, offset
+from llampsizer import kit, netlist, ngspice
 
 CHANNEL = Path("netlist/channel.spice")
 
@@ -39,8 +39,8 @@ def offset_run(tmp_path, name, subcircuits=CHANNEL):
     path = tmp_path / f"{name}.sp"
     path.write_text(deck)
     text = netlist.bench_deck(path, subcircuits, corner(), 3.3)
-    result = run(tmp_path, name, text, ("trip_mv", "follower_gain"))
-    return result, offset.figures(result.folder, ngspice.LOG)
+    result = run(tmp_path, name, text, ("trip_mv", "follower_gain", "ac_gain_mv_fc", "offset_fc"))
+    return result, result.figures
 
 
 # ---------------------------------------------------------------------------
@@ -53,20 +53,21 @@ def test_offset_by_hand_from_the_sweep(tmp_path):
     coarse = np.loadtxt(result.folder / "offset_coarse.txt")
     fine = np.loadtxt(result.folder / "offset_fine.txt")
     half = 3.3 / 2
-    for data, step in ((coarse, 4e-3), (fine, 0.2e-3)):
+    # both sweeps run from the quiet side, so the threshold falls
+    for data, step in ((coarse, -4e-3), (fine, -0.2e-3)):
         assert np.allclose(np.diff(data[:, 0]), step)
-    # one fall in each sweep, the fine one inside the coarse step that holds it
+    # one rise in each sweep, the fine one inside the coarse step that holds it
     trips = []
     for data in (coarse, fine):
         dth, out = data[:, 0], data[:, 1]
-        falls = np.nonzero((out[:-1] >= half) & (out[1:] < half))[0]
-        assert len(falls) == 1
-        k = falls[0]
+        rises = np.nonzero((out[:-1] < half) & (out[1:] >= half))[0]
+        assert len(rises) == 1
+        k = rises[0]
         trips.append(dth[k] + (half - out[k]) * (dth[k + 1] - dth[k]) / (out[k + 1] - out[k]))
-    assert fine[0, 0] <= trips[0] <= fine[-1, 0]
+    assert fine[-1, 0] <= trips[0] <= fine[0, 0]
     trip = trips[1]
     dth, diff = coarse[:, 0], coarse[:, 3]
-    assert dth[0] == pytest.approx(-0.06) and dth[-1] == pytest.approx(0.06)
+    assert dth[0] == pytest.approx(0.06) and dth[-1] == pytest.approx(-0.06)
     # the follower gain between -40 mV and 40 mV, inside the wider sweep
     low, high = int(np.argmin(abs(dth + 0.04))), int(np.argmin(abs(dth - 0.04)))
     assert dth[low] == pytest.approx(-0.04) and dth[high] == pytest.approx(0.04)
@@ -99,14 +100,16 @@ def long_offset_run(tmp_path, name, subcircuits=CHANNEL):
     return result.figures
 
 
-def test_a_trip_just_past_a_coarse_step_reads_as_in_the_long_form(tmp_path):
-    # ngspice 45 misreads a fall in the first interval of a .dc sweep, so the
-    # short form's fine sweep starts one point below the coarse step; a trip
-    # planted 0.05 mV above a coarse point must read as the long form reads it
+@pytest.mark.parametrize("past", [0.05, -0.05], ids=["above", "below"])
+def test_a_trip_just_past_a_coarse_step_reads_as_in_the_long_form(tmp_path, past):
+    # ngspice 45 misreads a crossing in the first interval of a .dc sweep, so
+    # the short form's fine sweep starts one point beyond the coarse step on
+    # either side; a trip planted 0.05 mV either side of a coarse point must
+    # read as the long form reads it
     nominal = long_offset_run(tmp_path, "long_nominal")
     trip, gain_f = nominal["trip_mv"], nominal["follower_gain"]
     grid = -40 + 4 * math.floor((trip + 40) / 4)
-    target = grid + 0.05
+    target = grid + past
     # a source in series with INP moves the trip at the pins by -V / A_f
     planted_mv = -(target - trip) * gain_f
     text = CHANNEL.read_text()
@@ -115,7 +118,8 @@ def test_a_trip_just_past_a_coarse_step_reads_as_in_the_long_form(tmp_path):
     path = tmp_path / "planted.spice"
     path.write_text(planted)
     long_form = long_offset_run(tmp_path, "long_planted", path)
-    assert grid < long_form["trip_mv"] < grid + 0.2
+    assert grid - 0.2 < long_form["trip_mv"] < grid + 0.2
+    assert (long_form["trip_mv"] > grid) == (past > 0)
     short, _ = offset_run(tmp_path, "short_planted", path)
     assert short.figures["trip_mv"] == pytest.approx(long_form["trip_mv"], abs=0.005)
 

@@ -1,0 +1,79 @@
+# ---------------------------------------------------------------------------
+#  test_nodeset.py : starting guess of the channel benches
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from llampsizer import kit, netlist, ngspice, nodeset
+
+NODESET = Path("netlist/channel.nodeset")
+LINES = """\
+* Intermediate Transient Solution
+.ic v(vdd) = 3.3
+.ic v(iref_in) = 0.82
+.ic v(tcm) = 3
+.ic v(xdut.pa_out) = 1.75
+.ic v(xdut.xpa.d1) = 0.57
+.ic v(xdut.xpa.xrbp.dt) = 0
+"""
+
+
+def test_only_the_channel_nets_are_kept(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(LINES)
+    assert nodeset.read_nodes(path) == {"iref_in": 0.82, "xdut.pa_out": 1.75, "xdut.xpa.d1": 0.57}
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "no node voltages"),
+    (LINES + ".ic v(xdut.xpa.vcp) = 1.5x\n", "not a number"),
+    (LINES + "v(xdut.xpa.vcp) 1.5\n", "not a node voltage"),
+    (LINES + ".ic v(xdut.xpa.vcp) = nan\n", "at nan V"),
+    (".ic v(vdd) = 3.3\n.ic v(tcm) = 3\n", "no net of the channel"),
+])
+def test_a_missing_or_garbled_file_fails(tmp_path, text, says):
+    path = tmp_path / "nodes.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(nodeset.NodesetError, match=says):
+        nodeset.read_nodes(path)
+
+
+def test_each_net_is_a_line_in_the_supply():
+    low = {"xdut.xpa.vcp": 1.20, "in": 0.62}
+    high = {"xdut.xpa.vcp": 1.50, "in": 0.59}
+    lines = nodeset.lines_of(low, high)
+    assert lines == [".nodeset v(xdut.xpa.vcp) = {-1.8000 + 1.0000 * supply}",
+                     ".nodeset v(in) = {0.9200 - 0.1000 * supply}"]
+    with pytest.raises(nodeset.NodesetError):
+        nodeset.lines_of(low, {"xdut.xpa.vcp": 1.5})
+
+
+def test_every_bench_with_the_nodeset_sets_its_supply():
+    for bench in Path("benches").glob("*.sp"):
+        text = bench.read_text()
+        if str(NODESET) in text:
+            assert ".param supply = {vdd}" in text, bench
+
+
+def test_the_committed_nodeset_lets_newton_start_at_once(tmp_path):
+    # the offset bench on the schematic at tt and 3.0 V: no operating point
+    # of the run needs gmin stepping
+    corner = {c.name: c for c in kit.load_corners()}["tt"]
+    deck = netlist.bench_deck(Path("benches/offset.sp"), Path("netlist/channel.spice"), corner, 3.0)
+    assert str(NODESET.resolve()) in deck
+    result = ngspice.run_batch([ngspice.Run("offset", deck, ("trip_mv", "offset_fc"))], tmp_path, 1)[0]
+    result.check()
+    log = (result.folder / ngspice.LOG).read_text()
+    assert "gmin stepping" not in log
+    assert "Nodeset on non-existent node" not in log
+
+
+def test_a_deck_that_includes_a_missing_file_is_refused(tmp_path):
+    corner = {c.name: c for c in kit.load_corners()}["tt"]
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include netlist/no_such.nodeset\n.control\n.endc\n.end\n")
+    with pytest.raises(ValueError, match="no_such.nodeset is missing"):
+        netlist.bench_deck(deck, Path("netlist/channel.spice"), corner, 3.3)

@@ -2,7 +2,7 @@
 
 llampsizer sizes, draws and signs off a fast binary readout channel for long silicon strips on IHP SG13G2. The channel is an active-feedback preamplifier, a two-stage AC-coupled shaper and a comparator, built from the thick-oxide devices sg13_hv_nmos and sg13_hv_pmos at 3.3 V and ported from the design in "Fast CMOS Transimpedance Amplifier and Comparator circuit for readout of silicon strip detectors at LHC experiments" (section II). The Python package derives every size from the kit's own models, renders the netlists and benches from Jinja2 templates, and draws the layout with klayout.db and the kit's SG13_dev PCells.
 
-The preamplifier, the shaper and the comparator are drawn, each as its own cell, and the channel cell places them in a row in the floorplan of a tile column, 79.17 um high; channel_pair holds two channels mirrored about their shared ground rail. Every cell is extracted with wire resistance, and every row runs on the extracted channel. The sizes are in design/channel.toml, the netlists in netlist/ and the notes in doc/preamp.rst, doc/shaper.rst, doc/comparator.rst, doc/channel.rst doc/sizing.rst and doc/refine.rst. `llampsizer size` derives every size of the channel from the locked limits, the gm/ID tables and the named settings of design/sizing.toml, and writes the result under build/size; design/channel.toml changes only through `make adopt`. The benches are preamp (the preamplifier alone), response (gain, peaking time and power at the comparator input), noise (ENC), shaperdc (the stage-1 DC gain), offset (the trip point referred to the input charge, one mismatch sample a run, with the post script `python -m llampsizer.offset`), timewalk (the walk at this netlist's 1 fC threshold, the sense of OUT, and the zero-charge and 3.5 fC runs) and cmpdelay (the comparator delay at 8 mV of peak overdrive). These are short forms, fast enough on the extracted channel for CI; their long forms in benches/long/ run outside CI, and doc/timing.rst compares the two. signoff/pending lists every item that is still open.
+The preamplifier, the shaper and the comparator are drawn, each as its own cell, and the channel cell places them in a row in the floorplan of a tile column, 79.17 um high; channel_pair holds two channels mirrored about their shared ground rail. Every cell is extracted with wire resistance, and every row runs on the extracted channel. The sizes are in design/channel.toml, the netlists in netlist/ and the notes in doc/preamp.rst, doc/shaper.rst, doc/comparator.rst, doc/channel.rst doc/sizing.rst and doc/refine.rst. `llampsizer size` derives every size of the channel from the locked limits, the gm/ID tables and the named settings of design/sizing.toml, and writes the result under build/size; design/channel.toml changes only through `make adopt`. The benches are preamp (the preamplifier alone), response (gain, peaking time and power at the comparator input), noise (ENC), shaperdc (the stage-1 DC gain), offset (the trip point referred to the input charge, one mismatch sample a run, with the pulse gain and the offset worked out in the deck's control block), timewalk (the walk at this netlist's 1 fC threshold, the sense of OUT, and the zero-charge and 3.5 fC runs) and cmpdelay (the comparator delay at 8 mV of peak overdrive). These are short forms, fast enough on the extracted channel for CI; their long forms in benches/long/ run outside CI, and doc/timing.rst compares the two. signoff/pending lists every item that is still open.
 
 ## 1 Commands
 
@@ -13,7 +13,7 @@ Two commands do all the set-up on a fresh machine.
 | `make` | the main job end to end: creates the virtual environment .venv with the Python dependencies, sweeps the gm/ID tables of every corner into build/tables, renders the netlists and draws the layout of the committed design into netlist/ and build/layout, sizes the channel from the limits and the tables into build/size/channel.toml and renders and draws that design into build/size/netlist and build/size/layout, then refines the sized design over batch ngspice runs with the counts of the [refine] table into build/refine (`make build` stops before the refinement) |
 | `make test` | runs pytest, then `signoff run signoff/channel.toml`, and prints signoff/pending |
 
-`make adopt` copies the sized design over design/channel.toml and renders and draws it again, and `make adopt-refined` does so for the refined design. `make refine` refines a design (START, the sized design by default) on the equations and then over batch ngspice runs of its schematic at every corner and supply, keeping its optuna study in an sqlite file under build/refine or at the URL STORAGE, and `make refine-sim` runs every bench of the refined design on its schematic (doc/refine.rst). `python -m llampsizer refine-timing` times a batch of candidates in one ngspice process for each point against one process for each candidate. `make sized-sim` runs every bench of the sized design on its schematic at every corner and supply (`signoff sim` with `-D netlist=build/size/netlist`), and `make sized-predict` holds its predictions against ngspice as `make predict` does for the committed design. `make study` installs matplotlib and redraws the input-device study of the preamplifier notes (doc/study_input.py). `make predict` sets the preamplifier figures and the channel's gain computed from the tables beside ngspice at every corner and supply, and the offset spread of the budget beside a sensitivity run that moves each device of the comparator and of shaper stage 2 by one sigma (`--offset-samples N` adds N mismatch samples of the offset bench). `make extracted-time` times one transient of the extracted preamplifier at tt. `python -m llampsizer.checks build/layout/channel.gds --cell channel` runs the project's own layout checks (labels, the guard ring round M1 and the straps of its fingers), which catch the two layout faults that LVS cannot see. `python -m llampsizer --help` lists the tool's own commands (size, refine, refine-timing, netlist, layout, bench, headroom, predict, noise), `python -m llampsizer.tables` builds the tables, and `--jobs` sets the number of ngspice workers wherever a batch is run. `python -m llampsizer.checks build/layout/preamp.gds` runs the layout checks of one cell (port labels, and the guard ring and straps of the input device), prints each fault on its own line, and exits with 0 when the cell is clean, 1 on faults and 2 when a check cannot run.
+`make netlist` also writes netlist/channel.nodeset (`llampsizer nodeset`), the operating point of the schematic channel at rest as a straight line in the supply, which the offset bench includes so that Newton's method starts next to each operating point. `make adopt` copies the sized design over design/channel.toml and renders and draws it again, and `make adopt-refined` does so for the refined design. `make refine` refines a design (START, the sized design by default) on the equations and then over batch ngspice runs of its schematic at every corner and supply, keeping its optuna study in an sqlite file under build/refine or at the URL STORAGE, and `make refine-sim` runs every bench of the refined design on its schematic (doc/refine.rst). `python -m llampsizer refine-timing` times a batch of candidates in one ngspice process for each point against one process for each candidate. `make sized-sim` runs every bench of the sized design on its schematic at every corner and supply (`signoff sim` with `-D netlist=build/size/netlist`), and `make sized-predict` holds its predictions against ngspice as `make predict` does for the committed design. `make study` installs matplotlib and redraws the input-device study of the preamplifier notes (doc/study_input.py). `make predict` sets the preamplifier figures and the channel's gain computed from the tables beside ngspice at every corner and supply, and the offset spread of the budget beside a sensitivity run that moves each device of the comparator and of shaper stage 2 by one sigma (`--offset-samples N` adds N mismatch samples of the offset bench). `make extracted-time` times one transient of the extracted preamplifier at tt. `python -m llampsizer.checks build/layout/channel.gds --cell channel` runs the project's own layout checks (labels, the guard ring round M1 and the straps of its fingers), which catch the two layout faults that LVS cannot see. `python -m llampsizer --help` lists the tool's own commands (size, refine, refine-timing, netlist, nodeset, layout, bench, headroom, predict, noise), `python -m llampsizer.tables` builds the tables, and `--jobs` sets the number of ngspice workers wherever a batch is run. `python -m llampsizer.checks build/layout/preamp.gds` runs the layout checks of one cell (port labels, and the guard ring and straps of the input device), prints each fault on its own line, and exits with 0 when the cell is clean, 1 on faults and 2 when a check cannot run.
 
 ## 2 Tools needed
 
