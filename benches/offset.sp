@@ -46,6 +46,12 @@ Cout  OUT 0 20f
 .control
 set num_threads=1
 
+* Only the nets that the control block reads are kept. Every `let` looks
+* its names up among the vectors of the current plot, and with the 2500
+* nets of the extracted channel the pulse arithmetic took 2.5 s instead of
+* 0.1 s.
+save v(out) v(vddd) v(vth_p) v(vth_n) v(xdut.cmp_p) v(xdut.cmp_n)
+
 * Coarse sweep from the quiet side: follower gain, and the step where OUT
 * rises. Each operating point of the run then starts with the comparator
 * at rest, as in the nodeset.

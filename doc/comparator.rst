@@ -237,7 +237,7 @@ The third column comes from a scratch deck that is not kept: a 1.2 fC pulse into
 5 Benches
 =========
 
-benches/long/offset.sp, the long form of the offset bench, runs one mismatch sample: a .dc sweep of the threshold VTH_P minus VTH_N at zero charge, from -40 mV to 40 mV in 0.2 mV steps, gives the trip point at the pins and the follower gain A_f; an AC sweep from IN to the comparator input, 0.25 MHz to 500 MHz in 0.25 MHz steps, gives the transfer function. The short form that signoff runs, benches/offset.sp, sweeps from -60 mV to 60 mV in 4 mV steps, takes A_f between -40 mV and 40 mV, then sweeps the one 4 mV step that holds the trip point on the same 0.2 mV grid, and sweeps the AC at ten points a decade, which the post script resamples onto the long form's linear grid by splines of log magnitude and phase. It sets the threshold from one floating source between the pins (timing notes, section 1). The post script (`python -m llampsizer.offset`) takes the inverse Fourier transform of that function times the spectrum of the bench's 1 ns charge pulse, reads the pulse peak as the gain of the same sample, and prints offset_fc = -A_f trip / gain, the charge at which the channel fires with zero threshold at its pins. At tt and 3.3 V on one core, one run of the short form takes 1.8 s of ngspice and 0.35 s of the post script on the RC-extracted channel (timing notes, table 1). The runner accepts a singular matrix at the first guess of an operating point only when a stepping method then completes it; 8 of the 400 samples of `llampsizer predict --offset-samples 40` met one on the gate of M13, and the extracted channel meets one in most runs. The kit's rppd model prints limit warnings on ngspice's standard output while those first iterations run, and ngspice's own warnings on standard error can land in the middle of them, so the log reader puts such a warning back together and keeps the lines written into it.
+benches/long/offset.sp, the long form of the offset bench, runs one mismatch sample: a .dc sweep of the threshold VTH_P minus VTH_N at zero charge, from -40 mV to 40 mV in 0.2 mV steps, gives the trip point at the pins and the follower gain A_f; an AC sweep from IN to the comparator input, 0.25 MHz to 500 MHz in 0.25 MHz steps, gives the transfer function. Its post script (`python -m llampsizer.offset`) takes the inverse Fourier transform of that function times the spectrum of the bench's 1 ns charge pulse, reads the pulse peak as the gain of the same sample, and prints offset_fc = -A_f trip / gain, the charge at which the channel fires with zero threshold at its pins. The short form that signoff runs, benches/offset.sp, sweeps from 60 mV down to -60 mV in 4 mV steps, takes A_f between 40 mV and -40 mV, then sweeps the one 4 mV step that holds the trip point on the same 0.2 mV grid, and sweeps the AC at ten points a decade. Its control block resamples that sweep onto the long form's linear grid by not-a-knot splines of log magnitude and phase and does the post script's arithmetic, with the peak searched in the first 100 ns; tests/test_offset_bench.py holds the two equal to the sixth digit on written sweeps and on one sweep of the extracted channel. Both sweeps start from the quiet side of the comparator and every operating point starts from netlist/channel.nodeset, the schematic channel at rest in the response bench, so Newton converges in a few steps where dynamic gmin stepping took some 350 (timing notes, section 1). The bench sets the threshold from one floating source between the pins (timing notes, section 1). The runner accepts a singular matrix at the first guess of an operating point only when a stepping method then completes it; 8 of the 400 samples of `llampsizer predict --offset-samples 40` met one on the gate of M13 before the nodeset was added. The kit's rppd model prints limit warnings on ngspice's standard output while those first iterations run, and ngspice's own warnings on standard error can land in the middle of them, so the log reader puts such a warning back together and keeps the lines written into it.
 
 benches/long/timewalk.sp searches, by bisection over 11 halvings, the highest threshold at the pins at which a 1 fC pulse still fires, then times OUT for 1.2 fC and 10 fC at that threshold from the start of the charge. It prints walk_ns, and rising_on_hit, quiet_at_zero and fires_at_3p5 at the same threshold. A search whose ends do not bracket the threshold, a pulse whose edge is not found, or a negative walk prints no figure, and the run fails. The short form that signoff runs, benches/timewalk.sp, halves the same bracket 8 times and runs neither end on its own; a search that has not seen a pulse both fire and stay quiet prints no figure.
 
