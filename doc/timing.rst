@@ -5,64 +5,117 @@ Timing of the CI runs
 1 One run of each bench on the extracted channel
 ================================================
 
-Every bench that signoff runs in CI is a short form of a long form kept in benches/long/. The short forms run on KLU where ngspice 45 gives the same figures with it, skip the direct Newton attempt of each operating point (`.options noopiter`, because that attempt never converges on this circuit and costs 100 iterations before gmin stepping), and set the threshold from one floating source between VTH_P and VTH_N. With a VCVS in its place, KLU's transient steps shrink to a few ps, and in 20 of the 400 offset runs of the quarter-area fault the operating point failed every stepping method, after which ngspice's transient fallback took up to 20 minutes for one run.
+Every bench that signoff runs in CI is a short form of a long form kept in benches/long/. The short forms run on KLU where ngspice 45 gives the same figures with it and set the threshold from one floating source between VTH_P and VTH_N. With a VCVS in its place, KLU's transient steps shrink to a few ps, and in 20 of the 400 offset runs of the quarter-area fault the operating point failed every stepping method, after which ngspice's transient fallback took up to 20 minutes for one run.
 
-The table below gives the ngspice CPU time of one run of each bench on the RC-extracted channel of commit 75799f8, on one core, from the run folders of that commit's sign-off run (2026-12-23). The budget lines are those of the plan's run table.
+1.1 Where a run's time goes
+---------------------------
 
-.. list-table:: Table 1. One run on the RC-extracted channel, tt and 3.3 V, one core
+`python doc/probes/bench_split.py` copies a run folder that signoff left, adds `rusage all` after the parse and after each analysis of the control block, and runs it on one core. The table below gives each run split that way, from the run folders of the sign-off run of commit 746bb31 (the committed design before this change) and, for the present offset bench, of commit ea084d4 (the change below), on core 7 of an otherwise idle machine on 2026-12-24. A transient's or an AC sweep's operating point is the part of ngspice's total analysis time outside its transient or AC time; a .dc sweep's first point and a .noise analysis's operating point are not told apart by rusage. The same runs timed 2.9 s to 3.3 s (former offset), 1.1 s to 1.3 s (present offset), 5.0 s to 5.7 s (response), 6.2 s to 10.8 s (noise), 1.2 s to 2.1 s (shaperdc), 1.9 s to 3.2 s (preamp), 6.9 s to 9.8 s (cmpdelay) and 23.7 s to 29.1 s (timewalk) over four passes in the same hour, so a cost is compared only with one measured beside it.
+
+.. list-table:: Table 1. One run split by analysis, RC-extracted channel, tt and 3.3 V (cmpdelay at ss_hot and 3.0 V), one core
    :header-rows: 1
 
    * - Bench
-     - CPU time of the short form
-     - Runs in a sign-off run
-     - Budget line
-   * - offset (ngspice, then the post script)
-     - 1.82 s, then 0.35 s
-     - 400, and 400 more for the quarter-area fault
-     - 2.5 s a run
+     - Parse
+     - Analyses in their order (time, Newton iterations, operating point where told apart)
+     - Whole run
+   * - offset, former (post script 0.2 s to 0.3 s more)
+     - 0.78 s
+     - dc coarse 0.99 s (554); dc fine 0.78 s (404); ac 0.61 s (302), of which the operating point 0.51 s
+     - 3.17 s
+   * - offset, present
+     - 0.54 s
+     - dc coarse 0.23 s (121); dc fine 0.23 s (107); ac with the pulse arithmetic 0.14 s (9), of which the operating point 0.07 s
+     - 1.14 s
    * - response
-     - 4.36 s
-     - 10
-     - 1200 s for all of these benches
+     - 0.59 s
+     - tran 5.11 s (2147), of which the operating point 0.51 s (306)
+     - 5.70 s
    * - noise
-     - 5.77 s
-     - 10
-     -
+     - 0.53 s
+     - tran 3.56 s (2147), of which the operating point 0.49 s (306); noise with its operating point 2.29 s (306)
+     - 6.37 s
    * - shaperdc
-     - 1.64 s
-     - 10
-     -
+     - 0.54 s
+     - dc 0.67 s (388)
+     - 1.21 s
+   * - preamp (the preamplifier alone)
+     - 0.34 s
+     - tran 2.07 s (2506), of which the operating point 0.05 s (56)
+     - 2.40 s
+   * - cmpdelay
+     - 0.70 s
+     - dc 0.99 s (510); dc 0.82 s (467); tran 2.50 s (1396), operating point 0.68 s (306); tran 2.59 s (1535), operating point 0.48 s (280)
+     - 7.61 s
    * - timewalk
-     - 27.6 s
-     - 10
-     -
-   * - cmpdelay (ss_hot, 3.0 V, no figure)
-     - 7.8 s
-     - 1
-     -
-   * - preamp (the extracted preamplifier alone)
-     - 2.05 s
-     - 10
-     -
+     - 0.53 s
+     - dc 0.59 s (344); dc 0.66 s (393); 13 transients of 1.28 s to 2.19 s (762 to 1227), each with an operating point of 0.28 s to 0.57 s (159 to 306)
+     - 24.71 s
 
-The benches other than offset come to about 400 s of one core in a sign-off run, and the offset runs to about 870 s each for the design and for the quarter-area copy. The post script runs numpy with one BLAS thread (its command sets OPENBLAS_NUM_THREADS=1); with a thread for each core it took 1.2 s of CPU for 0.37 s of wall time.
+Every operating point of the channel without a starting guess takes some 300 Newton iterations of dynamic gmin stepping, 0.5 s to 0.7 s of one core, and the timewalk bench pays that 13 times. The preamplifier alone converges in 56.
+
+1.2 Why the direct Newton attempt fails
+---------------------------------------
+
+Without `noopiter` ngspice first tries Newton's method from a guess of zero on every node. On the extracted channel its first solve already returns NaN on every node, with KLU reporting a singular matrix at the internal gate nodes (#GP) of PSP instances of the swing limiter and of the preamplifier's PMOS cascodes, and no later iteration recovers. itl1 of 400 and of 1000 fails the same way. `rshunt = 1e12` does not help, because it reaches only the circuit's own nodes, not a model's internal ones. Source stepping and spice3 gmin stepping with two to eight steps fail, after which ngspice falls back to a transient operating point. Dynamic gmin stepping is the only method that converges from zero, in about 350 iterations. The cure is a better start, not another stepping method.
+
+A .nodeset of all 915 nodes from `wrnodev` converges in 11 iterations, but ngspice applies each nodeset by a search of the node list at every iteration and the operating point still took 0.36 s. A nodeset of the channel's 40 labelled nets (its ports and the nets of its three blocks, which the layout labels and signoff maps from the schematic names) converges in 8 iterations and 0.05 s. netlist/channel.nodeset holds those nets, written by `llampsizer nodeset` from two operating points of the schematic channel at tt and at rest in the response bench, at 3.0 V and 3.3 V, each a straight line in the supply. A first version taken at zero threshold, where the comparator balances, left 3 of 30 runs (five corners, two supplies, three samples) in gmin stepping at the operating point of one sweep's end, because the sweeps started with the comparator on the other side. Both sweeps now start from the quiet side and the nodeset is taken at rest. Then no operating point of those 30 runs needed gmin stepping, and of the 800 offset runs of the sign-off run of commit ea084d4 one did, at the coarse sweep's start (the quarter-area copy at ff_cold, 3.3 V, sample 4, whose trip lies at 13 mV). tests/test_nodeset.py runs the offset bench on the schematic and fails if any operating point steps.
+
+With the nodeset, Newton's method stops within the default reltol of 1e-3 up to 0.2 % off in the AC gain: one sample at fs and 3.0 V read 70.025 mV/fC where the former bench read 69.880. reltol = 1e-4 brings both starts to 69.880, and costs about 0.1 s a run, so the offset bench sets it.
+
+1.3 The offset bench at under half its cost
+-------------------------------------------
+
+The levers of the plan were measured on one run folder (tt, 3.3 V, seed 1) of the sign-off run of commit ea084d4, each form five times in turn on core 7 of an otherwise idle machine on 2026-12-24, the post script with one BLAS thread. All forms print offset_fc = 0.0107478 fC.
+
+.. list-table:: Table 2. The offset bench's forms side by side, CPU time of one run, five runs each
+   :header-rows: 1
+
+   * - Form
+     - ngspice
+     - Post script
+     - Run, median
+   * - former: three operating points by gmin stepping, post script
+     - 2.80 s to 3.77 s
+     - 0.21 s to 0.32 s
+     - 3.15 s
+   * - with the nodeset, both sweeps from the quiet side and reltol 1e-4
+     - 1.18 s to 1.38 s
+     - 0.18 s to 0.20 s
+     - 1.44 s
+   * - the post script's arithmetic in the control block, every net kept
+     - 3.87 s to 4.25 s
+     - none
+     - 3.90 s
+   * - present: the arithmetic in the control block, six nets kept (`save`)
+     - 1.13 s to 1.44 s
+     - none
+     - 1.24 s
+
+The present bench costs 39 % of the former one. The nodeset saves about 1.6 s a run, because no operating point steps. Moving the arithmetic into the control block saves the post script's 0.2 s, and only once the plot keeps no more than the six nets that the block reads: each `let` looks its names up among the vectors of the current plot, and with all 2500 nets of the extracted channel the arithmetic alone took 2.6 s. The control block searches the peak in the first 100 ns instead of the post script's 400 ns, because 800 steps of the pulse sum took 0.25 s and 200 take about 0.06 s; a pulse that peaks at the end of that window fails the run, as one at the end of the post script's window did.
+
+The plan's third lever, one operating point a run with the trip point read on a node of the comparator that is still linear at a 4 mV step, was measured and not taken. With the nodeset the fine sweep costs 0.23 s and the AC sweep's operating point 0.07 s. B1, the one comparator node that stays linear over a coarse step (it moves 8.6 times the input, comparator notes, section 1), sets the trip only together with the offset of stage C and the inverter, which the offset row must see.
 
 2 Short forms against long forms
 ================================
 
-Each short form was compared once with its long form at tt and 3.3 V on the RC-extracted channel, the long form on SPARSE with its own sweeps and steps. The offset pair ran on the extraction of commit 164281c with mismatch seed 1, the others on the extraction of commit 75799f8 (2026-12-23, scratch run folders built from the sign-off run's decks).
+Each short form was compared once with its long form at tt and 3.3 V on the RC-extracted channel, the long form on SPARSE with its own sweeps and steps. The former offset pair ran on the extraction of commit 164281c with mismatch seed 1, the others on the extraction of commit 75799f8 (2026-12-23, scratch run folders built from the sign-off run's decks). The present offset bench was run against its long form by `signoff sim` with six samples at tt and 3.3 V on the extraction of the working tree before commit 2c68798 (2026-12-24), the long form through a scratch configuration that named benches/long/offset.sp with its post script.
 
-.. list-table:: Table 2. Short and long forms, tt and 3.3 V, RC-extracted channel
+.. list-table:: Table 3. Short and long forms, tt and 3.3 V, RC-extracted channel
    :header-rows: 1
 
    * - Bench
      - Long form, one core
      - Short form, one core
      - Figures, short against long
-   * - offset
+   * - offset, former
      - 45.0 s
      - 2.3 s
      - trip point 6.08089 mV both, A_f 0.829914 both, gain 63.1483 against 63.1477 mV/fC, offset -0.0799169 against -0.0799176 fC, which is 0.001 % of the offset sigma
+   * - offset, present
+     - about 45 s
+     - 1.1 s to 1.4 s
+     - seeds 1 to 6: trip point within 0.00003 mV and A_f equal to six digits, gain 0.0016 % to 0.0017 % under the long form, offset within 0.000002 fC, which is 0.004 % of the 0.0563 fC sigma of those six samples; that sigma 0.0562940 against 0.0562930 fC
    * - response
      - 56.1 s
      - 4.36 s
@@ -76,16 +129,78 @@ Each short form was compared once with its long form at tt and 3.3 V on the RC-e
      - 27.6 s
      - walk 12.252 against 12.228 ns (+0.025 ns), threshold 64.148 against 64.198 mV
 
-The timewalk short form searches with eight halvings instead of eleven and runs no bracket end on its own; the search fails unless it has seen a pulse fire and one stay quiet. Response, noise and timewalk use a 0.5 ns step limit instead of 0.25 ns, because a 1 ns limit broke the peaking-time measure. The offset short form sweeps the threshold in 4 mV steps from -60 mV to 60 mV, takes A_f between -40 mV and 40 mV, finds the trip point on the long form's 0.2 mV grid inside the one step that holds it, and sweeps the AC at ten points a decade, which the post script resamples onto the long form's linear grid. ngspice's meas misreads a crossing in the first interval of a .dc sweep, so the fine sweep starts one grid point before that step.
+The timewalk short form searches with eight halvings instead of eleven and runs no bracket end on its own; the search fails unless it has seen a pulse fire and one stay quiet. Response, noise and timewalk use a 0.5 ns step limit instead of 0.25 ns, because a 1 ns limit broke the peaking-time measure. The offset short form sweeps the threshold in 4 mV steps from 60 mV down to -60 mV, takes A_f between 40 mV and -40 mV, finds the trip point on the long form's 0.2 mV grid inside the one step that holds it, and sweeps the AC at ten points a decade, which its control block resamples onto the long form's linear grid. ngspice's meas misreads a crossing in the first interval of a .dc sweep, so the fine sweep starts one grid point beyond that step on either side.
 
 The plan's further lever, a reduction of Magic's network that eliminates its resistor-only inner nodes exactly, was written and measured on the three extracted blocks joined without wiring and not kept. Magic's network is already dense there (2033 resistors on 253 nodes in the preamplifier, every inner node of degree 4 or more), the elimination removed one node in each of two blocks, and no bench ran faster.
+
+Both whole sign-off runs below ran `signoff run signoff/channel.toml -j 4` in clean clones beside the shared folder, the first at commit 746bb31 (the former offset bench) and the second at commit ea084d4 (the present one), on 2026-12-24 on four cores while other work ran on the rest, so their stage times are not compared here. Every row's worst figure is the same to the digits that signoff prints, and every offset spread agrees within 0.005 % (sf, 3.0 V: 0.0676955 against 0.0676924 fC). The quarter-area copy of the faults stage read 0.1299238 fC before and 0.1299243 fC after, and was caught both times.
+
+.. list-table:: Table 4. Worst figure of each measured row, the sign-off runs before and after the change
+   :header-rows: 1
+
+   * - Row
+     - Before (746bb31)
+     - After (ea084d4)
+     - Where
+   * - peaking_time
+     - 26.661 ns
+     - 26.661 ns
+     - ss_hot, 3.0 V
+   * - gain
+     - 65.57 mV/fC
+     - 65.57 mV/fC
+     - ss_hot, 3.0 V
+   * - enc
+     - 1427.3 e
+     - 1427.3 e
+     - ss_hot, 3.3 V
+   * - offset_spread, 40 samples
+     - 0.0722242 fC
+     - 0.0722238 fC
+     - ss_hot, 3.0 V
+   * - time_walk
+     - 14.282 ns
+     - 14.282 ns
+     - ss_hot, 3.0 V
+   * - power
+     - 2.0338 mW
+     - 2.0338 mW
+     - ff_cold, 3.3 V
+   * - preamp_peak
+     - 3.454 mV/fC
+     - 3.454 mV/fC
+     - ss_hot, 3.0 V
+   * - preamp_peaking
+     - 15.22 ns
+     - 15.22 ns
+     - ff_cold, 3.3 V
+   * - preamp_power
+     - 1.4746 mW
+     - 1.4746 mW
+     - ff_cold, 3.3 V
+   * - channel_pitch
+     - 79.165 um
+     - 79.165 um
+     - the channel cell
+   * - stage1_dc_gain
+     - 0.00019766
+     - 0.00019766
+     - ff_cold, 3.0 V
+   * - out_polarity, quiet_at_zero, fires_at_3p5
+     - 1, 1, 1
+     - 1, 1, 1
+     - every point
+   * - comparator_delay
+     - no figure (out of reach)
+     - no figure (out of reach)
+     - ss_hot, 3.0 V
 
 3 CI on a clean clone
 =====================
 
 .ci/run ran on a clean clone of commit 57f5180 (the refined design adopted), with a copy of the shared folder beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-24, with the other cores idle.
 
-.. list-table:: Table 3. Stages of .ci/run on two cores
+.. list-table:: Table 5. Stages of .ci/run on two cores
    :header-rows: 1
 
    * - Stage
@@ -114,7 +229,7 @@ The run stays under the 45 minutes that the plan holds CI to, with 1.5 minutes t
 
 The refinement steps the candidates of a batch through one ngspice process for each corner and supply and netlist (refinement notes, section 3). `python -m llampsizer refine-timing --candidates 8 --corner tt --corner ss_hot --vdd 3.0 --vdd 3.3 --jobs 2` timed that against one process for each candidate, side by side in one run on cores 0 and 1 (taskset), with the same eight candidates drawn from the variables' bounds with the refinement's seed and the same two workers. The figures of the two forms were equal and no candidate failed. The times of that run, on the working tree after commit f8c78e7, are given below.
 
-.. list-table:: Table 4. Eight candidates at four points on two workers
+.. list-table:: Table 6. Eight candidates at four points on two workers
    :header-rows: 1
 
    * - Form

@@ -17,8 +17,12 @@ import tempfile
 from pathlib import Path
 
 ANALYSIS = re.compile(r"^\s*(op|dc|ac|tran|noise)\b", re.I)
-ELAPSED  = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.]+)", re.M)
-COUNT    = re.compile(r"^Total iterations = (\d+)", re.M)
+FIELDS   = {"elapsed":    r"Total elapsed time \(seconds\)",
+            "iterations": r"Total iterations",
+            "tran_iter":  r"Transient iterations",
+            "analysis":   r"Total analysis time \(seconds\)",
+            "tran_time":  r"Transient analysis time",
+            "ac_time":    r"AC analysis time"}
 
 
 def marked(deck):
@@ -39,7 +43,25 @@ def marked(deck):
     return "\n".join(lines) + "\n", labels
 
 
+def blocks(text):
+    """The counters of each rusage report, in order."""
+    found = []
+    for part in text.split("Total elapsed time (seconds) =")[1:]:
+        part = "Total elapsed time (seconds) =" + part
+        values = {}
+        for name, label in FIELDS.items():
+            match = re.search(rf"^{label}\s*=\s*([0-9.eE+-]+)", part, re.M)
+            values[name] = float(match.group(1)) if match else 0.0
+        found.append(values)
+    return found
+
+
 def split(folder, spiceinit):
+    """Rows of (analysis, seconds, iterations, seconds of its operating
+    point, iterations of its operating point) after a row for the parse.
+    The operating point of a transient or AC analysis is its share of the
+    total analysis time outside the transient or AC time; a DC sweep's
+    first point and a noise analysis's operating point are not told apart."""
     work = Path(tempfile.mkdtemp(prefix="bench_split_"))
     for name in ("run.sp", "cells.spice"):
         shutil.copy(folder / name, work / name)
@@ -47,17 +69,26 @@ def split(folder, spiceinit):
     deck, labels = marked((work / "run.sp").read_text())
     (work / "run.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    # a control loop repeats the analyses that it holds
-    times = [float(value) for value in ELAPSED.findall(text)]
-    counts = [0] + [int(value) for value in COUNT.findall(text)][1:]
-    rows, before, count_before = [], 0.0, 0
-    for index, (elapsed, count) in enumerate(zip(times, counts)):
-        label = labels[index] if index < len(labels) else labels[-1] + " (again)"
-        rows.append((label, elapsed - before, count - count_before))
-        before, count_before = elapsed, count
+    reports = blocks(done.stdout + done.stderr)
     shutil.rmtree(work)
-    return rows, times[-1] if times else float("nan")
+    if not reports:
+        raise SystemExit(f"{folder}: ngspice printed no rusage")
+    rows, before = [("parse", reports[0]["elapsed"], 0, None, None)], reports[0]
+    for index, now in enumerate(reports[1:], 1):
+        # a control loop repeats the analyses that it holds
+        label = labels[index] if index < len(labels) else "repeated " + labels[-1]
+        change = {name: now[name] - before[name] for name in now}
+        kind = label.split()[-2] if label.startswith("repeated") else label.split()[0]
+        op_time = op_count = None
+        if kind == "tran":
+            op_time = change["analysis"] - change["tran_time"]
+            op_count = int(change["iterations"] - change["tran_iter"])
+        elif kind == "ac":
+            op_time = change["analysis"] - change["ac_time"]
+            op_count = int(change["iterations"])
+        rows.append((label, change["elapsed"], int(change["iterations"]), op_time, op_count))
+        before = now
+    return rows, reports[-1]["elapsed"]
 
 
 def main():
@@ -72,8 +103,11 @@ def main():
             sys.exit(f"no .spiceinit at {spiceinit}")
         rows, total = split(folder, spiceinit)
         print(f"{folder}: {total:.2f} s")
-        for label, seconds, iterations in rows:
-            print(f"  {label:28s} {seconds:6.2f} s  {iterations:6d} iterations")
+        for label, seconds, iterations, op_time, op_count in rows:
+            line = f"  {label:28s} {seconds:6.2f} s  {iterations:6d} iterations"
+            if op_time is not None:
+                line += f", operating point {op_time:5.2f} s in {op_count} iterations"
+            print(line)
 
 
 if __name__ == "__main__":
