@@ -198,9 +198,80 @@ Both whole sign-off runs below ran `signoff run signoff/channel.toml -j 4` in cl
 3 CI on a clean clone
 =====================
 
-.ci/run ran on a clean clone of commit 57f5180 (the refined design adopted), with a copy of the shared folder beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-24, with the other cores idle.
+.ci/run ran on a clean clone of commit b3f9dc8 (the present offset bench), with a copy of the shared folder beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-24, with the other cores idle. It ended with SIGNOFF OPEN and exit 0 in 22 min 11 s, where a clean clone of commit 57f5180 with the former offset bench took 43 min 33 s on 2026-12-24. The table below gives each item of the plan's run table (section 8) beside its line. signoff runs the spec stage's benches side by side on both cores, so the wall time of a bench's item is the span from its first run's start to its last run's end, read from the times of the run folders; the offset runs and the other benches overlapped in this run for about 2 s.
 
-.. list-table:: Table 5. Stages of .ci/run on two cores
+.. list-table:: Table 5. Items of the run table on two cores, clean clone of commit b3f9dc8
+   :header-rows: 1
+
+   * - Item
+     - Wall time
+     - Line
+     - Former (57f5180)
+   * - install, build, pytest (360 tests, two expected failures)
+     - 22 s, 34 s and 191 s, 247 s in all
+     - 300 s
+     - 261 s
+   * - drc, lvs and extraction of every cell (run side by side as the spec stage starts)
+     - 25 s, 16 s and 35 s
+     - 150 s
+     - about 100 s
+   * - spec: response, noise, shaperdc, timewalk, cmpdelay and preamp (61 runs, 467 s of runs)
+     - 237 s (69 s, then 168 s)
+     - 200 s
+     - about 320 s
+   * - spec: the offset row (400 runs of 1.28 s on average)
+     - 265 s
+     - 300 s
+     - about 650 s
+   * - spec stage, whole
+     - 522 s
+     -
+     - 970 s
+   * - faults: the quarter-area copy on one core, the others beside it
+     - 543 s
+     - 420 s
+     - 1365 s
+   * - signoff, whole
+     - 1065 s
+     -
+     - 2336 s
+
+The offset row is within its line, and so are the first two items. The other benches of the spec stage are 37 s over theirs, because the time-walk bench still costs 28 s a run (10 runs, 284 s of runs), and the faults stage is 123 s over its line. Both are the next CI-budget issue's items.
+
+The faults stage splits as below, from the times of the files that signoff writes for each fault (a fault's copy of the project is made before its patch and takes no time that these files show).
+
+.. list-table:: Table 6. The faults stage, seconds from its start, clean clone of commit b3f9dc8
+   :header-rows: 1
+
+   * - Fault
+     - Core
+     - Patch and build
+     - Extraction
+     - Simulation or command
+   * - comparator_quarter_area (build `make netlist layout`, the nodeset included)
+     - first
+     - 0 s to 2.8 s
+     - 2.9 s to 12.9 s, the changed channel
+     - 12.9 s to 541.3 s, 400 offset runs of 1.32 s
+   * - strong_inversion_gm, after the clean copy's run of its command (13.2 s)
+     - second
+     - 14.1 s, no build
+     - none
+     - 14.1 s to 27.2 s, tests/test_predict.py
+   * - input_strap_removed, after the clean copy's run (28.1 s)
+     - second
+     - 30.8 s to 33.7 s (`make layout`)
+     - none
+     - 33.9 s to 36.1 s, the strap check
+   * - guard_ring_removed, after the clean copy's run (36.6 s)
+     - second
+     - 37.4 s to 39.7 s (`make layout`)
+     - none
+     - 39.8 s to 40.2 s, the guard-ring check
+
+The second core is idle from 40 s to the end of the stage, so only the cost of an offset run moves the faults stage. The former clean-clone runs are kept below for reference.
+
+.. list-table:: Table 7. Stages of .ci/run on two cores, clean clone of commit 57f5180 (2026-12-24)
    :header-rows: 1
 
    * - Stage
@@ -222,14 +293,14 @@ Both whole sign-off runs below ran `signoff run signoff/channel.toml -j 4` in cl
    * - whole .ci/run
      - 43 min 33 s, SIGNOFF OPEN, exit 0
 
-The run stays under the 45 minutes that the plan holds CI to, with 1.5 minutes to spare. The refinement's tests add about 27 s to pytest (the short refinement on the channel 22 s of it). An earlier clean-clone run, of commit 360d3f6 on 2026-12-23, took 39 min 49 s with 153 s of pytest, 969 s of spec and 1231 s of faults. The later benches of the plan need time that CI does not have now.
+An earlier clean-clone run, of commit 360d3f6 on 2026-12-23, took 39 min 49 s with 153 s of pytest, 969 s of spec and 1231 s of faults.
 
 4 Refinement batches
 ====================
 
 The refinement steps the candidates of a batch through one ngspice process for each corner and supply and netlist (refinement notes, section 3). `python -m llampsizer refine-timing --candidates 8 --corner tt --corner ss_hot --vdd 3.0 --vdd 3.3 --jobs 2` timed that against one process for each candidate, side by side in one run on cores 0 and 1 (taskset), with the same eight candidates drawn from the variables' bounds with the refinement's seed and the same two workers. The figures of the two forms were equal and no candidate failed. The times of that run, on the working tree after commit f8c78e7, are given below.
 
-.. list-table:: Table 6. Eight candidates at four points on two workers
+.. list-table:: Table 8. Eight candidates at four points on two workers
    :header-rows: 1
 
    * - Form

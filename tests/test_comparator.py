@@ -124,6 +124,41 @@ def test_a_trip_just_past_a_coarse_step_reads_as_in_the_long_form(tmp_path, past
     assert short.figures["trip_mv"] == pytest.approx(long_form["trip_mv"], abs=0.005)
 
 
+def planted_trip(tmp_path, target_mv):
+    """The channel with a source in series with INP that puts the trip at
+    the pins at target_mv, from the long form's nominal trip and A_f."""
+    nominal = long_offset_run(tmp_path, "long_nominal")
+    planted_mv = -(target_mv - nominal["trip_mv"]) * nominal["follower_gain"]
+    text = CHANNEL.read_text()
+    planted = text.replace("XCMP CMP_P   CMP_N", f"VPLANT CMP_P CMP_PX dc {planted_mv:.6f}m\nXCMP CMP_PX  CMP_N")
+    assert planted != text
+    path = tmp_path / f"planted_{target_mv:g}.spice"
+    path.write_text(planted)
+    return path
+
+
+# The coarse sweep spans 60 mV either way from the quiet side. meas misreads
+# a crossing in its first interval, 60 mV to 56 mV, and the fine sweep then
+# misses the trip, so a trip is found from -60 mV to 56 mV and one outside
+# fails the run.
+
+@pytest.mark.parametrize("target", [55.0, -59.5])
+def test_a_trip_inside_the_coarse_sweep_is_found(tmp_path, target):
+    path = planted_trip(tmp_path, target)
+    short, _ = offset_run(tmp_path, "short_inside", path)
+    assert short.figures["trip_mv"] == pytest.approx(target, abs=0.3)
+
+
+@pytest.mark.parametrize("target", [57.0, 61.0, -61.0])
+def test_a_trip_past_the_coarse_sweep_fails(tmp_path, target):
+    path = planted_trip(tmp_path, target)
+    deck = netlist.bench_deck(Path("benches/offset.sp"), path, corner(), 3.3)
+    result = ngspice.run_batch([ngspice.Run("beyond", deck, ("trip_mv", "offset_fc"))],
+                               tmp_path, 1)[0]
+    assert not result.ok
+    assert "offset_fc" not in result.figures
+
+
 # ---------------------------------------------------------------------------
 #  Offset: AC pulse gain against the transient gain of the response bench
 # ---------------------------------------------------------------------------
