@@ -27,7 +27,7 @@ HEADER = """\
 * {netlist} at tt and at rest in the response bench, at
 * {supplies}, each net as a straight line in the supply. Edit the
 * design and run `make netlist`.
-* The channel benches include this file, so that each operating point
+* The offset bench includes this file, so that each operating point
 * converges in a few Newton steps instead of some 350 of dynamic gmin
 * stepping. A net of the extracted netlist gets the value of its schematic
 * net. A nodeset holds only the first iterations; the solution is the

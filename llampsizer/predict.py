@@ -6,7 +6,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from llampsizer import channel, equations, headroom, kit, netlist, ngspice, offset, sensitivity
+from llampsizer import channel, equations, headroom, kit, netlist, ngspice, sensitivity
 from llampsizer.tables import Table
 
 SUPPLIES   = (3.0, 3.3)
