@@ -57,11 +57,11 @@ Every operating point of the channel without a starting guess takes some 300 New
 1.2 Why the direct Newton attempt fails
 ---------------------------------------
 
-Without `noopiter` ngspice first tries Newton's method from a guess of zero on every node. On the extracted channel its first solve already returns NaN on every node, with KLU reporting a singular matrix at the internal gate nodes (#GP) of PSP instances of the swing limiter and of the preamplifier's PMOS cascodes, and no later iteration recovers. itl1 of 400 and of 1000 fails the same way. `rshunt = 1e12` does not help, because it reaches only the circuit's own nodes, not a model's internal ones. Source stepping and spice3 gmin stepping with two to eight steps fail, after which ngspice falls back to a transient operating point. Dynamic gmin stepping is the only method that converges from zero, in about 350 iterations. The cure is a better start, not another stepping method.
+Without `noopiter` ngspice first tries Newton's method from a guess of zero on every node. On the extracted channel its first iterations already return NaN on every node (seen with itl1 of 2, 3 and 5), with KLU reporting a singular matrix at the internal gate nodes (#GP) of PSP instances of the swing limiter and of the preamplifier's PMOS cascodes, and no later iteration recovers. itl1 of 400 and of 1000 fails the same way. `rshunt = 1e12` does not help either. spice3 gmin stepping with two to eight steps fails, and the source stepping that follows it converges in 850 to 980 iterations; source stepping alone with 20 steps fails, and so does ngspice's transient fallback after it. Dynamic gmin stepping converges from zero in about 350 iterations and is the cheapest of them. The cure is a better start, not another stepping method.
 
-A .nodeset of all 915 nodes from `wrnodev` converges in 11 iterations, but ngspice applies each nodeset by a search of the node list at every iteration and the operating point still took 0.36 s. A nodeset of the channel's 40 labelled nets (its ports and the nets of its three blocks, which the layout labels and signoff maps from the schematic names) converges in 8 iterations and 0.05 s. netlist/channel.nodeset holds those nets, written by `llampsizer nodeset` from two operating points of the schematic channel at tt and at rest in the response bench, at 3.0 V and 3.3 V, each a straight line in the supply. A first version taken at zero threshold, where the comparator balances, left 3 of 30 runs (five corners, two supplies, three samples) in gmin stepping at the operating point of one sweep's end, because the sweeps started with the comparator on the other side. Both sweeps now start from the quiet side and the nodeset is taken at rest. Then no operating point of those 30 runs needed gmin stepping, and of the 800 offset runs of the sign-off run of commit ea084d4 one did, at the coarse sweep's start (the quarter-area copy at ff_cold, 3.3 V, sample 4, whose trip lies at 13 mV). tests/test_nodeset.py runs the offset bench on the schematic and fails if any operating point steps.
+A .nodeset of all 915 nodes from `wrnodev` converges in 11 iterations, but the operating point still took 0.36 s, almost all of it in ngspice's own code and not in the device models (a perf profile of ten such operating points put 2 % in the PSP model). A nodeset of the channel's 40 labelled nets (its ports and the nets of its three blocks, which the layout labels and signoff maps from the schematic names) converges in 8 iterations and 0.05 s. netlist/channel.nodeset holds those nets, written by `llampsizer nodeset` from two operating points of the schematic channel at tt and at rest in the response bench, at 3.0 V and 3.3 V, each a straight line in the supply. A first version taken at zero threshold, where the comparator balances, left 4 of 30 runs (five corners, two supplies, three samples) in gmin stepping at one operating point, the coarse sweep's start or the AC sweep's, because those two find the comparator on opposite sides of its balance. Both sweeps now start from the quiet side and the nodeset is taken at rest. Then no operating point of those 30 runs needed gmin stepping, and of the 800 offset runs of the sign-off run of commit ea084d4 one did, at the coarse sweep's start (the quarter-area copy at ff_cold, 3.3 V, sample 4, whose trip lies at 13 mV). tests/test_nodeset.py runs the offset bench on the schematic and fails if any operating point steps.
 
-With the nodeset, Newton's method stops within the default reltol of 1e-3 up to 0.2 % off in the AC gain: one sample at fs and 3.0 V read 70.025 mV/fC where the former bench read 69.880. reltol = 1e-4 brings both starts to 69.880, and costs about 0.1 s a run, so the offset bench sets it.
+With the nodeset, Newton's method stops within the default reltol of 1e-3 up to 0.2 % off in the AC gain: one sample at fs and 3.0 V read 70.025 mV/fC where the former bench read 69.880. reltol = 1e-4 brings both starts to 69.880, so the offset bench sets it. Three runs with it took 1.35 s to 1.89 s against 1.26 s to 1.77 s without it, which is within the scatter of this machine.
 
 1.3 The offset bench at under half its cost
 -------------------------------------------
@@ -92,7 +92,7 @@ The levers of the plan were measured on one run folder (tt, 3.3 V, seed 1) of th
      - none
      - 1.24 s
 
-The present bench costs 39 % of the former one. The nodeset saves about 1.6 s a run, because no operating point steps. Moving the arithmetic into the control block saves the post script's 0.2 s, and only once the plot keeps no more than the six nets that the block reads: each `let` looks its names up among the vectors of the current plot, and with all 2500 nets of the extracted channel the arithmetic alone took 2.6 s. The control block searches the peak in the first 100 ns instead of the post script's 400 ns, because 800 steps of the pulse sum took 0.25 s and 200 take about 0.06 s; a pulse that peaks at the end of that window fails the run, as one at the end of the post script's window did.
+The present bench costs 39 % of the former one. The nodeset saves about 1.6 s a run, because no operating point steps. Moving the arithmetic into the control block saves the post script's 0.2 s, and only once the plot keeps no more than the six nets that the block reads: each `let` looks its names up among the vectors of the current plot, and with all 2500 nets of the extracted channel the arithmetic alone took 2.6 s. The control block searches the peak in the first 100 ns instead of the post script's 400 ns, because 800 steps of the pulse sum took about 0.22 s in a test deck and 200 take about 0.06 s; a pulse that peaks at the end of that window fails the run, as one at the end of the post script's window did.
 
 The plan's third lever, one operating point a run with the trip point read on a node of the comparator that is still linear at a 4 mV step, was measured and not taken. With the nodeset the fine sweep costs 0.23 s and the AC sweep's operating point 0.07 s. B1, the one comparator node that stays linear over a coarse step (it moves 8.6 times the input, comparator notes, section 1), sets the trip only together with the offset of stage C and the inverter, which the offset row must see.
 
