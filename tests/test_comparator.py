@@ -100,34 +100,11 @@ def long_offset_run(tmp_path, name, subcircuits=CHANNEL):
     return result.figures
 
 
-@pytest.mark.parametrize("past", [0.05, -0.05], ids=["above", "below"])
-def test_a_trip_just_past_a_coarse_step_reads_as_in_the_long_form(tmp_path, past):
-    # ngspice 45 misreads a crossing in the first interval of a .dc sweep, so
-    # the short form's fine sweep starts one point beyond the coarse step on
-    # either side; a trip planted 0.05 mV either side of a coarse point must
-    # read as the long form reads it
-    nominal = long_offset_run(tmp_path, "long_nominal")
-    trip, gain_f = nominal["trip_mv"], nominal["follower_gain"]
-    grid = -40 + 4 * math.floor((trip + 40) / 4)
-    target = grid + past
-    # a source in series with INP moves the trip at the pins by -V / A_f
-    planted_mv = -(target - trip) * gain_f
-    text = CHANNEL.read_text()
-    planted = text.replace("XCMP CMP_P   CMP_N", f"VPLANT CMP_P CMP_PX dc {planted_mv:.6f}m\nXCMP CMP_PX  CMP_N")
-    assert planted != text
-    path = tmp_path / "planted.spice"
-    path.write_text(planted)
-    long_form = long_offset_run(tmp_path, "long_planted", path)
-    assert grid - 0.2 < long_form["trip_mv"] < grid + 0.2
-    assert (long_form["trip_mv"] > grid) == (past > 0)
-    short, _ = offset_run(tmp_path, "short_planted", path)
-    assert short.figures["trip_mv"] == pytest.approx(long_form["trip_mv"], abs=0.005)
-
-
-def planted_trip(tmp_path, target_mv):
+def planted_trip(tmp_path, target_mv, nominal=None):
     """The channel with a source in series with INP that puts the trip at
-    the pins at target_mv, from the long form's nominal trip and A_f."""
-    nominal = long_offset_run(tmp_path, "long_nominal")
+    the pins at target_mv, from the long form's nominal trip and A_f; the
+    source moves the trip at the pins by -V / A_f."""
+    nominal = nominal or long_offset_run(tmp_path, "long_nominal")
     planted_mv = -(target_mv - nominal["trip_mv"]) * nominal["follower_gain"]
     text = CHANNEL.read_text()
     planted = text.replace("XCMP CMP_P   CMP_N", f"VPLANT CMP_P CMP_PX dc {planted_mv:.6f}m\nXCMP CMP_PX  CMP_N")
@@ -135,6 +112,22 @@ def planted_trip(tmp_path, target_mv):
     path = tmp_path / f"planted_{target_mv:g}.spice"
     path.write_text(planted)
     return path
+
+
+@pytest.mark.parametrize("past", [0.05, -0.05], ids=["above", "below"])
+def test_a_trip_just_past_a_coarse_step_reads_as_in_the_long_form(tmp_path, past):
+    # ngspice 45 misreads a crossing in the first interval of a .dc sweep, so
+    # the short form's fine sweep starts one point beyond the coarse step on
+    # either side; a trip planted 0.05 mV either side of a coarse point must
+    # read as the long form reads it
+    nominal = long_offset_run(tmp_path, "long_nominal")
+    grid = -40 + 4 * math.floor((nominal["trip_mv"] + 40) / 4)
+    path = planted_trip(tmp_path, grid + past, nominal)
+    long_form = long_offset_run(tmp_path, "long_planted", path)
+    assert grid - 0.2 < long_form["trip_mv"] < grid + 0.2
+    assert (long_form["trip_mv"] > grid) == (past > 0)
+    short, _ = offset_run(tmp_path, "short_planted", path)
+    assert short.figures["trip_mv"] == pytest.approx(long_form["trip_mv"], abs=0.005)
 
 
 # The coarse sweep spans 60 mV either way from the quiet side. meas misreads

@@ -52,10 +52,10 @@ def test_each_net_is_a_line_in_the_supply():
 
 
 def test_every_bench_with_the_nodeset_sets_its_supply():
-    for bench in Path("benches").glob("*.sp"):
-        text = bench.read_text()
-        if str(NODESET) in text:
-            assert ".param supply = {vdd}" in text, bench
+    including = [bench for bench in Path("benches").glob("*.sp") if str(NODESET) in bench.read_text()]
+    assert Path("benches/offset.sp") in including
+    for bench in including:
+        assert ".param supply = {vdd}" in bench.read_text(), bench
 
 
 def test_the_committed_nodeset_lets_newton_start_at_once(tmp_path):

@@ -51,7 +51,9 @@ def blocks(text):
         values = {}
         for name, label in FIELDS.items():
             match = re.search(rf"^{label}\s*=\s*([0-9.eE+-]+)", part, re.M)
-            values[name] = float(match.group(1)) if match else 0.0
+            if not match:
+                raise SystemExit(f"an rusage report of ngspice holds no '{label}' line")
+            values[name] = float(match.group(1))
         found.append(values)
     return found
 
