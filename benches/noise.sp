@@ -2,13 +2,12 @@ channel noise bench
 * ---------------------------------------------------------------------------
 *  noise.sp : equivalent noise charge at the comparator input
 * ---------------------------------------------------------------------------
-* Long form: benches/long/noise.sp, with SPARSE and a 0.25 ns step limit.
+* Long form: benches/long/noise.sp, with SPARSE, gmin stepping at each
+* operating point and a 0.25 ns step limit.
 * The transient runs on KLU, which is about five times faster here with
 * equal figures. The .noise analysis runs on SPARSE, because ngspice 45 has
-* no noise analysis with KLU. The direct Newton attempt at each operating
-* point never converges on this circuit and costs 100 iterations before
-* gmin stepping finds the point, so it is skipped.
-.options noopiter
+* no noise analysis with KLU. Both operating points start from the nodeset,
+* moved first to this run's own operating point.
 
 * Supplies and references as in the response bench
 Vdd   VDD  0 {vdd}
@@ -18,6 +17,7 @@ Ifb   VDD IREF_FB 1u
 Ish   VDD IREF_SH 5u
 Icmp  VDD IREF_CMP 5u
 .param supply = {vdd}
+.include netlist/channel.nodeset
 * Threshold of 70 mV at the pins, as in the response bench. At zero the
 * comparator rests within its own offset of the trip point, where the small
 * signal of the extracted channel is that of a comparator in its linear
@@ -34,12 +34,15 @@ Xdut  IN OUT VDD VDDD 0 IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N channel
 .control
 set num_threads=1
 option klu
+.include netlist/channel.renodeset
+option klu
 
-* Pulse peak per electron from a transient
-tran 0.05n 400n 0 0.5n
+* Pulse peak per electron from a transient, which peaks within 27 ns of the
+* charge at every corner
+tran 0.05n 150n 0 0.5n
 let diff = v(xdut.cmp_p) - v(xdut.cmp_n)
 meas tran base_v avg diff from=10n to=19n
-meas tran high_v max diff from=20n to=400n
+meas tran high_v max diff from=20n to=150n
 let volt_per_e = (high_v - base_v) / 3.5e-15 * 1.602176634e-19
 set volt_per_e = "$&volt_per_e"
 

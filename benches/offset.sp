@@ -16,7 +16,6 @@ channel offset bench
 * steps. With it the default reltol stops Newton up to 0.2 % off in the AC
 * gain, so reltol is tightened.
 .options klu reltol=1e-4
-.include netlist/channel.nodeset
 
 Vdd   VDD  0 {vdd}
 Vddd  VDDD 0 {vdd}
@@ -26,6 +25,7 @@ Ish   VDD IREF_SH 5u
 Icmp  VDD IREF_CMP 5u
 
 .param supply = {vdd}
+.include netlist/channel.nodeset
 
 * Threshold VTH_P - VTH_N from one floating source, common mode 0.3 V under
 * the supply through 1 Ohm on each pin. With a VCVS in its place the

@@ -22,12 +22,15 @@ Xdut  IN OUT VDD 0 IREF_IN IREF_FB preamp
 
 .control
 set num_threads=1
-tran 0.05n 300n 0 0.25n
+
+* The pulse peaks within 20 ns of the charge at every corner, so the run
+* ends at 150 ns
+tran 0.05n 150n 0 0.25n
 let supply_w = -i(vdd) * v(vdd)
 meas tran quiet_w avg supply_w from=10n to=19n
 meas tran base_v  avg v(out) from=10n to=19n
-meas tran low_v   min v(out) from=20n to=300n
-meas tran rough_t min_at v(out) from=20n to=300n
+meas tran low_v   min v(out) from=20n to=150n
+meas tran rough_t min_at v(out) from=20n to=150n
 * peak time where the slope turns near the lowest sample, interpolated
 * between time points, so an early blip of feedthrough is not taken
 let slope = deriv(v(out))

@@ -33,13 +33,16 @@ Xdut  IN OUT VDD VDDD 0 IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N channel
 
 .control
 set num_threads=1
-tran 0.05n 400n 0 0.5n
+
+* The pulse peaks within 27 ns of the charge at every corner and then falls
+* under its base, so the run ends at 150 ns
+tran 0.05n 150n 0 0.5n
 let supply_w = -i(vdd) * v(vdd) - i(vddd) * v(vddd)
 let diff = v(xdut.cmp_p) - v(xdut.cmp_n)
 meas tran quiet_w avg supply_w from=10n to=19n
 meas tran base_v  avg diff from=10n to=19n
-meas tran high_v  max diff from=20n to=400n
-meas tran rough_t max_at diff from=20n to=400n
+meas tran high_v  max diff from=20n to=150n
+meas tran rough_t max_at diff from=20n to=150n
 * peak time where the slope turns near the largest sample, interpolated
 * between time points, so an early blip of feedthrough is not taken
 let slope = deriv(diff)

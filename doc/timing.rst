@@ -96,6 +96,67 @@ The present bench costs 39 % of the former one. The nodeset saves about 1.6 s a 
 
 The plan's third lever, one operating point a run with the trip point read on a node of the comparator that is still linear at a 4 mV step, was measured and not taken. With the nodeset the fine sweep costs 0.23 s and the AC sweep's operating point 0.07 s. B1, the one comparator node that stays linear over a coarse step (it moves 8.6 times the input, comparator notes, section 1), sets the trip only together with the offset of stage C and the inverter, which the offset row must see.
 
+1.4 The time-walk search and the other benches
+-----------------------------------------------
+
+The time-walk bench ran 13 transients of 100 ns to 150 ns, each from an operating point found by gmin stepping, with a 0.5 ns step limit. The present bench runs 11, each for as long as its figure needs:
+
+- The bracket comes from the static trip point, the 1 fC peak at the comparator input and the overdrive that the extracted comparator needs, 12 mV to 15 mV at every corner. It spans 6 mV to 22 mV of overdrive, and 6 halvings leave 0.3 mV at the pins, where the former 8 halvings of 0.5 to 1.05 times the pulse left 0.2 mV. Should only one outcome be seen, the far end moves out to the former bracket and 8 more halvings follow.
+- A run that fires stops there (`stop when v(out) > half`), because only a quiet run needs its whole window. Near the threshold the comparator fires up to 80 ns after the charge, so the window stays 100 ns after the charge.
+- The charge starts at 10 ns instead of 20 ns, and the step limit is 1 ns.
+- Every operating point starts from the nodeset, after a restart that moves it to the run's own operating point (below), and reltol is 1e-4.
+
+A transient whose operating point Newton's method found from the nodeset drifts from t = 0 when the nodeset is not the solution, though the operating point itself equals the one of gmin stepping to 6 digits on every net and every internal node of the kit's devices. At fs and 3.0 V, with the tt values of the committed nodeset, the comparator input moved 1.35 mV within 10 ns and 4 mV within 20 ns, and a pulse that stayed quiet after gmin stepping fired. The same deck with the nodeset set to that corner's own operating point, or 10 mV, 20 mV or 40 mV of threshold away from it, did not drift, so the transient's first charges seem to come from the iterations that hold the nodeset (scratch runs of 2026-12-24 on the extraction of commit ea084d4). A transient bench therefore includes netlist/channel.renodeset, written with the nodeset by `llampsizer nodeset`, before its first transient: it solves the operating point to a reltol of 1e-6, sets each nodeset parameter to it by `alterparam` and resets the circuit. That costs 0.06 s and 0.36 s. Without it, at reltol 1e-4, the time-walk bench read 6.02 ns instead of 14.18 ns at ss_hot and 3.3 V and 4.80 ns instead of 12.88 ns at sf and 3.0 V. The offset bench has no transient and runs no restart. With the nodeset written as parameters, `signoff sim` of two samples at every corner and supply gave 18 of its 20 offsets equal to the former bench's to the printed digits and the other two 1e-8 fC apart.
+
+The timewalk bench's reltol stays at 1e-4 after the restart: with the default reltol the walk moved by -0.17 ns at tt and 3.3 V and by +0.37 ns at ff_cold and 3.3 V against the run at 1e-4.
+
+The other benches were read for work they repeat:
+
+- response and noise ran their transient to 400 ns, where the pulse peaks within 27 ns of the charge at every corner and then falls under its base (at ss_hot and 3.0 V the largest value after 120 ns is 197 mV under the peak). Both now end at 150 ns.
+- noise found its two operating points by gmin stepping. Both now start from the restarted nodeset.
+- preamp ran to 300 ns, where the preamplifier's pulse peaks within 20 ns of the charge. It now ends at 150 ns.
+- cmpdelay found four operating points by gmin stepping. Its sweeps now run from the quiet side like the time-walk bench's, its transients start from the restarted nodeset, and its peak run sits 100 mV over the trip point, where the comparator stays quiet (comparator notes, section 4).
+- shaperdc runs one operating point and one step. Its figure is a gain of 0.0002 from a 100 nA step, read from changes of microvolts, and it was left on gmin stepping.
+- response keeps gmin stepping for its one operating point, because the restart costs as much.
+
+The table below gives the forms side by side, each run in the run folder of the sign-off run of commit ea084d4 (the present form's deck from `signoff sim` on the same extraction), the two forms at once on cores 4 and 5 of an otherwise idle machine, in both orders, twice, on 2026-12-24.
+
+.. list-table:: Table 2a. The channel benches before and after, CPU time of one run at tt and 3.3 V (cmpdelay at ss_hot and 3.0 V), four runs each
+   :header-rows: 1
+
+   * - Bench
+     - Former
+     - Present
+     - Saving of the median
+   * - timewalk
+     - 25.4 s to 28.7 s
+     - 8.0 s to 8.9 s
+     - 18.9 s (69 %)
+   * - response
+     - 4.8 s to 6.5 s
+     - 2.7 s to 3.5 s
+     - 2.3 s (44 %)
+   * - noise
+     - 7.2 s to 8.9 s
+     - 3.9 s to 4.6 s
+     - 3.6 s (46 %)
+   * - preamp
+     - 2.3 s to 2.7 s
+     - 1.3 s to 1.4 s
+     - 1.3 s (50 %)
+   * - cmpdelay
+     - 7.7 s to 9.8 s
+     - 5.2 s to 7.0 s
+     - 3.2 s (34 %)
+   * - shaperdc (unchanged)
+     - 1.2 s to 1.2 s
+     - 1.2 s to 1.2 s
+     - none
+
+The present timewalk bench was also timed against the former one in the same way, six runs each, with the restart but the peak run still 50 mV over the trip point: 9.0 s to 10.3 s against 25.2 s to 28.3 s.
+
+`signoff sim signoff/channel.toml response noise preamp cmpdelay timewalk` on the extraction of the working tree gave, at every corner and supply, the former bench's figures to the digits that signoff prints for response, noise and preamp (largest change 0.0001 mV/fC of 77.346 mV/fC), follower gains within 0.008 %, the same rising_on_hit, quiet_at_zero and fires_at_3p5 everywhere, thresholds within 0.23 mV and walks within 0.052 ns (14.2824 against 14.3341 ns at ss_hot and 3.0 V). cmpdelay prints no figure in either form, because the comparator does not fire at 8 mV of overdrive on the extracted channel (channel notes).
+
 2 Short forms against long forms
 ================================
 
@@ -128,8 +189,20 @@ Each short form was compared once with its long form at tt and 3.3 V on the RC-e
      - 447.6 s
      - 27.6 s
      - walk 12.252 against 12.228 ns (+0.025 ns), threshold 64.148 against 64.198 mV
+   * - response, present (150 ns)
+     - about 56 s
+     - 2.7 s to 3.5 s
+     - on the extraction of commit ea084d4: 71.3983 against 71.388 mV/fC (+0.014 %), 24.2585 against 24.2477 ns (+0.011 ns), power 2.02166 mW both
+   * - noise, present (150 ns, restarted nodeset)
+     - about 58 s
+     - 3.9 s to 4.6 s
+     - on the extraction of commit ea084d4: 1359.52 against 1359.72 e (-0.015 %)
+   * - timewalk, present
+     - 442.4 s
+     - 8.0 s to 8.9 s
+     - on the extraction of commit ea084d4: walk TWNEW against 12.8619 ns (TWDIFF ns), threshold THNEW against 72.3015 mV, rising_on_hit, quiet_at_zero and fires_at_3p5 all 1 in both
 
-The timewalk short form searches with eight halvings instead of eleven and runs no bracket end on its own; the search fails unless it has seen a pulse fire and one stay quiet. Response, noise and timewalk use a 0.5 ns step limit instead of 0.25 ns, because a 1 ns limit broke the peaking-time measure. The offset short form sweeps the threshold in 4 mV steps from 60 mV down to -60 mV, takes A_f between 40 mV and -40 mV, finds the trip point on the long form's 0.2 mV grid inside the one step that holds it, and sweeps the AC at ten points a decade, which its control block resamples onto the long form's linear grid. ngspice's meas misreads a crossing in the first interval of a .dc sweep, so the fine sweep starts one grid point beyond that step on either side.
+The former timewalk short form searched with eight halvings instead of eleven and ran no bracket end on its own, and the present one is described in section 1.4; each fails unless it has seen a pulse fire and one stay quiet. Response and noise use a 0.5 ns step limit instead of 0.25 ns, because a 1 ns limit broke the peaking-time measure. The timewalk bench reads no peaking time and uses 1 ns. The offset short form sweeps the threshold in 4 mV steps from 60 mV down to -60 mV, takes A_f between 40 mV and -40 mV, finds the trip point on the long form's 0.2 mV grid inside the one step that holds it, and sweeps the AC at ten points a decade, which its control block resamples onto the long form's linear grid. ngspice's meas misreads a crossing in the first interval of a .dc sweep, so the fine sweep starts one grid point beyond that step on either side.
 
 The plan's further lever, a reduction of Magic's network that eliminates its resistor-only inner nodes exactly, was written and measured on the three extracted blocks joined without wiring and not kept. Magic's network is already dense there (2033 resistors on 253 nodes in the preamplifier, every inner node of degree 4 or more), the elimination removed one node in each of two blocks, and no bench ran faster.
 

@@ -73,19 +73,20 @@ def bench_deck(deck, subcircuits, corner, vdd, seed=None):
     title, body = lines[0], lines[1:]
 
     # {vdd} is a netlist value only; .control keeps its own text. An
-    # included file is named from the project's root, as signoff reads it.
+    # included file, in the netlist or in .control, is named from the
+    # project's root, as signoff reads it.
     rendered, control = [], False
     for line in body:
         if line.strip().lower().startswith(".control"):
             control = True
         if not control:
             line = line.replace("{vdd}", f"{vdd:g}")
-            words = line.split()
-            if len(words) == 2 and words[0].lower() == ".include":
-                included = Path(words[1])
-                if not included.is_file():
-                    raise ValueError(f"{deck}: included file {included} is missing")
-                line = f".include {included.resolve()}"
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            included = Path(words[1])
+            if not included.is_file():
+                raise ValueError(f"{deck}: included file {included} is missing")
+            line = f".include {included.resolve()}"
         if line.strip().lower().startswith(".endc"):
             control = False
         rendered.append(line)

@@ -41,6 +41,12 @@ SINGULAR  = re.compile(r"^\s*Warning: singular matrix:", re.IGNORECASE)
 STARTING  = re.compile(r"^\s*Note: Starting [\w ]*stepping\s*$", re.IGNORECASE)
 RECOVERED = re.compile(r"^\s*(?:Note:\s*)?(?:(?:Dynamic|True|spice3) gmin|Source) stepping "
                        r"completed\s*$", re.IGNORECASE)
+# A deck's own `stop when` halts a transient on purpose, and ngspice then
+# reports the pause as below. Those two lines are read as trouble unless they
+# follow the breakpoint's own line, with only blank lines between.
+BREAKPOINT = re.compile(r"^\s*\d+\s*: condition met: stop\s+when\b", re.IGNORECASE)
+PAUSED     = (re.compile(r"^\s*doAnalyses: pause requested\s*$"),
+              re.compile(r"^\s*tran simulation interrupted\s*$"))
 SHOWN    = 5
 
 # The kit's rppd model (r3_cmc) prints limit warnings through OSDI on
@@ -144,7 +150,17 @@ def parse_log(text, expected):
     garbled  = []
     trouble  = []
     unsettled = []
+    paused    = 0
     for line in text.splitlines():
+        if BREAKPOINT.match(line):
+            paused = 1
+            continue
+        if paused and not line.strip():
+            continue
+        if paused and PAUSED[paused - 1].match(line):
+            paused = paused + 1 if paused < len(PAUSED) else 0
+            continue
+        paused = 0
         if SINGULAR.match(line):
             unsettled.append(line.strip())
             continue

@@ -48,6 +48,18 @@ def simulated(netlist_path, bench, corners, root, jobs, chain_path, response):
     return table
 
 
+def simulated_gm(netlist_path, corners, root, jobs):
+    """gm of M1 alone, from one operating point at each corner and supply."""
+    runs, keys = [], []
+    for corner in corners:
+        for vdd in SUPPLIES:
+            runs.append(ngspice.Run(f"op_{corner.name}_{vdd:g}", op_deck(netlist_path, corner, vdd),
+                                    ("gm_m1",)))
+            keys.append((corner.name, vdd))
+    results = ngspice.run_batch(runs, root, jobs, check=True)
+    return {key: result.figures for key, result in zip(keys, results)}
+
+
 # ---------------------------------------------------------------------------
 #  Comparison
 # ---------------------------------------------------------------------------
@@ -78,6 +90,23 @@ def compare(tables="build/tables", sizes="design/channel.toml",
             figures = equations.preamp_figures(table, block, corner, vdd)
             figures.update(equations.chain_figures(table, block, shaper, corner, vdd))
             rows.append(Row(corner.name, vdd, figures, sims[(corner.name, vdd)]))
+    return rows
+
+
+def compare_gm(tables="build/tables", sizes="design/channel.toml",
+               netlist_path="netlist/preamp.spice", root="build/runs/predict", jobs=1,
+               limits=kit.LIMITS):
+    """Predicted against simulated gm of M1 without the benches, for the
+    fault run of acceptance check 2."""
+    corners = kit.load_corners(limits)
+    block = channel.load(sizes, "preamp")
+    sims = simulated_gm(netlist_path, corners, root, jobs)
+    rows = []
+    for corner in corners:
+        table = Table.load(Path(tables) / f"{corner.name}.npz")
+        for vdd in SUPPLIES:
+            predicted = equations.preamp_figures(table, block, corner, vdd)["gm_m1"]
+            rows.append(Row(corner.name, vdd, {"gm_m1": predicted}, sims[(corner.name, vdd)]))
     return rows
 
 

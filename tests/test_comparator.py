@@ -198,6 +198,8 @@ def test_walk_threshold_matches_a_charge_bisection(tmp_path):
     text = netlist.bench_deck(Path("benches/timewalk.sp"), CHANNEL, corner(), 3.3)
     walk = run(tmp_path, "timewalk", text, ("threshold_mv", "walk_ns", "rising_on_hit",
                                             "quiet_at_zero", "fires_at_3p5", "follower_gain"))
+    # every operating point starts from the nodeset or from its restart
+    assert "gmin stepping" not in (walk.folder / ngspice.LOG).read_text()
     threshold = walk.figures["threshold_mv"] * 1e-3
     deck = Path("benches/timewalk.sp").read_text()
     deck = deck[:deck.index("\n.control\n") + 1] + CHARGE_SEARCH

@@ -194,6 +194,39 @@ def test_singular_matrix_left_alone_fails(text):
     assert problems == ["log says 'Warning: singular matrix:  check node x'"]
 
 
+PAUSE = "doAnalyses: pause requested\n\ntran simulation interrupted\n"
+BREAK = "7 : condition met: stop  when v(out) > 1.65\n"
+
+
+def test_a_transient_stopped_by_the_deck_passes():
+    # ngspice leaves out the space before the colon from breakpoint 10 on
+    text = "walk_ns = 12.9\n" + BREAK + PAUSE + BREAK.replace("7 :", "13:") + PAUSE
+    assert ngspice.parse_log(text, ("walk_ns",)) == ({"walk_ns": 12.9}, [])
+
+
+@pytest.mark.parametrize("text", [
+    # a pause that no breakpoint asked for
+    PAUSE,
+    # something between the breakpoint and the pause
+    BREAK + "Reference value : 1\n" + PAUSE,
+    # the breakpoint covers one pause only
+    BREAK + PAUSE + PAUSE,
+    # the two lines of the pause in the other order
+    BREAK + "tran simulation interrupted\ndoAnalyses: pause requested\n",
+])
+def test_a_pause_that_the_deck_did_not_ask_for_fails(text):
+    problems = ngspice.parse_log("walk_ns = 12.9\n" + text, ("walk_ns",))[1]
+    assert problems and all(problem.startswith("log says") for problem in problems)
+
+
+def test_a_stopped_transient_reads_its_figure(tmp_path):
+    deck = (RC.split(".control")[0] + ".control\nstop when v(out) > 0.5\n"
+            "tran 0.1n 100n 0 0.5n\nmeas tran late max v(out)\n"
+            "let stopped = late lt 0.6\necho \"stopped = $&stopped\"\n.endc\n.end\n")
+    result = ngspice.run_batch([ngspice.Run("stop", deck, ("stopped",))], tmp_path, 1)[0]
+    assert result.check().figures == {"stopped": 1}
+
+
 def test_a_floating_node_fails(tmp_path):
     # every stepping method fails on node c, and ngspice 45 then falls back to
     # a transient operating point that prints a value; the run must fail

@@ -2,6 +2,7 @@
 #  test_nodeset.py : starting guess of the channel benches
 # ---------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,7 @@ import pytest
 from llampsizer import kit, netlist, ngspice, nodeset
 
 NODESET = Path("netlist/channel.nodeset")
+RESTART = Path("netlist/channel.renodeset")
 LINES = """\
 * Intermediate Transient Solution
 .ic v(vdd) = 3.3
@@ -45,15 +47,45 @@ def test_each_net_is_a_line_in_the_supply():
     low = {"xdut.xpa.vcp": 1.20, "in": 0.62}
     high = {"xdut.xpa.vcp": 1.50, "in": 0.59}
     lines = nodeset.lines_of(low, high)
-    assert lines == [".nodeset v(xdut.xpa.vcp) = {-1.8000 + 1.0000 * supply}",
-                     ".nodeset v(in) = {0.9200 - 0.1000 * supply}"]
+    assert lines == [".param ns_xdut_xpa_vcp = {-1.8000 + 1.0000 * supply}",
+                     ".nodeset v(xdut.xpa.vcp) = {ns_xdut_xpa_vcp}",
+                     ".param ns_in = {0.9200 - 0.1000 * supply}",
+                     ".nodeset v(in) = {ns_in}"]
     with pytest.raises(nodeset.NodesetError):
         nodeset.lines_of(low, {"xdut.xpa.vcp": 1.5})
 
 
+def test_the_restart_sets_every_parameter_from_its_net():
+    lines = nodeset.restart_lines(["in", "xdut.xpa.vcp"])
+    assert lines == ["save v(in) v(xdut.xpa.vcp)", "option reltol=1e-6", "op", "alterparam ns_in = $&v(in)",
+                     "alterparam ns_xdut_xpa_vcp = $&v(xdut.xpa.vcp)", "reset"]
+
+
+def test_two_nets_of_one_parameter_name_fail():
+    with pytest.raises(nodeset.NodesetError, match="same parameter name"):
+        nodeset.restart_lines(["xdut.xpa.d1", "xdut.xpa_d1"])
+
+
+def test_the_committed_restart_names_the_nets_of_the_nodeset():
+    nets = re.findall(r"^\.nodeset v\(([^)]+)\)", NODESET.read_text(), re.M)
+    restart = RESTART.read_text().splitlines()
+    assert nets and [line for line in restart if not line.startswith("*")] == nodeset.restart_lines(nets)
+
+
+def test_every_bench_with_a_transient_restarts_the_nodeset_before_it():
+    for bench in Path("benches").glob("*.sp"):
+        text = bench.read_text()
+        if str(NODESET) not in text:
+            continue
+        control = text[text.index(".control"):]
+        first_tran = re.search(r"^\s*tran\b", control, re.M)
+        if first_tran:
+            assert str(RESTART) in control[:first_tran.start()], bench
+
+
 def test_every_bench_with_the_nodeset_sets_its_supply():
     including = [bench for bench in Path("benches").glob("*.sp") if str(NODESET) in bench.read_text()]
-    assert Path("benches/offset.sp") in including
+    assert {Path("benches/offset.sp"), Path("benches/timewalk.sp")} <= set(including)
     for bench in including:
         assert ".param supply = {vdd}" in bench.read_text(), bench
 

@@ -56,15 +56,19 @@ set af   = "$&gain_f"
 * ---------------------------------------------------------------------------
 *  Peak of a 1 fC pulse at the comparator input, with the comparator at rest
 * ---------------------------------------------------------------------------
-let rest = $trip + 0.05
+* 100 mV over the trip holds the comparator under a 1 fC pulse
+let rest = $trip + 0.1
 alter vdth dc = $&rest
 alter @iq[pulse] = [ 0 1u 20n 0.1n 0.1n 0.9n 1 ]
 tran 0.05n 100n 0 0.25n
 let diff = v(xdut.cmp_p) - v(xdut.cmp_n)
 meas tran base avg diff from=10n to=19n
 meas tran top  max diff from=20n to=100n
+meas tran rest_out max v(out) from=20n to=100n
 let peak_v = top - base
-set peak = "$&peak_v"
+let quiet_v = rest_out lt $half
+set peak  = "$&peak_v"
+set quiet = "$&quiet_v"
 
 * ---------------------------------------------------------------------------
 *  Design review R8: comparator delay at 8 mV of peak overdrive
@@ -76,8 +80,12 @@ tran 0.05n 120n 0 0.25n
 let diff = v(xdut.cmp_p) - v(xdut.cmp_n)
 meas tran cross_in  when diff=$level rise=1 from=20n
 meas tran cross_out when v(out)=$half rise=1 from=20n
-let cmp_delay_ns = (cross_out - cross_in) * 1e9
-echo "cmp_delay_ns = $&cmp_delay_ns"
+if $quiet = 1
+  let cmp_delay_ns = (cross_out - cross_in) * 1e9
+  echo "cmp_delay_ns = $&cmp_delay_ns"
+else
+  echo "the comparator fired during the peak run"
+end
 
 .endc
 .end
