@@ -51,8 +51,12 @@ Every bench that signoff runs in CI is a short form of a long form kept in bench
      - 0.53 s
      - dc 0.59 s (344); dc 0.66 s (393); 13 transients of 1.28 s to 2.19 s (762 to 1227), each with an operating point of 0.28 s to 0.57 s (159 to 306)
      - 24.71 s
+   * - timewalk, present (sign-off deck of `signoff sim` on the extraction of commit ea084d4)
+     - 0.55 s
+     - dc 0.20 s (98); dc 0.22 s (106); the restart's operating point 0.06 s (10), then its reset and the peak run together 0.86 s; 10 transients of 0.43 s to 1.14 s (221 to 608), each with an operating point of 0.06 s to 0.09 s (10)
+     - 9.53 s
 
-Every operating point of the channel without a starting guess takes some 300 Newton iterations of dynamic gmin stepping, 0.5 s to 0.7 s of one core, and the timewalk bench pays that 13 times. The preamplifier alone converges in 56.
+ngspice's counters start again at a reset, so the probe cannot split the time-walk bench's restart from the transient that follows it. Every operating point of the channel without a starting guess takes some 300 Newton iterations of dynamic gmin stepping, 0.5 s to 0.7 s of one core, and the timewalk bench pays that 13 times. The preamplifier alone converges in 56.
 
 1.2 Why the direct Newton attempt fails
 ---------------------------------------
@@ -206,64 +210,78 @@ The former timewalk short form searched with eight halvings instead of eleven an
 
 The plan's further lever, a reduction of Magic's network that eliminates its resistor-only inner nodes exactly, was written and measured on the three extracted blocks joined without wiring and not kept. Magic's network is already dense there (2033 resistors on 253 nodes in the preamplifier, every inner node of degree 4 or more), the elimination removed one node in each of two blocks, and no bench ran faster.
 
-Both whole sign-off runs below ran `signoff run signoff/channel.toml -j 4` in clean clones beside the shared folder, the first at commit 746bb31 (the former offset bench) and the second at commit ea084d4 (the present one), on 2026-12-24 on four cores while other work ran on the rest, so their stage times are not compared here. Every row's worst figure is the same to the digits that signoff prints, and every offset spread agrees within 0.005 % (sf, 3.0 V: 0.0676955 against 0.0676924 fC). The quarter-area copy of the faults stage read 0.1299238 fC before and 0.1299243 fC after, and was caught both times.
+Both whole sign-off runs below ran `signoff run signoff/channel.toml -j 4` in clean clones beside the shared folder, the first at commit 746bb31 (the former offset bench) and the second at commit ea084d4 (the present one), on 2026-12-24 on four cores while other work ran on the rest, so their stage times are not compared here. Every row's worst figure is the same to the digits that signoff prints, and every offset spread agrees within 0.005 % (sf, 3.0 V: 0.0676955 against 0.0676924 fC). The quarter-area copy of the faults stage read 0.1299238 fC before and 0.1299243 fC after, and was caught both times. A third run, `signoff run signoff/channel.toml -j 6` in a clean clone of commit fa0c82c (the time-walk search and the bench changes of section 1.4) on six cores with nothing else running, gave the last column. Its time walk is 0.052 ns longer, at the same point, the other rows agree within 0.0003 %, and the quarter-area copy read 0.129959 fC and was caught, as were the other three faults.
 
-.. list-table:: Table 4. Worst figure of each measured row, the sign-off runs before and after the change
+.. list-table:: Table 4. Worst figure of each measured row, the sign-off runs of commits 746bb31, ea084d4 and fa0c82c
    :header-rows: 1
 
    * - Row
-     - Before (746bb31)
-     - After (ea084d4)
+     - 746bb31
+     - ea084d4
+     - fa0c82c
      - Where
    * - peaking_time
      - 26.661 ns
      - 26.661 ns
+     - 26.6611 ns
      - ss_hot, 3.0 V
    * - gain
      - 65.57 mV/fC
      - 65.57 mV/fC
+     - 65.5699 mV/fC
      - ss_hot, 3.0 V
    * - enc
+     - 1427.3 e
      - 1427.3 e
      - 1427.3 e
      - ss_hot, 3.3 V
    * - offset_spread, 40 samples
      - 0.0722242 fC
      - 0.0722238 fC
+     - 0.0722240 fC
      - ss_hot, 3.0 V
    * - time_walk
      - 14.282 ns
      - 14.282 ns
+     - 14.334 ns
      - ss_hot, 3.0 V
    * - power
+     - 2.0338 mW
      - 2.0338 mW
      - 2.0338 mW
      - ff_cold, 3.3 V
    * - preamp_peak
      - 3.454 mV/fC
      - 3.454 mV/fC
+     - 3.454 mV/fC
      - ss_hot, 3.0 V
    * - preamp_peaking
+     - 15.22 ns
      - 15.22 ns
      - 15.22 ns
      - ff_cold, 3.3 V
    * - preamp_power
      - 1.4746 mW
      - 1.4746 mW
+     - 1.4746 mW
      - ff_cold, 3.3 V
    * - channel_pitch
+     - 79.165 um
      - 79.165 um
      - 79.165 um
      - the channel cell
    * - stage1_dc_gain
      - 0.00019766
      - 0.00019766
+     - 0.00019766
      - ff_cold, 3.0 V
    * - out_polarity, quiet_at_zero, fires_at_3p5
      - 1, 1, 1
      - 1, 1, 1
+     - 1, 1, 1
      - every point
    * - comparator_delay
+     - no figure (out of reach)
      - no figure (out of reach)
      - no figure (out of reach)
      - ss_hot, 3.0 V
