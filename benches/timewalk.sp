@@ -109,7 +109,7 @@ set peak = "$&peak_v"
 * ---------------------------------------------------------------------------
 *  Bisection on the threshold at 1 fC: lo fires, hi does not
 * ---------------------------------------------------------------------------
-* The extracted comparator fires on 12 mV to 15 mV of overdrive at its
+* The extracted comparator fires on 11 mV to 13 mV of overdrive at its
 * input at every corner, so the search starts on 6 mV to 22 mV and halves
 * six times, to 0.3 mV at the pins. Should only one outcome be seen there,
 * the far end moves out to the long form's bracket and eight more halvings

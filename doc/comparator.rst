@@ -239,7 +239,7 @@ The third column comes from a scratch deck that is not kept: a 1.2 fC pulse into
 
 benches/long/offset.sp, the long form of the offset bench, runs one mismatch sample: a .dc sweep of the threshold VTH_P minus VTH_N at zero charge, from -40 mV to 40 mV in 0.2 mV steps, gives the trip point at the pins and the follower gain A_f; an AC sweep from IN to the comparator input, 0.25 MHz to 500 MHz in 0.25 MHz steps, gives the transfer function. Its post script (`python -m llampsizer.offset`) takes the inverse Fourier transform of that function times the spectrum of the bench's 1 ns charge pulse, reads the pulse peak as the gain of the same sample, and prints offset_fc = -A_f trip / gain, the charge at which the channel fires with zero threshold at its pins. The short form that signoff runs, benches/offset.sp, sweeps from 60 mV down to -60 mV in 4 mV steps, takes A_f between 40 mV and -40 mV, then sweeps the one 4 mV step that holds the trip point on the same 0.2 mV grid, and sweeps the AC at ten points a decade. Its control block resamples that sweep onto the long form's linear grid by not-a-knot splines of log magnitude and phase and does the post script's arithmetic, with the peak searched in the first 100 ns; tests/test_offset_bench.py holds the two equal to the sixth digit on written sweeps and on one sweep of the extracted channel. Both sweeps start from the quiet side of the comparator and every operating point starts from netlist/channel.nodeset, the schematic channel at rest in the response bench, so Newton converges in a few steps where dynamic gmin stepping took some 350 (timing notes, section 1). The bench sets the threshold from one floating source between the pins (timing notes, section 1). The runner accepts a singular matrix at the first guess of an operating point only when a stepping method then completes it; 8 of the 400 samples of `llampsizer predict --offset-samples 40` met one on the gate of M13 before the nodeset was added. The kit's rppd model prints limit warnings on ngspice's standard output while those first iterations run, and ngspice's own warnings on standard error can land in the middle of them, so the log reader puts such a warning back together and keeps the lines written into it.
 
-benches/long/timewalk.sp searches, by bisection over 11 halvings, the highest threshold at the pins at which a 1 fC pulse still fires, then times OUT for 1.2 fC and 10 fC at that threshold from the start of the charge. It prints walk_ns, and rising_on_hit, quiet_at_zero and fires_at_3p5 at the same threshold. A search whose ends do not bracket the threshold, a pulse whose edge is not found, or a negative walk prints no figure, and the run fails. The short form that signoff runs, benches/timewalk.sp, brackets the threshold from the static trip point, the 1 fC peak at the comparator input and the overdrive that the extracted comparator needs to fire, 12 mV to 15 mV at every corner. It halves a bracket of 6 mV to 22 mV of overdrive 6 times, to 0.3 mV at the pins, and runs neither end on its own. Should those halvings see only one outcome, the far end moves out to the long form's bracket and 8 more halvings follow. A search that has not seen a pulse both fire and stay quiet prints no figure. A transient stops once OUT has fired (a `stop when` breakpoint, whose pause the project's log reader accepts only right after the breakpoint's own line), the step limit is 1 ns, and every operating point starts from the nodeset, which the bench first moves to its own operating point (timing notes, section 1). tests/test_timewalk_search.py runs the bench's control block on a stand-in channel whose threshold is known exactly, with the overdrive planted inside the first bracket, just past each of its ends, and inside and just past each end of the widened bracket; the last two must fail.
+benches/long/timewalk.sp searches, by bisection over 11 halvings, the highest threshold at the pins at which a 1 fC pulse still fires, then times OUT for 1.2 fC and 10 fC at that threshold from the start of the charge. It prints walk_ns, and rising_on_hit, quiet_at_zero and fires_at_3p5 at the same threshold. A search whose ends do not bracket the threshold, a pulse whose edge is not found, or a negative walk prints no figure, and the run fails. The short form that signoff runs, benches/timewalk.sp, brackets the threshold from the static trip point, the 1 fC peak at the comparator input and the overdrive that the extracted comparator needs to fire, 11.0 mV to 12.75 mV at every corner and supply in the CI run of commit 8941794 (timing notes, section 3). It halves a bracket of 6 mV to 22 mV of overdrive 6 times, to 0.3 mV at the pins, and runs neither end on its own. Should those halvings see only one outcome, the far end moves out to the long form's bracket and 8 more halvings follow. A search that has not seen a pulse both fire and stay quiet prints no figure. A transient stops once OUT has fired (a `stop when` breakpoint, whose pause the project's log reader accepts only right after the breakpoint's own line), the step limit is 1 ns, and every operating point starts from the nodeset, which the bench first moves to its own operating point (timing notes, section 1). tests/test_timewalk_search.py runs the bench's control block on a stand-in channel whose threshold is known exactly, with the overdrive planted inside the first bracket, just past each of its ends, and inside and just past each end of the widened bracket; the last two must fail.
 
 tests/test_comparator.py compares, at tt and 3.3 V: the bench's trip point, follower gain and offset with a hand calculation from the bench's own written sweep; a planted 2 mV source in series with INP, which must move the offset by -2 mV over the gain; the AC pulse gain with the transient gain of benches/response.sp, within 2 %; and the walk bench's threshold with a bisection on the charge at that threshold, which must find 1 fC within 0.02 fC (a bench that applied the 1 fC amplitude at the pins would find about 0.83 fC).
 

@@ -105,7 +105,7 @@ The plan's third lever, one operating point a run with the trip point read on a 
 
 The time-walk bench ran 13 transients of 100 ns to 150 ns, each from an operating point found by gmin stepping, with a 0.5 ns step limit. The present bench runs 11, each for as long as its figure needs:
 
-- The bracket comes from the static trip point, the 1 fC peak at the comparator input and the overdrive that the extracted comparator needs, 12 mV to 15 mV at every corner. It spans 6 mV to 22 mV of overdrive, and 6 halvings leave 0.3 mV at the pins, where the former 8 halvings of 0.5 to 1.05 times the pulse left 0.2 mV. Should only one outcome be seen, the far end moves out to the former bracket and 8 more halvings follow.
+- The bracket comes from the static trip point, the 1 fC peak at the comparator input and the overdrive that the extracted comparator needs, 11.0 mV to 12.75 mV at every corner and supply in the CI run of section 3. It spans 6 mV to 22 mV of overdrive, and 6 halvings leave 0.3 mV at the pins, where the former 8 halvings of 0.5 to 1.05 times the pulse left 0.2 mV. Should only one outcome be seen, the far end moves out to the former bracket and 8 more halvings follow.
 - A run that fires stops there (`stop when v(out) > half`), because only a quiet run needs its whole window. Near the threshold the comparator fires up to 80 ns after the charge, so the window stays 100 ns after the charge.
 - The charge starts at 10 ns instead of 20 ns, and the step limit is 1 ns.
 - Every operating point starts from the nodeset, after a restart that moves it to the run's own operating point (below), and reltol is 1e-4.
@@ -289,49 +289,52 @@ Both whole sign-off runs below ran `signoff run signoff/channel.toml -j 4` in cl
 3 CI on a clean clone
 =====================
 
-.ci/run ran on a clean clone of commit b3f9dc8 (the present offset bench), with a copy of the shared folder beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-24, with the other cores idle. It ended with SIGNOFF OPEN and exit 0 in 22 min 11 s, where a clean clone of commit 57f5180 with the former offset bench took 43 min 33 s on 2026-12-24. The table below gives each item of the plan's run table (section 8) beside its line. signoff runs the spec stage's benches side by side on both cores, so the wall time of a bench's item is the span from its first run's start to its last run's end, read from the times of the run folders; the offset runs and the other benches overlapped in this run for about 2 s.
+.ci/run ran on a clean clone of commit 8941794 (the time-walk search and the bench changes of section 1.4), with a copy of the shared folder beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-24, with the other cores idle. It ended with SIGNOFF OPEN and exit 0 in 20 min 57 s, where a clean clone of commit b3f9dc8 took 22 min 11 s the same day and one of commit 57f5180 43 min 33 s. The table below gives each item of the plan's run table (section 8) beside its line. signoff runs the spec stage's benches side by side on both cores, so the wall time of a bench's item is the span from its first run's start to its last run's end, read from the times of the run folders; the offset runs and the other benches overlapped for about 1 s at each end.
 
-.. list-table:: Table 5. Items of the run table on two cores, clean clone of commit b3f9dc8
+.. list-table:: Table 5. Items of the run table on two cores, clean clone of commit 8941794
    :header-rows: 1
 
    * - Item
      - Wall time
      - Line
-     - Former (57f5180)
-   * - install, build, pytest (360 tests, two expected failures)
-     - 22 s, 34 s and 191 s, 247 s in all
+     - b3f9dc8
+   * - install, build, pytest (385 tests, two expected failures)
+     - 21 s, 29 s and 176 s, 226 s in all
      - 300 s
-     - 261 s
+     - 247 s
    * - drc, lvs and extraction of every cell (run side by side as the spec stage starts)
-     - 25 s, 16 s and 35 s
+     - 26 s, 24 s and 43 s
      - 150 s
-     - about 100 s
-   * - spec: response, noise, shaperdc, timewalk, cmpdelay and preamp (61 runs, 467 s of runs)
-     - 237 s (69 s, then 168 s)
+     - 25 s, 16 s and 35 s
+   * - spec: response, noise, shaperdc, timewalk, cmpdelay and preamp (61 runs, 242 s of runs, the time-walk runs 9.9 s to 12.2 s)
+     - 127 s (47 s, then 80 s)
      - 200 s
-     - about 320 s
-   * - spec: the offset row (400 runs of 1.28 s on average)
-     - 265 s
+     - 237 s
+   * - spec: the offset row (400 runs of 1.52 s on average)
+     - 311 s
      - 300 s
-     - about 650 s
+     - 265 s
    * - spec stage, whole
+     - 457 s
+     -
      - 522 s
-     -
-     - 970 s
    * - faults: the quarter-area copy on one core, the others beside it
-     - 543 s
+     - 556 s
      - 420 s
-     - 1365 s
+     - 543 s
    * - signoff, whole
-     - 1065 s
+     - 1013 s
      -
-     - 2336 s
+     - 1065 s
 
-The offset row is within its line, and so are the first two items. The other benches of the spec stage are 37 s over theirs, because the time-walk bench still costs 28 s a run (10 runs, 284 s of runs), and the faults stage is 123 s over its line. Both are the next CI-budget issue's items.
+The first three items are within their lines. The other benches of the spec stage took 127 s against 237 s, and the time-walk bench's ten runs 108 s of one core against 284 s. Two items are over their lines:
 
-The faults stage splits as below, from the times of the files that signoff writes for each fault (a fault's copy of the project is made before its patch and takes no time that these files show).
+- The offset row took 311 s, 11 s over its line, where the same bench took 265 s on commit b3f9dc8. Its runs averaged 1.52 s against 1.28 s. This issue changed the offset bench only by the nodeset's form (parameters instead of numbers), and side by side on two cores the two forms took 1.04 s to 1.68 s and 1.06 s to 1.38 s (eight runs each, medians 1.14 s and 1.11 s), so the difference lies within the scatter of this machine (section 1.1: one noise run timed 6.2 s to 10.8 s over four passes in one hour). The row's best time is 265 s (commit b3f9dc8).
+- The faults stage took 556 s, 136 s over its line. It is the quarter-area copy's 400 offset runs on one core, 1.36 s each, and only a cheaper offset run moves it (table 6). 420 s would need about 1.0 s a run in signoff, where the parse of the extracted channel and the kit's models alone takes 0.54 s and the three analyses 0.6 s (table 1). The plan's levers for the offset run were taken in the issue before this one; a further one, a trip search of three sweeps (8 mV, 1 mV and 0.2 mV steps, 35 points instead of 54), was estimated at about 0.08 s a run once its extra operating point is paid and was not built. The stage's best time is 543 s (commit b3f9dc8).
 
-.. list-table:: Table 6. The faults stage, seconds from its start, clean clone of commit b3f9dc8
+The faults stage splits as below, from the times of the files that signoff writes for each fault (a fault's copy of the project is made before its patch and takes no time that these files show). The gm fault now runs tests/test_predict.py::test_gm_of_m1_within_the_gate, whose fixture runs the ten operating points of M1 and no bench, and the two layout faults build with `llampsizer layout` instead of `make layout`, which rewrote the netlists and the nodeset first; a build of the channel's layout alone draws all three blocks for it and was no faster (1.78 s against 1.59 s). Each fault was caught in this run and in the sign-off run of table 4, and its clean copy passed.
+
+.. list-table:: Table 6. The faults stage, seconds from its start, clean clone of commit 8941794
    :header-rows: 1
 
    * - Fault
@@ -341,26 +344,26 @@ The faults stage splits as below, from the times of the files that signoff write
      - Simulation or command
    * - comparator_quarter_area (build `make netlist layout`, the nodeset included)
      - first
-     - 0 s to 2.8 s
-     - 2.9 s to 12.9 s, the changed channel
-     - 12.9 s to 541.3 s, 400 offset runs of 1.32 s
-   * - strong_inversion_gm, after the clean copy's run of its command (13.2 s)
+     - 0 s to 3.0 s
+     - 3.8 s to 11.3 s, the changed channel
+     - 11.5 s to 554.7 s, 400 offset runs of 1.36 s
+   * - strong_inversion_gm, after the clean copy's run of its command (0 s to 3.7 s)
      - second
-     - 14.1 s, no build
+     - 4.3 s, no build
      - none
-     - 14.1 s to 27.2 s, tests/test_predict.py
-   * - input_strap_removed, after the clean copy's run (28.1 s)
+     - 4.3 s to 7.6 s, the gm test (13.1 s for tests/test_predict.py before)
+   * - input_strap_removed, after the clean copy's run (to 8.3 s)
      - second
-     - 30.8 s to 33.7 s (`make layout`)
+     - 11.4 s to 13.3 s (`llampsizer layout`; 2.9 s for `make layout` before)
      - none
-     - 33.9 s to 36.1 s, the strap check
-   * - guard_ring_removed, after the clean copy's run (36.6 s)
+     - 13.5 s to 16.1 s, the strap check
+   * - guard_ring_removed, after the clean copy's run (to 16.6 s)
      - second
-     - 37.4 s to 39.7 s (`make layout`)
+     - 17.9 s to 19.7 s (`llampsizer layout`)
      - none
-     - 39.8 s to 40.2 s, the guard-ring check
+     - 19.8 s to 20.6 s, the guard-ring check
 
-The second core is idle from 40 s to the end of the stage, so only the cost of an offset run moves the faults stage. The former clean-clone runs are kept below for reference.
+The second core is idle from 21 s to the end of the stage, against 40 s before. The former clean-clone runs are kept below for reference.
 
 .. list-table:: Table 7. Stages of .ci/run on two cores, clean clone of commit 57f5180 (2026-12-24)
    :header-rows: 1
