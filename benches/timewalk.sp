@@ -23,9 +23,9 @@ channel time-walk bench
 * their own and eleven halvings.
 
 * With the nodeset every operating point converges without gmin stepping.
-* Newton's method then stops up to 0.6 mV off in the threshold at the
-* default reltol, because near its threshold the comparator fires 80 ns
-* after the charge and amplifies the smallest offset, so reltol is 1e-4.
+* Near its threshold the comparator fires up to 80 ns after the charge and
+* amplifies the smallest error, and at the default reltol the walk moved by
+* up to 0.37 ns, so reltol is 1e-4.
 .options klu reltol=1e-4
 
 Vdd   VDD  0 {vdd}

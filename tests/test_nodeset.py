@@ -73,6 +73,7 @@ def test_the_committed_restart_names_the_nets_of_the_nodeset():
 
 
 def test_every_bench_with_a_transient_restarts_the_nodeset_before_it():
+    checked = set()
     for bench in Path("benches").glob("*.sp"):
         text = bench.read_text()
         if str(NODESET) not in text:
@@ -81,6 +82,8 @@ def test_every_bench_with_a_transient_restarts_the_nodeset_before_it():
         first_tran = re.search(r"^\s*tran\b", control, re.M)
         if first_tran:
             assert str(RESTART) in control[:first_tran.start()], bench
+            checked.add(bench.name)
+    assert {"timewalk.sp", "noise.sp", "cmpdelay.sp"} <= checked
 
 
 def test_every_bench_with_the_nodeset_sets_its_supply():
