@@ -7,7 +7,7 @@ Channel refinement notes
 
 `llampsizer refine` starts from a complete design, by default the sized design of `llampsizer size`, and searches the free sizes for the design that meets every binding row at every corner and supply with the largest worst-case margin. The free sizes, their bounds and their grid are in the [refine] table of design/channel.toml, with the counts of the search (trials, batch size and the evaluations of stage one). Finger and instance counts are never free, so every candidate of one start has the counts of that start. The result goes to build/refine/channel.toml with a report in build/refine/report.txt and every trial in build/refine/trials.json. `make adopt-refined` copies it over design/channel.toml.
 
-The free sizes are listed below. A variable with two sizes keeps a matched pair equal, and a side sets both sides of a square MIM.
+The free sizes are listed below. A variable with two sizes keeps a matched pair equal, and a side sets both sides of a square MIM. Both ends of every bound must be drawable with the start's finger counts, or the refinement stops before its first run with one line that names the variable, the size and the rule. The least sizes are the kit's, read by llampsizer.drawable: the MIM's least side is 2.4 um (sizing notes, section 1), a finger at least 0.3 um wide, and the minimum length and rppd sizes of the kit. The C3 bound started at 1.5 um until the sized design's layout was found to break TM1.a, and the C1 bound reached 10.5 um until the sizing read its preamplifier window at its binding points, which put the sized C1 at 10.975 um.
 
 .. list-table:: Table 1. Free sizes of the refinement (um, on the 5 nm drawing grid)
    :header-rows: 1
@@ -18,7 +18,7 @@ The free sizes are listed below. A variable with two sizes keeps a matched pair 
      - Moves
    * - c1
      - side of C1
-     - 8 to 10.5
+     - 8 to 12.5
      - preamplifier peaking time
    * - cc1, rb1
      - side of CC1, length of RB1
@@ -26,7 +26,7 @@ The free sizes are listed below. A variable with two sizes keeps a matched pair 
      - stage-1 differentiator
    * - r3, r4, c3
      - lengths of R3 and R4, side of C3
-     - 140 to 210, 15 to 24, 1.5 to 5
+     - 140 to 210, 15 to 24, 2.4 to 5
      - stage-1 gain and integrator
    * - rf
      - length of RF

@@ -6,10 +6,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from llampsizer import drawable
+
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
-# Minimum lengths of the thick-oxide devices, um
-MIN_LENGTH = {"nmos": 0.45, "pmos": 0.40}
 
 
 class SizeError(ValueError):
@@ -70,10 +70,9 @@ def _mos(block, name, entry):
         raise SizeError(f"{where}: {ng} fingers do not split into m = {m} devices")
     if kind not in MODELS:
         raise SizeError(f"{where}: type {kind!r} is neither nmos nor pmos")
-    if l < MIN_LENGTH[kind]:
-        raise SizeError(f"{where}: l = {l} um is under the minimum {MIN_LENGTH[kind]} um")
-    if ng < 1 or w <= 0 or w / ng < 0.3:
-        raise SizeError(f"{where}: w = {w} um in {ng} fingers is not drawable")
+    fault = drawable.mos_fault(kind, w, l, ng)
+    if fault:
+        raise SizeError(f"{where}: {fault}")
     return Mos(name, kind, w, l, ng, m)
 
 
@@ -83,8 +82,9 @@ def _cap(block, name, entry):
         w, l = float(entry["w"]), float(entry["l"])
     except (KeyError, TypeError, ValueError) as error:
         raise SizeError(f"{where}: needs w and l ({error})") from None
-    if min(w, l) < 1.14:
-        raise SizeError(f"{where}: a cmim side under 1.14 um")
+    fault = drawable.cap_fault(w, l)
+    if fault:
+        raise SizeError(f"{where}: {fault}")
     return Cap(name, w, l)
 
 
@@ -94,8 +94,9 @@ def _res(block, name, entry):
         w, l = float(entry["w"]), float(entry["l"])
     except (KeyError, TypeError, ValueError) as error:
         raise SizeError(f"{where}: needs w and l ({error})") from None
-    if min(w, l) < 0.5:
-        raise SizeError(f"{where}: an rppd side under 0.5 um")
+    fault = drawable.res_fault(w, l)
+    if fault:
+        raise SizeError(f"{where}: {fault}")
     return Res(name, w, l)
 
 
@@ -108,13 +109,37 @@ class Block:
     res: dict = None
 
 
-def load(path="design/channel.toml", block="preamp"):
+def read(path):
+    """Tables of a design file. A file that cannot be read or parsed is
+    refused with its path, which the parser's own message lacks."""
     path = Path(path)
-    with path.open("rb") as handle:
-        data = tomllib.load(handle)
-    if block not in data:
+    try:
+        with path.open("rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise SizeError(f"{path}: {error.strerror or error}") from None
+    except UnicodeDecodeError as error:
+        raise SizeError(f"{path}: not UTF-8 text ({error.reason} at byte {error.start})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path}: not TOML, {error}") from None
+
+
+def block_of(data, block, path):
+    """One block of a parsed design file, its faults prefixed by the path."""
+    entry = data.get(block)
+    if entry is None:
         raise SizeError(f"{path}: no block {block!r}")
-    return from_data(data[block], block)
+    kinds = ("bias", "mos", "cap", "res")
+    if not isinstance(entry, dict) or not all(isinstance(entry.get(kind, {}), dict) for kind in kinds):
+        raise SizeError(f"{path}: {block}: not a table of bias, mos, cap and res tables")
+    try:
+        return from_data(entry, block)
+    except SizeError as error:
+        raise SizeError(f"{path}: {error}") from None
+
+
+def load(path="design/channel.toml", block="preamp"):
+    return block_of(read(path), block, path)
 
 
 def from_data(entry, block):

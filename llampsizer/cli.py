@@ -9,10 +9,24 @@ import time
 import zlib
 from pathlib import Path
 
-from llampsizer import kit, netlist, ngspice
+from llampsizer import channel, kit, netlist, ngspice
 
 BLOCKS = ("preamp", "shaper", "comparator")
 TOPS   = {"channel": BLOCKS, "channel_pair": ("channel",)}
+
+# Exit status of a refused input file, apart from the 1 of a missed check
+REFUSED = 2
+
+
+def refuse(command, error):
+    print(f"llampsizer {command}: {error}", file=sys.stderr)
+    sys.exit(REFUSED)
+
+
+def check_design(path):
+    # every block before the first file is written, drawn or simulated
+    for block in BLOCKS:
+        channel.load(path, block)
 
 
 # ---------------------------------------------------------------------------
@@ -20,6 +34,7 @@ TOPS   = {"channel": BLOCKS, "channel_pair": ("channel",)}
 # ---------------------------------------------------------------------------
 
 def command_netlist(args):
+    check_design(args.sizes)
     for block in BLOCKS:
         print(f"wrote {netlist.write_block(args.sizes, block, args.out)}")
     for top, parts in TOPS.items():
@@ -51,25 +66,28 @@ def command_refine(args):
     from llampsizer import refine, size
     try:
         if args.worker:
+            url = refine.storage_url(args.storage, args.out)
             settings = refine.load_settings(args.variables)
             binding, constraints = refine.load_limits(settings, args.limits)
             points = refine.points_of(kit.load_corners(args.limits))
             design = refine.load_design(args.start)
+            refine.check_drawable(design, settings.variables, args.variables)
             pitch = size.limit(size.load_rows(args.limits), "channel_pitch", "high")
             simulator = refine.Simulator(design, settings, points, binding, constraints,
                                          Path(args.out) / f"runs_{args.worker}", args.jobs,
                                          pitch=pitch)
             # each worker samples with a seed of its own, fixed by its name
             seed = settings.seed + zlib.crc32(args.worker.encode()) % 100000
-            refine.search(refine.storage_url(args.storage, args.out), args.study,
-                          settings.variables, simulator, args.trials or settings.trials,
-                          args.batch or settings.batch, seed)
+            refine.search(url, args.study, settings.variables, simulator,
+                          args.trials or settings.trials, args.batch or settings.batch, seed)
             print()
             return
         _, best, path = refine.refine(args.start, out=args.out, url=args.storage,
                                       study_name=args.study, variables_path=args.variables,
                                       limits=args.limits, tables=args.tables, jobs=args.jobs,
                                       trials=args.trials, batch=args.batch)
+    except refine.InputError as error:
+        refuse("refine", error)
     except refine.RefineError as error:
         sys.exit(f"llampsizer refine: {error}")
     print((Path(args.out) / "report.txt").read_text(), end="")
@@ -94,7 +112,13 @@ def command_refine_timing(args):
 
 def command_layout(args):
     from llampsizer import layout
-    paths = layout.build_all(sizes=args.sizes, netlist_dir=args.netlist, out_dir=args.out)
+    from llampsizer.kit import KitError
+    from llampsizer.layout.draw import LayoutError
+    check_design(args.sizes)
+    try:
+        paths = layout.build_all(sizes=args.sizes, netlist_dir=args.netlist, out_dir=args.out)
+    except (LayoutError, KitError) as error:
+        sys.exit(f"llampsizer layout: {error}")
     for path in paths.values():
         print(f"wrote {path}")
 
@@ -133,6 +157,7 @@ def command_headroom(args):
 
 def command_predict(args):
     from llampsizer import predict
+    check_design(args.sizes)
     folder = Path(args.netlist)
     rows = predict.compare(tables=args.tables, sizes=args.sizes, root=args.runs, jobs=args.jobs,
                            limits=args.limits, netlist_path=folder / "preamp.spice",
@@ -275,7 +300,10 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
-    args.run(args)
+    try:
+        args.run(args)
+    except channel.SizeError as error:
+        refuse(args.command, error)
 
 
 if __name__ == "__main__":

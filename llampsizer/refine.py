@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from llampsizer import channel, equations, kit, netlist, ngspice, sensitivity, size
+from llampsizer import channel, drawable, equations, kit, netlist, ngspice, sensitivity, size
 from llampsizer.tables import TableError
 
 VARIABLES = "design/channel.toml"
@@ -79,6 +79,10 @@ class RefineError(Exception):
     pass
 
 
+class InputError(RefineError):
+    """A settings file or study storage refused before any run."""
+
+
 # ---------------------------------------------------------------------------
 #  Free variables
 # ---------------------------------------------------------------------------
@@ -131,8 +135,8 @@ def load_settings(path=VARIABLES, sizing=size.SETTINGS):
     try:
         with Path(path).open("rb") as handle:
             data = tomllib.load(handle).get("refine")
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RefineError(f"refinement settings {path}: {error}") from None
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise InputError(f"refinement settings {path}: {error}") from None
     if not isinstance(data, dict):
         raise RefineError(f"{path}: no [refine] table")
     try:
@@ -174,20 +178,15 @@ def load_settings(path=VARIABLES, sizing=size.SETTINGS):
 # ---------------------------------------------------------------------------
 
 def load_design(path):
-    try:
-        with Path(path).open("rb") as handle:
-            data = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RefineError(f"design {path}: {error}") from None
+    data = channel.read(path)
     design = {}
     for block in BLOCKS:
-        if block not in data:
-            raise RefineError(f"design {path}: no block {block}")
+        # checked before the copy, which needs every device to be a table
+        channel.block_of(data, block, path)
         entry = data[block]
         design[block] = {"bias": dict(entry.get("bias", {})),
                          **{kind: {name: dict(item) for name, item in entry.get(kind, {}).items()}
                             for kind in ("mos", "res", "cap")}}
-        channel.from_data(design[block], block)
     return design
 
 
@@ -199,12 +198,17 @@ def load_design_text(text):
         return load_design(path)
 
 
-def _get(design, target):
-    block, kind, device, attribute = target
+def _item(design, target):
+    block, kind, device, _ = target
     try:
-        item = design[block][kind][device]
+        return design[block][kind][device]
     except KeyError:
         raise RefineError(f"no device {block}.{kind}.{device} in the design") from None
+
+
+def _get(design, target):
+    block, kind, device, attribute = target
+    item = _item(design, target)
     if attribute == "side":
         if item["w"] != item["l"]:
             raise RefineError(f"{block}.{kind}.{device} is not square, so it has no side")
@@ -233,6 +237,31 @@ def apply(design, variables, values):
     for block in BLOCKS:
         channel.from_data(changed[block], block)
     return changed
+
+
+def drawable_fault(design, variable, value):
+    """Why the layout could not draw the variable's sizes at value, or None."""
+    for block, kind, device, attribute in variable.targets:
+        item = _item(design, (block, kind, device, attribute))
+        sizes = {key: value if attribute in (key, "side") else float(item[key]) for key in ("w", "l")}
+        if kind == "mos":
+            fault = drawable.mos_fault(item["type"], sizes["w"], sizes["l"], int(item["ng"]))
+        else:
+            fault = (drawable.cap_fault if kind == "cap" else drawable.res_fault)(sizes["w"], sizes["l"])
+        if fault:
+            return f"{block}.{kind}.{device}: {fault}"
+    return None
+
+
+def check_drawable(design, variables, path):
+    """Both ends of every variable drawable on the start's finger counts, so
+    that no candidate of the search breaks a drawing rule."""
+    for variable in variables:
+        for end, value in (("low", variable.low), ("high", variable.high)):
+            fault = drawable_fault(design, variable, value)
+            if fault:
+                raise InputError(f"{path}: [[refine.variable]] {variable.name}: {end} = {value:g} "
+                                 f"is not drawable, {fault}")
 
 
 def blocks_of(design):
@@ -796,12 +825,45 @@ def stage_one(start, settings, corners, tables_folder, binding, constraints, job
 #  Stage two: optuna over batch ngspice runs
 # ---------------------------------------------------------------------------
 
+# Database drivers of a study URL that an extra of pyproject.toml installs
+DRIVER_EXTRAS = {"psycopg2": "postgres"}
+
+
 def storage_url(url, out):
     if url:
+        check_driver(url)
         return url
     folder = Path(out)
     folder.mkdir(parents=True, exist_ok=True)
     return f"sqlite:///{(folder / 'study.db').resolve()}"
+
+
+def check_driver(url):
+    """Refuse a study URL whose database driver does not import. Building
+    the engine, as optuna does, imports the driver but opens no connection,
+    so the fault shows before stage one and no database is contacted."""
+    from sqlalchemy import create_engine
+    from sqlalchemy.engine import make_url
+    from sqlalchemy.exc import ArgumentError
+    try:
+        shown = make_url(url)
+    except ArgumentError as error:
+        raise InputError(f"storage {url}: not a database URL ({error})") from None
+    try:
+        create_engine(shown).dispose()
+    except ArgumentError as error:
+        raise InputError(f"storage {shown}: {error}") from None
+    except ImportError as error:
+        module = error.name or "of the URL"
+        text = f"storage {shown}: the database driver {module} is not installed"
+        if module in DRIVER_EXTRAS:
+            extra = DRIVER_EXTRAS[module]
+            text += (f", and it comes with the project's .[{extra}] extra "
+                     f"(pip install '.[{extra}]')")
+        elif shown.get_backend_name() == "postgresql":
+            text += (", and the project's .[postgres] extra installs psycopg2, "
+                     "which a URL that begins postgresql+psycopg2:// uses")
+        raise InputError(text) from None
 
 
 def open_study(url, name, seed):
@@ -1033,6 +1095,8 @@ def refine(start, out=OUT, url=None, study_name="refine", variables_path=VARIABL
         if not variable.low <= start_values[variable.name] <= variable.high:
             raise RefineError(f"variable {variable.name}: the start's {start_values[variable.name]:g} "
                               f"lies outside {variable.low:g} to {variable.high:g}")
+    check_drawable(design, variables, variables_path)
+    url = storage_url(url, out)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     report = [f"llampsizer refine from {start}"]
@@ -1051,7 +1115,6 @@ def refine(start, out=OUT, url=None, study_name="refine", variables_path=VARIABL
                   f"{', '.join(l.row for l in binding if l.row in PREDICTED)})")
 
     # stage two
-    url = storage_url(url, out)
     pitch = size.limit(size.load_rows(limits, project), "channel_pitch", "high")
     simulator = Simulator(design, settings, points, binding, constraints, out / "runs", jobs,
                           pitch=pitch)
@@ -1161,6 +1224,7 @@ def timing(start, settings, points, root, jobs, count, seed):
     candidates each in a process of its own, on the same workers, with the
     figures of both. The candidates are drawn with a fixed seed."""
     design = load_design(start)
+    check_drawable(design, settings.variables, "the [refine] table")
     rng = np.random.default_rng(seed)
     candidates = []
     for index in range(count):

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from llampsizer import channel, equations, kit
+from llampsizer import channel, drawable, equations, kit
 from llampsizer.equations import DETECTOR, UM, EquationError
 from llampsizer.tables import Table, TableError
 
@@ -185,19 +185,28 @@ def best(candidates):
 # ---------------------------------------------------------------------------
 
 class Rules:
+    """The drawing limits of the sizing: the kit's least sizes (llampsizer
+    drawable) and the layout's own settings and greatest sizes."""
+
     def __init__(self, setup):
         layout, bounds = setup.layout, setup.bounds
+        kit_limits = drawable.limits()
         try:
-            self.grid = float(layout["grid_um"])
-            self.finger_min = float(layout["finger_min_um"])
+            self.grid = kit_limits.grid
+            self.finger_min = {kind: bound.value for kind, bound in kit_limits.mos_finger.items()}
             self.finger_max = float(layout["finger_max_um"])
             self.input_finger_max = float(layout["input_finger_max_um"])
             self.input_devices = int(layout["input_devices"])
             self.logic_width = float(layout["logic_width_um"])
-            self.cap_side = [float(value) for value in bounds["cap_side_um"]]
-            self.res_length = [float(value) for value in bounds["res_length_um"]]
+            self.cap_side = [kit_limits.mim_side.value,
+                             min(float(bounds["cap_side_max_um"]), math.sqrt(kit_limits.mim_area.value))]
+            self.res_length = [kit_limits.res_length.value, float(bounds["res_length_max_um"])]
         except (KeyError, TypeError, ValueError) as error:
             raise SizingError(f"design/sizing.toml: layout rule or bound missing ({error})") from None
+        self.cap_rule = kit_limits.mim_side.rule
+        if self.cap_side[1] <= self.cap_side[0] or self.res_length[1] <= self.res_length[0]:
+            raise SizingError(f"design/sizing.toml: the greatest MIM side or rppd length is under "
+                              f"the kit's least")
 
     def snap(self, value):
         return round(round(value / self.grid) * self.grid, 6)
@@ -207,8 +216,8 @@ class Rules:
             raise SizingError(f"{name}: width {w!r} um")
         finger_max = finger_max or self.finger_max
         ng = multiple * max(1, math.ceil(w / finger_max / multiple - 1e-9))
-        finger = max(self.snap(w / ng), self.finger_min)
-        l = max(self.snap(l), channel.MIN_LENGTH[kind])
+        finger = max(self.snap(w / ng), self.finger_min[kind])
+        l = max(self.snap(l), drawable.limits().mos_length[kind].value)
         entry = {"type": kind, "w": round(finger * ng, 6), "l": l, "ng": ng}
         if multiple > 1:
             entry["m"] = multiple
@@ -235,7 +244,7 @@ class Rules:
         low, high = self.cap_side
         if not low <= side <= high:
             raise SizingError(f"{name}: {farads * 1e15:.0f} fF needs a side of {side:g} um, "
-                              f"outside the {low:g} um to {high:g} um bound")
+                              f"outside the {low:g} um ({self.cap_rule}) to {high:g} um bound")
         return {"w": side, "l": side}
 
 
@@ -394,8 +403,8 @@ class Sizing:
 
     # -- step 2: cascode and current sources -----------------------------------
 
-    def cascode(self, i1):
-        t = self.table("tt")
+    def cascode(self, i1, corner="tt"):
+        t = self.table(corner)
         i3 = self.s("main_branch_share") * i1
         i5 = i1 - i3
         iref = self.s("iref_in_ua") * 1e-6
@@ -445,7 +454,7 @@ class Sizing:
         self.note(f"cascode and current sources: {i3 * 1e6:.1f} uA in the main branch and "
                   f"{i5 * 1e6:.1f} uA through M5 and M6; M3 and M5 at gm/ID {gs:g} /V and "
                   f"{ls:g} um, cascodes at gm/ID {gc:g} /V and M6 at {g6:g} /V; VCN {vds1 + vgs2:.3f} V for D1 at "
-                  f"{vds1:g} V, VCP {vsg_b4:.3f} V under VDD, at tt")
+                  f"{vds1:g} V, VCP {vsg_b4:.3f} V under VDD, at {corner}")
 
     # -- step 3: feedback ----------------------------------------------------------
 
@@ -455,21 +464,29 @@ class Sizing:
         self.design["preamp"]["bias"]["iref_fb_ua"] = self.s("feedback_ua")
         cf1 = 1e-15 / (self.s("preamp_gain_mv_fc") * 1e-3)
         self.design["preamp"]["cap"]["CF1"] = self.rules.cap("CF1", cf1)
-        drawn = equations.cmim(self.block_caps("preamp"), "CF1", self.corner("tt"))
-        gm_f = drawn / (self.s("preamp_decay_ns") * 1e-9)
+        decay = self.s("preamp_decay_ns") * 1e-9
 
-        # the shortest length at which Mf1 is wide enough
+        # the shortest length at which Mf1 is wide enough; at each length the
+        # width is that of the corner whose decay is longest, so the decay is
+        # held at every corner and not only at tt
         vsb, vds = self.s("input_vds_v"), READ["feedback"]
         for length in self.setup.bounds["feedback_length_um"]:
+            widths = {}
             try:
-                width = width_for(t, "nmos", length, i_f, gm_f / i_f, vds, vsb)
+                for corner in self.corners:
+                    drawn = equations.cmim(self.block_caps("preamp"), "CF1", corner)
+                    widths[corner.name] = width_for(self.table(corner.name), "nmos", length, i_f,
+                                                    drawn / decay / i_f, vds, vsb)
             except TableError:
                 continue
+            slow, width = worst(widths, "max")
             if width >= self.s("feedback_min_width_um"):
                 break
         else:
             raise SizingError(f"row peaking_time: Mf1 finds no length in the bounds that gives "
-                              f"{gm_f * 1e6:.2f} uS at {i_f * 1e6:g} uA")
+                              f"a decay of {decay * 1e9:g} ns at {i_f * 1e6:g} uA at every corner")
+        drawn = equations.cmim(self.block_caps("preamp"), "CF1", self.corner(slow))
+        gm_f = drawn / decay
         self.put("preamp", "MF1", "nmos", width, length)
         lf2 = self.s("feedback_source_length_um")
         mf2 = self.put("preamp", "MF2", "nmos",
@@ -484,9 +501,9 @@ class Sizing:
                     for name in ("M3", "M5", "MB6"))
         ohms = 1 / (2 * math.pi * self.s("bias_filter_khz") * 1e3 * gates)
         self.design["preamp"]["res"]["RBP"] = self.rules.res("RBP", ohms, self.s("bias_res_width_um"))
-        self.note(f"feedback: CF1 {drawn * 1e15:.0f} fF for {self.s('preamp_gain_mv_fc'):g} mV/fC, "
-                  f"Mf1 {width:.2f} um / {length:g} um for {gm_f * 1e6:.2f} uS at {i_f * 1e6:g} uA "
-                  f"(decay {self.s('preamp_decay_ns'):g} ns at tt); RBP {ohms / 1e3:.0f} kOhm on "
+        self.note(f"feedback: CF1 {drawn * 1e15:.0f} fF at {slow} for {self.s('preamp_gain_mv_fc'):g} mV/fC "
+                  f"at typ, Mf1 {width:.2f} um / {length:g} um for {gm_f * 1e6:.2f} uS at {i_f * 1e6:g} uA "
+                  f"(decay {self.s('preamp_decay_ns'):g} ns at {slow}, the longest); RBP {ohms / 1e3:.0f} kOhm on "
                   f"{gates * 1e12:.2f} pF of mirror gates")
 
     def block_caps(self, name, c1=False):
@@ -500,37 +517,51 @@ class Sizing:
             raise SizingError(f"the sizing drew a size the layout cannot: {error}") from None
 
     def centre_c1(self, c_load):
-        """C1 sets the loop's rise: it is chosen so that the preamplifier's
-        slowest and fastest corners sit at equal distance inside the window."""
+        """C1 sets the loop's rise. The fast end of the preamplifier's window
+        binds on the schematic and the slow end after extraction, so C1
+        centres the schematic's fastest point and the extracted slowest
+        point in the window, raised where that leaves the fastest point less
+        than the margin inside it. Returns the schematic estimates of both
+        ends, each with its point."""
         low = limit(self.rows, "preamp_peaking", "low")
         high = limit(self.rows, "preamp_peaking", "high")
-        shift = self.s("preamp_extraction_ns")
+        shift, error = self.s("preamp_extraction_ns"), self.s("preamp_model_error_ns")
+        margin = self.s("preamp_window_margin_ns")
 
-        def spread(farads):
+        def ends(farads):
             self.design["preamp"]["cap"]["C1"] = self.rules.cap("C1", farads)
             block = self.block("preamp")
             times = self.at_points(lambda corner, vdd: equations.preamp_pulse(
                 equations.preamp_model(self.table(corner.name), block, corner, vdd,
-                                       c_load=c_load(corner, vdd))[0])[1] * 1e9)
-            return times
+                                       c_load=c_load(corner, vdd))[0])[1] * 1e9 - error)
+            return worst(times, "min"), worst(times, "max")
+
+        def bisect(function, lo, hi):
+            # function rises with C1 and changes sign between lo and hi
+            for _ in range(14):
+                middle = math.sqrt(lo * hi)
+                lo, hi = (middle, hi) if function(middle) < 0 else (lo, middle)
+            return math.sqrt(lo * hi)
 
         def balance(farads):
-            times = spread(farads)
-            return (high - shift - worst(times, "max")[1]) - (worst(times, "min")[1] - low + shift)
+            (_, fast), (_, slow) = ends(farads)
+            return (fast - low) - (high - shift - slow)
+
+        def fast_margin(farads):
+            return ends(farads)[0][1] - low - margin
 
         lo, hi = self.rules.cap_range()
-        if balance(lo) < 0 or balance(hi) > 0:
+        if balance(lo) > 0 or balance(hi) < 0:
             raise SizingError(f"row preamp_peaking: no C1 in {lo * 1e15:.0f} fF to "
                               f"{hi * 1e15:.0f} fF centres the window")
-        for _ in range(14):
-            middle = math.sqrt(lo * hi)
-            lo, hi = (middle, hi) if balance(middle) > 0 else (lo, middle)
-        times = spread(math.sqrt(lo * hi))
-        (slow, at_slow), (fast, at_fast) = worst(times, "max"), worst(times, "min")
-        if at_slow + shift > high or at_fast + shift < low:
-            raise SizingError(f"row preamp_peaking: {at_fast:.2f} ns to {at_slow:.2f} ns with "
-                              f"{shift:g} ns for the extraction does not fit {low:g} ns to {high:g} ns")
-        return (fast, at_fast), (slow, at_slow)
+        farads = bisect(balance, lo, hi)
+        if fast_margin(farads) < 0:
+            farads = bisect(fast_margin, farads, hi)
+        fast, slow = ends(farads)
+        if fast[1] < low or slow[1] > high:
+            raise SizingError(f"row preamp_peaking: {fast[1]:.2f} ns at {fast[0]} to {slow[1]:.2f} ns "
+                              f"at {slow[0]} on the schematic does not fit {low:g} ns to {high:g} ns")
+        return fast, slow
 
     # -- step 4: shaper ----------------------------------------------------------------
 
@@ -712,8 +743,9 @@ class Sizing:
                 raise SizingError(f"row peaking_time: {value:.2f} ns at {at}, past {edge:g} ns")
         self.figures["chain"] = figures
         self.note(f"chain: C1 {self.design['preamp']['cap']['C1']['w']:g} um square for the "
-                  f"preamplifier's peaking {preamp[0][1]:.2f} ns ({preamp[0][0]}) to "
-                  f"{preamp[1][1]:.2f} ns ({preamp[1][0]}); C3 "
+                  f"preamplifier's peaking on the schematic {preamp[0][1]:.2f} ns ({preamp[0][0]}) to "
+                  f"{preamp[1][1]:.2f} ns ({preamp[1][0]}), {preamp[1][1] + self.s('preamp_extraction_ns'):.2f} ns "
+                  f"there after extraction, equations less {self.s('preamp_model_error_ns'):g} ns; C3 "
                   f"{self.design['shaper']['cap']['C3']['w']:g} um square for the fastest corner at "
                   f"{fast[1]:.2f} ns ({fast[0]}) by the equations, which run "
                   f"{self.s('chain_model_error_ns'):g} ns early, slowest {slow[1]:.2f} ns ({slow[0]}); stage-2 gain "
@@ -751,8 +783,8 @@ class Sizing:
         logic, ratio = self.rules.logic_width, self.s("logic_pmos_ratio")
         for name in ("ML1", "ML2"):
             self.put("comparator", name, "pmos", ratio * logic, self.s("limiter_length_um"))
-        self.put("comparator", "MIP", "pmos", ratio * logic, channel.MIN_LENGTH["pmos"])
-        self.put("comparator", "MIN", "nmos", logic, channel.MIN_LENGTH["nmos"])
+        self.put("comparator", "MIP", "pmos", ratio * logic, drawable.limits().mos_length["pmos"].value)
+        self.put("comparator", "MIN", "nmos", logic, drawable.limits().mos_length["nmos"].value)
 
         # the pair: the narrowest width whose predicted offset holds the target
         # at the lowest-gain point
@@ -851,8 +883,9 @@ class Sizing:
         if total > limit_power:
             raise SizingError(f"row power: {total * 1e3:.3f} mW, over {limit_power * 1e3:g} mW")
 
-    def headroom(self):
-        """Saturation margin of the preamplifier's signal devices at every point."""
+    def least_margin(self):
+        """Least saturation margin of the preamplifier's signal devices over
+        every point, with its point and device."""
         block = self.block("preamp")
         margins = {}
         for corner, vdd in self.points:
@@ -861,7 +894,29 @@ class Sizing:
                    "M4": v["pb"] - v["out"], "M5": vdd - v["pc"], "M6": v["pc"] - v["d1"]}
             for name, value in vds.items():
                 margins[(corner.name, vdd, name)] = value - get(name, "vdsat", False)
-        at, value = worst(margins, "min")
+        return worst(margins, "min")
+
+    def cascode_at_binding(self, i1):
+        """The cascode step read at each corner's table in turn; the reading
+        whose least saturation margin over every point is greatest is kept,
+        because that margin is the row that binds these sizes."""
+        found, kept = {}, len(self.report)
+        for corner in self.corners:
+            self.cascode(i1, corner.name)
+            self.feedback()
+            found[corner.name] = self.least_margin()[1]
+        best_corner, value = worst(found, "max")
+        del self.report[kept:]
+        self.cascode(i1, best_corner)
+        self.feedback()
+        others = ", ".join(f"{name} {margin * 1e3:.0f} mV" for name, margin in found.items()
+                           if name != best_corner)
+        self.note(f"cascode read at {best_corner}, least margin {value * 1e3:.0f} mV over every "
+                  f"point; read at {others}")
+
+    def headroom(self):
+        """Saturation margin of the preamplifier's signal devices at every point."""
+        at, value = self.least_margin()
         self.figures["headroom"] = (at, value)
         self.note(f"headroom: least VDS beyond VDSAT of M1 to M6 {value * 1e3:.0f} mV "
                   f"({at[2]} at {at[0]} {at[1]:g} V)")
@@ -903,9 +958,9 @@ class Sizing:
     def run(self):
         try:
             current = self.input_device()
-            self.cascode(current)
-            self.feedback()
+            # C1 is held at a first guess until the chain step sizes it
             self.design["preamp"]["cap"]["C1"] = self.rules.cap("C1", 150e-15)
+            self.cascode_at_binding(current)
             self.headroom()
             self.enc()
             self.shaper()
@@ -997,6 +1052,14 @@ def trial_draw(text):
         return drawn.top_cell().dbbox().height()
 
 
+def check_pitch(height, rows):
+    pitch = limit(rows, "channel_pitch", "high")
+    if not height <= pitch:
+        raise SizingError(f"row channel_pitch: the sized channel is drawn {height:.3f} um high, "
+                          f"over {pitch:g} um")
+    return f"layout: the channel is drawn {height:.3f} um high against the {pitch:g} um of channel_pitch"
+
+
 def size(settings=SETTINGS, limits=kit.LIMITS, project=PROJECT, tables="build/tables", out=OUT):
     """Size the channel and write out/channel.toml and out/report.txt. Nothing
     is written when a row cannot be met."""
@@ -1010,7 +1073,7 @@ def size(settings=SETTINGS, limits=kit.LIMITS, project=PROJECT, tables="build/ta
     design = sizing.run()
     text = design_text(design, settings, limits, tables)
     tomllib.loads(text)
-    trial_draw(text)
+    sizing.note(check_pitch(trial_draw(text), rows))
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "channel.toml").write_text(text)

@@ -94,10 +94,10 @@ def test_minimum_length(tmp_path, kind, length, good):
     ('[preamp.mos.MX]\ntype = "nmos"\nw = 2.0\nng = 1\n', "needs"),
     ('[preamp.mos.MX]\ntype = "nfet"\nw = 2.0\nl = 1.0\nng = 1\n', "neither"),
     ('[preamp.mos.MX]\ntype = "nmos"\nw = "wide"\nl = 1.0\nng = 1\n', "needs"),
-    ('[preamp.cap.CX]\nw = 1.0\nl = 5.0\n', "1.14"),
+    ('[preamp.cap.CX]\nw = 2.395\nl = 5.0\n', "least drawable 2.4 um"),
     ('[comparator]\n', "no block"),
     ('[preamp.mos.MX]\ntype = "nmos"\nw = 2.0\nl = 1.0\nng = 3\nm = 2\n', "split"),
-    ('[preamp.res.RX]\nw = 0.4\nl = 5.0\n', "0.5"),
+    ('[preamp.res.RX]\nw = 0.495\nl = 5.0\n', "minimum 0.5"),
 ])
 def test_bad_sizes_fail(tmp_path, text, message):
     with pytest.raises(channel.SizeError, match=message):
@@ -105,9 +105,9 @@ def test_bad_sizes_fail(tmp_path, text, message):
 
 
 def test_garbled_and_missing_sizes_fail(tmp_path):
-    with pytest.raises(tomllib.TOMLDecodeError):
+    with pytest.raises(channel.SizeError, match="not TOML"):
         channel.load(write_sizes(tmp_path, "[preamp.mos.M1\n"))
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(channel.SizeError, match="No such file"):
         channel.load(tmp_path / "none.toml")
 
 

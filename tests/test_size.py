@@ -68,7 +68,7 @@ def test_sizes_keep_the_layout_rules(sized):
         for name, entry in tomllib.loads(path.read_text())[block]["mos"].items():
             finger = entry["w"] / entry["ng"]
             limit = rules.input_finger_max if name == "M1" else rules.finger_max
-            assert rules.finger_min - 1e-9 <= finger <= limit + 1e-9, name
+            assert rules.finger_min[entry["type"]] - 1e-9 <= finger <= limit + 1e-9, name
             assert abs(entry["l"] / rules.grid - round(entry["l"] / rules.grid)) < 1e-6, name
 
 
@@ -124,14 +124,18 @@ def test_drawn_design_passes_the_trial_draw(sized):
     size.trial_draw(path.read_text())
 
 
-@pytest.mark.xfail(strict=True, reason="the shaper's layout breaks the Metal5 space rule with a MIM "
-                                       "of the kit's 1.14 um minimum side (miss:mim_minimum_side)")
-def test_smallest_mim_of_the_kit_draws(sized):
+@pytest.mark.parametrize("side, good", [(2.4, True), (2.395, False), (1.14, False)])
+def test_least_mim_side_draws_and_less_is_refused(sized, side, good):
+    # the kit's own 1.14 um minimum breaks TM1.a and the Metal5 space in the shaper
     _, path = sized
-    text = re.sub(r"(\[shaper\.cap\.C3\]\nw = )\S+\nl = \S+", r"\g<1>1.14\nl = 1.14",
-                  path.read_text())
-    assert "w = 1.14\nl = 1.14" in text
-    size.trial_draw(text)
+    text, count = re.subn(r"(\[shaper\.cap\.C3\]\nw = )\S+\nl = \S+", rf"\g<1>{side}\nl = {side}",
+                          path.read_text())
+    assert count == 1
+    if good:
+        size.trial_draw(text)
+    else:
+        with pytest.raises(size.SizingError, match=r"C3: a cmim side .* under the least drawable 2.4 um"):
+            size.trial_draw(text)
 
 
 # ---------------------------------------------------------------------------
@@ -305,3 +309,54 @@ def test_strong_inversion_width_has_a_third_of_the_detector():
     width = size.strong_inversion_width(table, 0.5, 0.55)
     per_width = table.lookup("nmos", "cgg_w", 0.5, size.STRONG_GM_ID, 0.55, 0.0)
     assert per_width * width * UM == pytest.approx(DETECTOR / 3)
+
+
+# ---------------------------------------------------------------------------
+#  Preamplifier window read where it binds
+# ---------------------------------------------------------------------------
+
+def test_feedback_decay_held_at_the_slowest_corner(sized):
+    # CF1 over gm of Mf1 at each corner, by the tables at the sized width
+    sizing, path = sized
+    block = channel.load(path, "preamp")
+    decay = sizing.s("preamp_decay_ns")
+    vsb, vds = sizing.s("input_vds_v"), size.READ["feedback"]
+    current = sizing.s("feedback_ua") * 1e-6
+    times = {}
+    for corner in sizing.corners:
+        gm = equations.gm_from_current(sizing.table(corner.name), "nmos", block.mos["MF1"].l,
+                                       current, block.mos["MF1"].w, vds, vsb)
+        times[corner.name] = equations.cmim(block, "CF1", corner) / gm * 1e9
+    slowest, longest = size.worst(times, "max")
+    assert longest == pytest.approx(decay, rel=0.02)
+    assert slowest != "tt"
+    assert size.worst(times, "min")[1] < decay * 0.97
+
+
+def test_fast_end_of_the_window_keeps_its_margin(sized):
+    sizing, _ = sized
+    fast, slow = sizing.centre_c1(sizing.c_input)
+    low = size.limit(sizing.rows, "preamp_peaking", "low")
+    high = size.limit(sizing.rows, "preamp_peaking", "high")
+    # the model's 0.05 ns steps
+    assert fast[1] >= low + sizing.s("preamp_window_margin_ns") - 0.05
+    assert slow[1] <= high
+    assert fast[0][0] == "ff_cold" and slow[0][0] == "ss_hot"
+
+
+@pytest.mark.parametrize("margin, good", [(0.25, True), (5.0, False)])
+def test_margin_past_the_window_names_the_row(sized, margin, good):
+    # a margin that pushes the slow end past the row's high edge
+    sizing, _ = sized
+    saved = dict(sizing.design["preamp"]["cap"])
+    saved_margin = sizing.s("preamp_window_margin_ns")
+    sizing.setup.settings["preamp_window_margin_ns"] = margin
+    try:
+        if good:
+            sizing.centre_c1(sizing.c_input)
+        else:
+            with pytest.raises(size.SizingError, match=r"row preamp_peaking: .* on the schematic"):
+                sizing.centre_c1(sizing.c_input)
+    finally:
+        sizing.setup.settings["preamp_window_margin_ns"] = saved_margin
+        sizing.design["preamp"]["cap"] = saved

@@ -45,6 +45,9 @@ class Rules:
         for name in ("Metal2", "Metal3", "Metal4", "Metal5"):
             self.space[name] = rule("Mn_e") + SLACK
         self.space["TopMetal1"] = rule("TM1_b") + SLACK
+        self.width      = {"Metal1": rule("M1_a"), "TopMetal1": rule("TM1_a")}
+        for name in ("Metal2", "Metal3", "Metal4", "Metal5"):
+            self.width[name] = rule("Mn_a")
 
         # big pads where a pad is the whole shape on its layer (M4.d)
         self.area_pad   = _ceil(math.sqrt(rule("Mn_d")) + SLACK, self.grid)
@@ -192,6 +195,11 @@ class Canvas:
             for pair in every.merged().space_check(limit).each():
                 box = pair.bbox()
                 faults.append(f"{name}: space under {limit / 1000} um at "
+                              f"({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f})")
+            limit = round(self.rules.width[name] / pcells.DBU)
+            for pair in every.merged().width_check(limit).each():
+                box = pair.bbox()
+                faults.append(f"{name}: width under {limit / 1000} um at "
                               f"({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f})")
         return faults
 
