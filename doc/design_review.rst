@@ -35,7 +35,7 @@ The plan was read by three reviewers before any design work, and their findings 
      - The quarter-area comparator fault sat inside the 11 % scatter of a 40-sample sigma and escaped for a quarter to a half of seed sets.
      - high
      - The comparator pair carries about two thirds of the offset variance, so the faulty copy reads 0.136 fC. The prediction is also held against a deterministic sensitivity run.
-     - The [[fault]] comparator_quarter_area shrinks M17 and M18 to a quarter of their area (the width quartered, because half of their 0.5 um length is under the kit's minimum) and must fail spec:offset_spread at 40 samples, five corners and two supplies. In the sign-off run of 2026-12-23 (comparator notes, table 4) it was caught at all ten: the faulty copy read 0.103 fC rms at ff_cold to 0.126 fC rms at ss_hot and 3.0 V, against 0.1 fC, where the design reads 0.066 fC to 0.080 fC. The pair carries about half of the offset variance in this design, not two thirds, so the fault's margin at ff_cold is small. The offset prediction is held within 20 % of the deterministic sensitivity run at every corner and supply in tests/test_offset_budget.py.
+     - The [[fault]] comparator_quarter_area shrinks M17 and M18 to a quarter of their area (the width quartered, because half of their 0.5 um length is under the kit's minimum) and must fail spec:offset_spread at 40 samples, five corners and two supplies. In the sign-off run of 2026-12-23 (comparator notes, table 4) it was caught at all ten: the faulty copy read 0.103 fC rms at ff_cold to 0.126 fC rms at ss_hot and 3.0 V, against 0.1 fC, where the design reads 0.066 fC to 0.080 fC. The pair carries about half of the offset variance in this design, not two thirds, so the fault's margin at ff_cold is small. The patch now acts on the netlist and layout generators and leaves design/channel.toml alone, so it applies to any sizes file. llampsizer/netlist.py renders the pair with each finger a quarter as wide, snapped down to the 5 nm grid and never under 0.3 um, and the layout compares the netlist with the same quartered sizes before it draws them. On the committed design, `signoff run signoff/channel.toml --only faults` (commit 004ad33 with the working tree's patch) caught it with 0.12996 fC rms at ss_hot and 3.0 V, and all ten corners and supplies read 0.10796 fC to 0.12996 fC, against 0.07218 fC for the clean copy. The offset prediction is held within 20 % of the deterministic sensitivity run at every corner and supply in tests/test_offset_budget.py.
    * - R5
      - One deck holding a whole refinement batch loses the batch to one non-converging candidate, and a transient that stops early still prints the figures of earlier events.
      - medium
@@ -201,7 +201,7 @@ The plan's sections on the main job's design, the sign-off budget, the order of 
      - Signing off the main job's design with `-D netlist=... -D layout=...` ran every fault on the committed design, because the quarter-area patch edited design/channel.toml and the layout faults patched build/layout, so no acceptance check ran on the main job's design.
      - high
      - The main job's design is signed off in a scratch clone after `make adopt-refined` with the configuration unchanged, the quarter-area patch acts on the netlist and layout generators, and the sizing gains the trim DAC and injector steps.
-     - The sizing-rules issue moves the quarter-area patch onto the generators, and the main job's sign-off issue runs the whole sign-off in a scratch clone with every patch applied (`git apply --check`). Until then sizer:main_job stands in signoff/pending.
+     - The quarter-area patch acts on the netlist and layout generators (R4), and the main job's sign-off issue runs the whole sign-off in a scratch clone with every patch applied (`git apply --check`). Until then sizer:main_job stands in signoff/pending.
    * - C2
      - The budget lines of the plan's run table could not be met: the spec stage gives about 0.75 s of wall time for each second of one core's work, the quarter-area copy runs its 400 offset runs on one core, and the later blocks were priced below the cost of their runs.
      - high

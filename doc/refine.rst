@@ -187,6 +187,11 @@ One run shared a study between two workers through a PostgreSQL 15 server starte
 
 The batch decks run the analyses of the sign-off benches, so the start trial of the first run from the committed design was set beside `signoff sim signoff/channel.toml preamp response noise shaperdc offset timewalk cmpdelay --schematic` on the same design (sizing notes, table 3). At every corner and supply the peaking time, gain, ENC, walk and the preamplifier's figures agree within 0.06 %, and the power and preamplifier figures exactly. The deck's offset, from the sensitivity run, lies within 7.3 % of the bench's 40-sample sigma (0.0568 fC against 0.0612 fC at ff_cold and 3.3 V, the largest difference), inside the 11 % scatter of a 40-sample sigma. At ss_hot and 3.0 V the deck's sensitivity run gives 0.06845 fC, and `llampsizer predict`'s sensitivity run (one sweep for each step, on the long offset bench, with the gain from the AC pulse) 0.06918 fC: 4.157 mV against 4.170 mV at the comparator input, over gains of 60.73 mV/fC from the transient and 60.27 mV/fC from the AC pulse. tests/test_refine.py holds the deck's offset at tt and 3.3 V within 20 % of the offset budget of the equations.
 
+4.5 The main job with drawable bounds
+-------------------------------------
+
+`make JOBS=2` in a scratch copy of the working tree of commit 004ad33 (two cores, its own virtual environment) sized the channel and refined it with the default counts: 48 trials in 6 batches, 18 of them failed, 1739 s of batch time. The start (C1 at 10.975 um) missed the preamplifier's window by the extraction setting, and the search ended at trial 34 with a least binding margin of +0.0944 on the ENC (1449 e at ss_hot and 3.3 V), the offset at 0.0600 fC from the sensitivity run and the preamplifier's extracted peaking judged 0.0006 inside the window. It moved C1 to 10.535 um, C3 to 2.675 um and the comparator pair from 5.5 um to 14.72 um, and its quarter-area copy read 0.0928 fC from the sensitivity run. Its layout is clean in signoff's drc and lvs (`signoff run signoff/channel.toml -D netlist=build/refine/netlist -D layout=build/refine/layout --only drc,lvs`, 5 of 5 and 10 of 10 items), as is the sized design's. The extracted figures and the whole sign-off of this design belong to the next step and were not run here.
+
 5 Tests and checks
 ==================
 

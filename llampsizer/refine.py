@@ -1070,10 +1070,15 @@ def row_lines(label, figures, limits, predicted=None):
 
 def quarter_area(design):
     """Copy of a design with the comparator input pair at a quarter of its
-    area, its width quartered as the planted fault draws it."""
+    area as the planted fault draws it: each finger a quarter as wide,
+    snapped down to the grid and never under the kit's narrowest finger."""
     copied = copy.deepcopy(design)
+    limits = drawable.limits()
     for name in ("M17", "M18"):
-        copied["comparator"]["mos"][name]["w"] /= 4
+        item = copied["comparator"]["mos"][name]
+        finger = math.floor(item["w"] / item["ng"] / 4 / limits.grid + 1e-9) * limits.grid
+        least = limits.mos_finger[item["type"]].value
+        item["w"] = round(max(finger, least) * item["ng"], 6)
     return copied
 
 
