@@ -37,7 +37,7 @@ The steps follow the sizing order of the plan (section 5.5) and are listed below
      - the preamplifier and channel totals against preamp_power and power
      - 3.3 V
 
-The shaper's sizes and the comparator's stage widths are still read at tt. They are set by inversion levels and DC levels that no row of the sizing binds at another corner, and the shaper's DC levels are not read at ss_hot 3.0 V, where the margin of stage 2 binds. This is listed in signoff/pending (sizer:tt_reads).
+The shaper's sizes and the comparator's stage widths are still read at tt. They are set by inversion levels and DC levels that no row of the sizing binds at another corner. The shaper's DC levels are not yet read at ss_hot 3.0 V, where the margin of stage 2 binds, and the sizing does not check them at the other corners (the shaperdc bench of the sign-off does).
 
 The chain equations put the peaking time early, by 3.4 ns to 4.2 ns on the committed design and by 1.3 ns to 1.9 ns on the sized one. The setting chain_model_error_ns aims C3 3.4 ns under the 19 ns target of the fastest corner. On the sized design no C3 reaches that aim, so C3 stays at its least side.
 
@@ -115,7 +115,7 @@ The window cannot hold the schematic and the extracted netlist at once. The spre
      - 19.78 ns
      - 4.56 ns, 26.0 %
 
-Both windows at once ask for a spread of 4.3 ns at most with the peak near 17 ns, 24.5 % of the mean. The two changes that reach it cost the preamplifier's peak more than its 3.1 mV/fC row allows. The sizing therefore keeps the schematic inside the window with its margin, and the sized design reads 15.09 ns to 19.67 ns on the schematic and 15.78 ns to 20.41 ns after extraction (section 3). The extracted slow end is over the row by 0.41 ns, and it is listed in signoff/pending (sizer:preamp_window). The refinement holds the extracted figure, judged with preamp_extraction_ns.
+Both windows at once ask for a spread of 4.3 ns at most with the peak near 17 ns, 24.5 % of the mean. The two changes that reach it cost the preamplifier's peak more than its 3.1 mV/fC row allows. The sizing therefore keeps the schematic inside the window with its margin, and the sized design reads 15.09 ns to 19.67 ns on the schematic and 15.78 ns to 20.41 ns after extraction (section 3). The extracted slow end is over the row by 0.41 ns. tests/test_size.py holds the sizing's own estimate of it to the row and fails, and the case is listed in signoff/pending (miss:sized_preamp_window). The refinement holds the extracted figure, judged with preamp_extraction_ns.
 
 2 Sized design
 ==============

@@ -360,3 +360,13 @@ def test_margin_past_the_window_names_the_row(sized, margin, good):
     finally:
         sizing.setup.settings["preamp_window_margin_ns"] = saved_margin
         sizing.design["preamp"]["cap"] = saved
+
+
+@pytest.mark.xfail(strict=True, reason="the preamplifier's spread is a quarter of its peaking time, so "
+                                       "the window cannot hold both netlists (miss:sized_preamp_window)")
+def test_extracted_slow_end_of_the_window_holds(sized):
+    # the schematic's slow end moved by the extraction setting, against the row
+    sizing, _ = sized
+    _, slow = sizing.centre_c1(sizing.c_input)
+    high = size.limit(sizing.rows, "preamp_peaking", "high")
+    assert slow[1] + sizing.s("preamp_extraction_ns") <= high
