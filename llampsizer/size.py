@@ -8,6 +8,7 @@
 # design/sizing.toml (topology, bounds, layout rules and named settings), the
 # limits and the tables, and never the committed sizes.
 
+import dataclasses
 import math
 import re
 import tomllib
@@ -528,12 +529,22 @@ class Sizing:
         shift, error = self.s("preamp_extraction_ns"), self.s("preamp_model_error_ns")
         margin = self.s("preamp_window_margin_ns")
 
+        # The operating point and the load do not move with C1, so the model
+        # of each point is read once and only C1's share of c_out changes
+        models = self.at_points(lambda corner, vdd: equations.preamp_model(
+            self.table(corner.name), self.block("preamp"), corner, vdd,
+            c_load=c_load(corner, vdd))[0])
+        first = self.block("preamp")
+
         def ends(farads):
             self.design["preamp"]["cap"]["C1"] = self.rules.cap("C1", farads)
             block = self.block("preamp")
-            times = self.at_points(lambda corner, vdd: equations.preamp_pulse(
-                equations.preamp_model(self.table(corner.name), block, corner, vdd,
-                                       c_load=c_load(corner, vdd))[0])[1] * 1e9 - error)
+            times = {}
+            for corner, vdd in self.points:
+                step = equations.cmim(block, "C1", corner) - equations.cmim(first, "C1", corner)
+                model = dataclasses.replace(models[(corner.name, vdd)],
+                                            c_out=models[(corner.name, vdd)].c_out + step)
+                times[(corner.name, vdd)] = equations.preamp_pulse(model)[1] * 1e9 - error
             return worst(times, "min"), worst(times, "max")
 
         def bisect(function, lo, hi):
@@ -742,6 +753,7 @@ class Sizing:
             if (bound == "low" and value < edge) or (bound == "high" and value > edge):
                 raise SizingError(f"row peaking_time: {value:.2f} ns at {at}, past {edge:g} ns")
         self.figures["chain"] = figures
+        self.figures["preamp_window"] = preamp
         self.note(f"chain: C1 {self.design['preamp']['cap']['C1']['w']:g} um square for the "
                   f"preamplifier's peaking on the schematic {preamp[0][1]:.2f} ns ({preamp[0][0]}) to "
                   f"{preamp[1][1]:.2f} ns ({preamp[1][0]}), {preamp[1][1] + self.s('preamp_extraction_ns'):.2f} ns "

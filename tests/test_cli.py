@@ -2,7 +2,9 @@
 #  test_cli.py : refusal of broken design files by the commands
 # ---------------------------------------------------------------------------
 
+import contextlib
 import importlib.util
+import io
 import re
 import subprocess
 import sys
@@ -11,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from llampsizer import channel
+from llampsizer import channel, cli
 
 ROOT    = Path(__file__).parents[1]
 DESIGN  = ROOT / "design" / "channel.toml"
@@ -31,9 +33,26 @@ COMMANDS = {
 #  Helpers
 # ---------------------------------------------------------------------------
 
-def run(*words):
+def run_process(*words):
     return subprocess.run([sys.executable, "-m", "llampsizer", *map(str, words)], cwd=ROOT,
                           capture_output=True, text=True, timeout=120)
+
+
+def run(*words):
+    """The command in this process, its exit status and output caught as
+    the interpreter would give them; an exception that escapes fails the test."""
+    stdout, stderr = io.StringIO(), io.StringIO()
+    code = 0
+    with contextlib.chdir(ROOT), contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+        try:
+            cli.main([str(word) for word in words])
+        except SystemExit as leaving:
+            if isinstance(leaving.code, str):
+                print(leaving.code, file=sys.stderr)
+                code = 1
+            else:
+                code = leaving.code or 0
+    return subprocess.CompletedProcess(words, code, stdout.getvalue(), stderr.getvalue())
 
 
 def refusal(result):
@@ -86,6 +105,12 @@ def test_rule_break_is_refused(tmp_path, command):
     line = refusal(run(*COMMANDS[command](design, out)))
     assert line == f"llampsizer {command}: {design}: {rule}"
     assert not out.exists()
+
+
+def test_entry_point_refuses_with_one_line_and_status_2(tmp_path):
+    design = edited(tmp_path, "preamp.mos.M1", "w", -5)
+    line = refusal(run_process("netlist", "--sizes", design, "--out", tmp_path / "out"))
+    assert line == f"llampsizer netlist: {design}: {rule_of(design, 'preamp')}"
 
 
 @pytest.mark.parametrize("length, good", [(0.45, True), (0.44, False)])

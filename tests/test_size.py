@@ -335,7 +335,7 @@ def test_feedback_decay_held_at_the_slowest_corner(sized):
 
 def test_fast_end_of_the_window_keeps_its_margin(sized):
     sizing, _ = sized
-    fast, slow = sizing.centre_c1(sizing.c_input)
+    fast, slow = sizing.figures["preamp_window"]
     low = size.limit(sizing.rows, "preamp_peaking", "low")
     high = size.limit(sizing.rows, "preamp_peaking", "high")
     # the model's 0.05 ns steps
@@ -344,22 +344,21 @@ def test_fast_end_of_the_window_keeps_its_margin(sized):
     assert fast[0][0] == "ff_cold" and slow[0][0] == "ss_hot"
 
 
-@pytest.mark.parametrize("margin, good", [(0.25, True), (5.0, False)])
-def test_margin_past_the_window_names_the_row(sized, margin, good):
-    # a margin that pushes the slow end past the row's high edge
+def test_margin_past_the_window_names_the_row(sized):
+    # a margin that pushes the slow end past the row's high edge, read at
+    # the two points where the window binds
     sizing, _ = sized
     saved = dict(sizing.design["preamp"]["cap"])
-    saved_margin = sizing.s("preamp_window_margin_ns")
-    sizing.setup.settings["preamp_window_margin_ns"] = margin
+    saved_margin, saved_points = sizing.s("preamp_window_margin_ns"), sizing.points
+    fast, slow = sizing.figures["preamp_window"]
+    sizing.points = [(sizing.corner(name), vdd) for name, vdd in (fast[0], slow[0])]
+    sizing.setup.settings["preamp_window_margin_ns"] = 5.0
     try:
-        if good:
+        with pytest.raises(size.SizingError, match=r"row preamp_peaking: .* on the schematic"):
             sizing.centre_c1(sizing.c_input)
-        else:
-            with pytest.raises(size.SizingError, match=r"row preamp_peaking: .* on the schematic"):
-                sizing.centre_c1(sizing.c_input)
     finally:
         sizing.setup.settings["preamp_window_margin_ns"] = saved_margin
-        sizing.design["preamp"]["cap"] = saved
+        sizing.design["preamp"]["cap"], sizing.points = saved, saved_points
 
 
 @pytest.mark.xfail(strict=True, reason="the preamplifier's spread is a quarter of its peaking time, so "
@@ -367,6 +366,17 @@ def test_margin_past_the_window_names_the_row(sized, margin, good):
 def test_extracted_slow_end_of_the_window_holds(sized):
     # the schematic's slow end moved by the extraction setting, against the row
     sizing, _ = sized
-    _, slow = sizing.centre_c1(sizing.c_input)
+    _, slow = sizing.figures["preamp_window"]
     high = size.limit(sizing.rows, "preamp_peaking", "high")
     assert slow[1] + sizing.s("preamp_extraction_ns") <= high
+
+
+def test_cascode_keeps_the_reading_of_greatest_least_margin(sized):
+    # the note lists the kept reading first and every other after it
+    sizing, _ = sized
+    note = next(line for line in sizing.report if line.startswith("cascode read at "))
+    kept = re.match(r"cascode read at (\w+), least margin (\d+) mV", note)
+    others = [int(value) for _, value in re.findall(r"(\w+) (\d+) mV", note.split("; read at ")[1])]
+    assert kept and len(others) == len(sizing.corners) - 1
+    assert all(int(kept[2]) >= value for value in others)
+    assert sizing.figures["headroom"][1] * 1e3 == pytest.approx(int(kept[2]), abs=0.5)
