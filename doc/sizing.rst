@@ -39,7 +39,7 @@ The steps follow the sizing order of the plan (section 5.5) and are listed below
 
 The shaper's sizes and the comparator's stage widths are still read at tt. They are set by inversion levels and DC levels that no row of the sizing binds at another corner. The shaper's DC levels are not yet read at ss_hot 3.0 V, where the margin of stage 2 binds, and the sizing does not check them at the other corners (the shaperdc bench of the sign-off does).
 
-The chain equations put the peaking time early, by 3.4 ns to 4.2 ns on the committed design and by 1.3 ns to 1.9 ns on the sized one. The setting chain_model_error_ns aims C3 3.4 ns under the 19 ns target of the fastest corner. On the sized design no C3 reaches that aim, so C3 stays at its least side.
+The chain equations put the peaking time early, by 3.1 ns to 3.9 ns on the committed design and by 1.4 ns to 2.0 ns on the sized one (`llampsizer predict` on the files of commit 004ad33, table 4). The setting chain_model_error_ns aims C3 3.4 ns under the 19 ns target of the fastest corner. On the sized design no C3 reaches that aim, so C3 stays at its least side.
 
 1.1 Drawing limits
 ------------------

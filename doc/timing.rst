@@ -289,45 +289,55 @@ Both whole sign-off runs below ran `signoff run signoff/channel.toml -j 4` in cl
 3 CI on a clean clone
 =====================
 
-.ci/run ran on a clean clone of commit 8941794 (the time-walk search and the bench changes of section 1.4), with a copy of the shared folder beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-24, with the other cores idle. It ended with SIGNOFF OPEN and exit 0 in 20 min 57 s, where a clean clone of commit b3f9dc8 took 22 min 11 s the same day and one of commit 57f5180 43 min 33 s. The table below gives each item of the plan's run table (section 8) beside its line. signoff runs the spec stage's benches side by side on both cores, so the wall time of a bench's item is the span from its first run's start to its last run's end, read from the times of the run folders; the offset runs and the other benches overlapped for about 1 s at each end.
+.ci/run ran on a clean clone of commit ac2147a (the drawable sizes and the binding corners of the sizing), with a copy of the shared folder beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-24, with the other cores idle. It ended with SIGNOFF OPEN and exit 0 in 21 min 17 s. The same run of commit 4030351 an hour earlier took 24 min 15 s, and that of commit 8941794 20 min 57 s. The table below gives each item of the plan's run table (section 8) beside its line. signoff runs the spec stage's benches side by side on both cores, so the wall time of a bench's item is the span from its first run's start to its last run's end, read from the times of the run folders.
 
-.. list-table:: Table 5. Items of the run table on two cores, clean clone of commit 8941794
+.. list-table:: Table 5. Items of the run table on two cores, clean clones of commits ac2147a, 4030351 and 8941794
    :header-rows: 1
 
    * - Item
-     - Wall time
+     - ac2147a
      - Line
-     - b3f9dc8
-   * - install, build, pytest (385 tests, two expected failures)
-     - 21 s, 29 s and 176 s, 226 s in all
+     - 4030351
+     - 8941794
+   * - install, build, pytest
+     - 20 s, 28 s and 188 s (448 tests, two expected failures), 236 s in all
      - 300 s
-     - 247 s
+     - 22 s, 35 s and 278 s, 335 s in all
+     - 21 s, 29 s and 176 s (385 tests), 226 s in all
    * - drc, lvs and extraction of every cell (run side by side as the spec stage starts)
-     - 26 s, 24 s and 43 s
+     - 21 s, 26 s and 42 s
      - 150 s
-     - 25 s, 16 s and 35 s
-   * - spec: response, noise, shaperdc, timewalk, cmpdelay and preamp (61 runs, 242 s of runs, the time-walk runs 9.9 s to 12.2 s)
-     - 127 s (47 s, then 80 s)
+     - 33 s, 19 s and 42 s
+     - 26 s, 24 s and 43 s
+   * - spec: response, noise, shaperdc, timewalk, cmpdelay and preamp (51 runs)
+     - 141 s
      - 200 s
-     - 237 s
-   * - spec: the offset row (400 runs of 1.52 s on average)
-     - 311 s
+     -
+     - 127 s
+   * - spec: the offset row (400 runs)
+     - 279 s
      - 300 s
-     - 265 s
+     -
+     - 311 s
    * - spec stage, whole
-     - 457 s
-     -
-     - 522 s
-   * - faults: the quarter-area copy on one core, the others beside it
-     - 556 s
      - 420 s
-     - 543 s
-   * - signoff, whole
-     - 1013 s
      -
-     - 1065 s
+     - 444 s
+     - 457 s
+   * - faults: the quarter-area copy on one core, the others beside it
+     - 604 s (400 offset runs in 590 s, 1.47 s each)
+     - 420 s
+     - 654 s (1.60 s each)
+     - 556 s (1.36 s each)
+   * - signoff, whole
+     - 1024 s
+     -
+     - 1099 s
+     - 1013 s
 
-The first three items are within their lines. The other benches of the spec stage took 127 s against 237 s, and the time-walk bench's ten runs 108 s of one core against 284 s. Two items are over their lines:
+Commit 4030351 held pytest's new cases at 278 s, over the line with install and build. Commit ac2147a read the three ends of the preamplifier's window from the sizing's own figures instead of searching C1 again in three tests, ran the design-file refusals in the test process with one through the entry point, and let the sizing read the preamplifier model of each point once for its C1 search (the same design file, 8.6 s against 15.8 s), which brought pytest to 188 s. The faults stage is over its line in every run, by 184 s in the last, for the reason given below for commit 8941794. The quarter-area copy's offset runs and the spec stage's own ran the same bench on the same channel, and between the three runs they took 1.36 s to 1.60 s each, the scatter of this machine.
+
+The items of commit 8941794 were read as follows. The other benches of the spec stage took 127 s against 237 s before the time-walk search was cut, and the time-walk bench's ten runs 108 s of one core against 284 s. Two items were over their lines:
 
 - The offset row took 311 s, 11 s over its line, where the same bench took 265 s on commit b3f9dc8. Its runs averaged 1.52 s against 1.28 s. This issue changed the offset bench only by the nodeset's form (parameters instead of numbers), and side by side on two cores the two forms took 1.04 s to 1.68 s and 1.06 s to 1.38 s (eight runs each, medians 1.14 s and 1.11 s), so the difference lies within the scatter of this machine (section 1.1: one noise run timed 6.2 s to 10.8 s over four passes in one hour). The row's best time is 265 s (commit b3f9dc8).
 - The faults stage took 556 s, 136 s over its line. It is the quarter-area copy's 400 offset runs on one core, 1.36 s each, and only a cheaper offset run moves it (table 6). 420 s would need about 1.0 s a run in signoff, where the parse of the extracted channel and the kit's models alone takes 0.54 s and the three analyses 0.6 s (table 1). The plan's levers for the offset run were taken in the issue before this one; a further one, a trip search of three sweeps (8 mV, 1 mV and 0.2 mV steps, 35 points instead of 54), was estimated at about 0.08 s a run once its extra operating point is paid and was not built. The stage's best time is 543 s (commit b3f9dc8).
