@@ -190,7 +190,7 @@ The batch decks run the analyses of the sign-off benches, so the start trial of 
 4.5 The main job with drawable bounds
 -------------------------------------
 
-`make JOBS=2` in a scratch copy of the working tree of commit 004ad33 (two cores, its own virtual environment) sized the channel and refined it with the default counts: 48 trials in 6 batches, 18 of them failed, 1739 s of batch time. The start (C1 at 10.975 um) missed the preamplifier's window by the extraction setting, and the search ended at trial 34 with a least binding margin of +0.0944 on the ENC (1449 e at ss_hot and 3.3 V), the offset at 0.0600 fC from the sensitivity run and the preamplifier's extracted peaking judged 0.0006 inside the window. It moved C1 to 10.535 um, C3 to 2.675 um and the comparator pair from 5.5 um to 14.72 um, and its quarter-area copy read 0.0928 fC from the sensitivity run. Its layout is clean in signoff's drc and lvs (`signoff run signoff/channel.toml -D netlist=build/refine/netlist -D layout=build/refine/layout --only drc,lvs`, 5 of 5 and 10 of 10 items), as is the sized design's. The extracted figures and the whole sign-off of this design belong to the next step and were not run here.
+`make JOBS=2` in a scratch copy of the working tree whose sizing, refinement and design files became commit 004ad33 (two cores, its own virtual environment) sized the channel and refined it with the default counts: 48 trials in 6 batches, 18 of them failed, 1739 s of batch time. The start (C1 at 10.975 um) missed the preamplifier's window by the extraction setting, and the search ended at trial 34 with a least binding margin of +0.0944 on the ENC (1449 e at ss_hot and 3.3 V), the offset at 0.0600 fC from the sensitivity run and the preamplifier's extracted peaking judged 0.0006 inside the window. It moved C1 to 10.535 um, C3 to 2.675 um and the comparator pair from 5.5 um to 14.72 um, and its quarter-area copy read 0.0928 fC from the sensitivity run. Its layout is clean in signoff's drc and lvs (`signoff run signoff/channel.toml -D netlist=build/refine/netlist -D layout=build/refine/layout --only drc,lvs`, 5 of 5 and 10 of 10 items), as is the sized design's. The extracted figures and the whole sign-off of this design belong to the next step and were not run here.
 
 5 Tests and checks
 ==================
