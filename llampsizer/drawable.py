@@ -94,6 +94,13 @@ def metal5_side(rule, grid):
 #  Limits from the kit
 # ---------------------------------------------------------------------------
 
+def binding(bounds):
+    """The greatest of several least sizes, the one that binds."""
+    if not bounds:
+        raise KitError("no bound to choose from")
+    return max(bounds, key=lambda bound: bound.value)
+
+
 @cache
 def limits():
     from llampsizer.layout import pcells
@@ -103,12 +110,11 @@ def limits():
     for kind, cell in MODELS.items():
         lengths[kind] = Bound(quantity(f"{cell}_minL"), f"{cell}_minL")
         fingers[kind] = Bound(quantity(f"{cell}_minW"), f"{cell}_minW")
-    mim = max((Bound(rule("Mim_a"), f"Mim_a {rule('Mim_a'):g} um"),
-               Bound(topmetal_side(rule, grid),
-                     f"TM1.a, TopMetal1 at least {rule('TM1_a'):g} um wide over the cmim top plate"),
-               Bound(metal5_side(rule, grid),
-                     f"M5.e, Metal5 space {rule('Mn_e'):g} um from the top plate's island to the bottom strap")),
-              key=lambda bound: bound.value)
+    mim = binding((Bound(rule("Mim_a"), f"Mim_a {rule('Mim_a'):g} um"),
+                   Bound(topmetal_side(rule, grid),
+                         f"TM1.a, TopMetal1 at least {rule('TM1_a'):g} um wide over the cmim top plate"),
+                   Bound(metal5_side(rule, grid),
+                         f"M5.e, Metal5 space {rule('Mn_e'):g} um from the top plate's island to the bottom strap")))
     return Limits(grid, lengths, fingers,
                   Bound(round(mim.value, 6), mim.rule),
                   Bound(rule("Mim_g"), f"Mim_g, MIM area at most {rule('Mim_g'):g} um2"),

@@ -74,6 +74,30 @@ def test_missing_rule_value_fails():
         drawable.metal5_side(planted(rules), GRID)
 
 
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_binding_picks_the_greatest_in_any_order(order):
+    bounds = [drawable.Bound(1.14, "a"), drawable.Bound(2.4, "b"), drawable.Bound(1.24, "c")]
+    assert drawable.binding([bounds[index] for index in order]).rule == "b"
+
+
+def test_binding_of_nothing_fails():
+    with pytest.raises(KitError):
+        drawable.binding([])
+
+
+def test_garbled_kit_value_fails(monkeypatch):
+    # a value that is not a number is no rule at all
+    monkeypatch.setattr(pcells, "_tech", lambda: {"TM1_a": "1.6x4", "Mim_a": "1.14"})
+    pcells.rules.cache_clear()
+    try:
+        with pytest.raises(KitError, match="no rule TM1_a"):
+            pcells.rule("TM1_a")
+        assert pcells.rule("Mim_a") == 1.14
+    finally:
+        monkeypatch.undo()
+        pcells.rules.cache_clear()
+
+
 def test_metal5_side_by_hand():
     # pad 0.42, island 0.62, space 0.28: 2 * (0.28 + 0.63 + 0.31 - 0.6)
     assert drawable.metal5_side(planted(RULES), GRID) == pytest.approx(1.24)
