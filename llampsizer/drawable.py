@@ -76,18 +76,16 @@ def topmetal_side(rule, grid, plate=top_plate):
     return found
 
 
-def metal5_side(rule, grid):
+def metal5_side(rules):
     """Least square MIM at which the Metal5 island under the top plate's via
-    keeps the Metal5 space to the bottom plate's strap (layout.devices,
-    Capacitor.connect): the island sits at the plate's centre, the strap one
-    pad in from the plate's left edge."""
-    from llampsizer.layout.draw import SLACK, _ceil
-    pad = _ceil(math.sqrt(rule("Mn_d")) + SLACK, grid)
-    island = max(rule("TV1_a") + 2 * rule("TV1_c"), pad)
-    space = rule("Mn_e") + SLACK
+    keeps the layout's Metal5 space to the bottom plate's strap, as
+    Capacitor.connect draws them: the island at the plate's centre, the
+    strap one pad in from the plate's left edge. rules is the layout's own
+    rule set (layout.draw.Rules)."""
+    pad, island = rules.area_pad, rules.topvia_island
     # centre of the island from the plate's edge: Mim_c + side / 2
-    side = 2 * (space + 1.5 * pad + island / 2 - rule("Mim_c"))
-    return math.ceil(side / grid - 1e-9) * grid
+    side = 2 * (rules.space["Metal5"] + 1.5 * pad + island / 2 - rules.mim_plate)
+    return round(math.ceil(side / rules.grid - 1e-9) * rules.grid, 6)
 
 
 # ---------------------------------------------------------------------------
@@ -104,6 +102,7 @@ def binding(bounds):
 @cache
 def limits():
     from llampsizer.layout import pcells
+    from llampsizer.layout.draw import Rules
     rule, quantity = pcells.rule, pcells.quantity
     grid = rule("grid")
     lengths, fingers = {}, {}
@@ -113,7 +112,7 @@ def limits():
     mim = binding((Bound(rule("Mim_a"), f"Mim_a {rule('Mim_a'):g} um"),
                    Bound(topmetal_side(rule, grid),
                          f"TM1.a, TopMetal1 at least {rule('TM1_a'):g} um wide over the cmim top plate"),
-                   Bound(metal5_side(rule, grid),
+                   Bound(metal5_side(Rules()),
                          f"M5.e, Metal5 space {rule('Mn_e'):g} um from the top plate's island to the bottom strap")))
     return Limits(grid, lengths, fingers,
                   Bound(round(mim.value, 6), mim.rule),

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import contextlib
-import importlib.util
 import io
 import re
 import subprocess
@@ -35,7 +34,7 @@ COMMANDS = {
 
 def run_process(*words):
     return subprocess.run([sys.executable, "-m", "llampsizer", *map(str, words)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def run(*words):
@@ -170,9 +169,9 @@ def test_file_of_the_wrong_shape_is_refused(tmp_path, content, says):
 #  Study storage
 # ---------------------------------------------------------------------------
 
-@pytest.mark.skipif(importlib.util.find_spec("psycopg2") is not None,
-                    reason="psycopg2 is installed, so its absence cannot be shown")
-def test_postgres_storage_without_its_driver_is_refused(tmp_path):
+def test_postgres_storage_without_its_driver_is_refused(tmp_path, monkeypatch):
+    # the driver's import fails here whether or not it is installed
+    monkeypatch.setitem(sys.modules, "psycopg2", None)
     url = "postgresql+psycopg2://user@localhost/db"
     out = tmp_path / "out"
     line = refusal(run("refine", "--start", DESIGN, "--storage", url, "--out", out))

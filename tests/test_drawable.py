@@ -4,6 +4,7 @@
 
 import math
 import re
+import types
 from pathlib import Path
 
 import pytest
@@ -11,10 +12,10 @@ import pytest
 from llampsizer import drawable, refine, size
 from llampsizer.kit import KitError
 from llampsizer.layout import pcells
+from llampsizer.layout.draw import Rules
 
 GRID = 0.005
-RULES = {"TM1_a": 1.64, "Mim_a": 1.14, "Mn_d": 0.144, "Mn_e": 0.24, "TV1_a": 0.42,
-         "TV1_c": 0.1, "Mim_c": 0.6}
+RULES = {"TM1_a": 1.64, "Mim_a": 1.14}
 
 
 def planted(values):
@@ -68,10 +69,18 @@ def test_missing_rule_value_fails():
     del rules["TM1_a"]
     with pytest.raises(KitError, match="TM1_a"):
         drawable.topmetal_side(planted(rules), GRID, stepped_plate)
-    rules = dict(RULES)
-    del rules["Mn_e"]
-    with pytest.raises(KitError, match="Mn_e"):
-        drawable.metal5_side(planted(rules), GRID)
+
+
+def test_missing_kit_value_fails_the_layout_rules(monkeypatch):
+    values = {key: value for key, value in pcells._tech().items() if key != "Mn_e"}
+    monkeypatch.setattr(pcells, "_tech", lambda: values)
+    pcells.rules.cache_clear()
+    try:
+        with pytest.raises(KitError, match="Mn_e"):
+            Rules()
+    finally:
+        monkeypatch.undo()
+        pcells.rules.cache_clear()
 
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
@@ -98,14 +107,22 @@ def test_garbled_kit_value_fails(monkeypatch):
         pcells.rules.cache_clear()
 
 
+def layout_rules(space=0.28):
+    return types.SimpleNamespace(area_pad=0.42, topvia_island=0.62, space={"Metal5": space},
+                                 mim_plate=0.6, grid=GRID)
+
+
 def test_metal5_side_by_hand():
     # pad 0.42, island 0.62, space 0.28: 2 * (0.28 + 0.63 + 0.31 - 0.6)
-    assert drawable.metal5_side(planted(RULES), GRID) == pytest.approx(1.24)
+    assert drawable.metal5_side(layout_rules()) == pytest.approx(1.24)
 
 
 def test_metal5_side_grows_with_the_space_rule():
-    rules = {**RULES, "Mn_e": 0.44}
-    assert drawable.metal5_side(planted(rules), GRID) == pytest.approx(1.64)
+    assert drawable.metal5_side(layout_rules(0.48)) == pytest.approx(1.64)
+
+
+def test_metal5_side_of_the_kit_matches_the_layout_rules():
+    assert drawable.metal5_side(Rules()) == pytest.approx(1.24)
 
 
 @pytest.mark.parametrize("sides, found", [

@@ -393,8 +393,7 @@ class Capacitor:
         half  = max(self.top.width(), rules.tm1_width) / 2
         canvas.rect("TopMetal1", x - half, self.top.top - 0.1, x + half, y + reach, plus)
         canvas.square("TopVia1", x, y, rules.topvia)
-        island = max(rules.topvia + 2 * rules.topvia_m5, rules.area_pad)
-        self._stack(canvas, x, y, island, plus)
+        self._stack(canvas, x, y, rules.topvia_island, plus)
         channel.reach(plus, x)
 
         # bottom plate: Metal5 strap from its upper edge

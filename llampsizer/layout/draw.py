@@ -69,6 +69,8 @@ class Rules:
         self.topvia_m5  = rule("TV1_c")
         self.topvia_tm1 = rule("TV1_d")
         self.tm1_width  = rule("TM1_a")
+        self.topvia_island = max(self.topvia + 2 * self.topvia_m5, self.area_pad)
+        self.mim_plate  = rule("Mim_c")
 
 
 def _ceil(value, grid):
