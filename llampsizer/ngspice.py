@@ -42,11 +42,12 @@ STARTING  = re.compile(r"^\s*Note: Starting [\w ]*stepping\s*$", re.IGNORECASE)
 RECOVERED = re.compile(r"^\s*(?:Note:\s*)?(?:(?:Dynamic|True|spice3) gmin|Source) stepping "
                        r"completed\s*$", re.IGNORECASE)
 # A deck's own `stop when` halts a transient on purpose, and ngspice then
-# reports the pause as below. Those two lines are read as trouble unless they
-# follow the breakpoint's own line, with only blank lines between.
+# reports the pause as below ("tran" is left out when the stop comes after a
+# `resume`). Those two lines are read as trouble unless they follow the
+# breakpoint's own line, with only blank lines between.
 BREAKPOINT = re.compile(r"^\s*\d+\s*: condition met: stop\s+when\b", re.IGNORECASE)
 PAUSED     = (re.compile(r"^\s*doAnalyses: pause requested\s*$"),
-              re.compile(r"^\s*tran simulation interrupted\s*$"))
+              re.compile(r"^\s*(?:tran )?simulation interrupted\s*$"))
 SHOWN    = 5
 
 # The kit's rppd model (r3_cmc) prints limit warnings through OSDI on

@@ -69,6 +69,8 @@ NOT_SEARCHED = {
     "idle_charge":       "the charge injector is not designed yet",
     "idle_quiet":        "the charge injector is not designed yet",
     "inject_input_load": "the charge injector is not designed yet",
+    "single_pulse":      "a fault of the drawn channel's shared return, absent from the schematic that the search runs",
+    "no_chatter":        "a fault of the drawn channel's shared return, absent from the schematic that the search runs",
 }
 FIGURES = {"channel": ("gain_mv_fc", "peaking_ns", "power_mw", "dc_gain", "offset_fc", "walk_ns",
                        "rising_on_hit", "quiet_at_zero", "fires_at_3p5", "enc_e"),

@@ -204,6 +204,21 @@ def test_a_transient_stopped_by_the_deck_passes():
     assert ngspice.parse_log(text, ("walk_ns",)) == ({"walk_ns": 12.9}, [])
 
 
+def test_a_resumed_transient_stopped_again_passes():
+    # after `resume` ngspice says "simulation interrupted" without "tran"
+    text = "walk_ns = 12.9\n" + BREAK + PAUSE + BREAK.replace("7 :", "8 :") + PAUSE.replace("tran ", "")
+    assert ngspice.parse_log(text, ("walk_ns",)) == ({"walk_ns": 12.9}, [])
+
+
+def test_a_resumed_transient_reads_its_edges(tmp_path):
+    deck = (RC.split(".control")[0] + ".control\nstop when v(out) > 0.5\n"
+            "tran 0.1n 100n 0 0.5n\nlet first = time[length(time) - 1]\ndelete all\n"
+            "stop when v(out) > 0.9\nresume\nlet second = time[length(time) - 1]\n"
+            "let order = (first lt second) and (second lt 99n)\necho \"order = $&order\"\n.endc\n.end\n")
+    result = ngspice.run_batch([ngspice.Run("resume", deck, ("order",))], tmp_path, 1)[0]
+    assert result.check().figures == {"order": 1}
+
+
 @pytest.mark.parametrize("text", [
     # a pause that no breakpoint asked for
     PAUSE,
@@ -213,6 +228,8 @@ def test_a_transient_stopped_by_the_deck_passes():
     BREAK + PAUSE + PAUSE,
     # the two lines of the pause in the other order
     BREAK + "tran simulation interrupted\ndoAnalyses: pause requested\n",
+    # a resumed pause that no breakpoint asked for
+    BREAK + PAUSE + "doAnalyses: pause requested\nsimulation interrupted\n",
 ])
 def test_a_pause_that_the_deck_did_not_ask_for_fails(text):
     problems = ngspice.parse_log("walk_ns = 12.9\n" + text, ("walk_ns",))[1]

@@ -16,7 +16,7 @@ from llampsizer import kit, netlist, ngspice
 BENCH    = Path("benches/timewalk.sp")
 STANDIN  = Path("tests/cases/timewalk/standin.spice")
 FIGURES  = ("threshold_mv", "walk_ns", "rising_on_hit", "quiet_at_zero", "fires_at_3p5",
-            "follower_gain")
+            "follower_gain", "single_pulse", "no_chatter", "ramp_edges")
 GAIN_MV  = 70.0
 FOLLOWER = 0.83
 OFFSET   = 1.0
@@ -33,15 +33,17 @@ def deck_text():
     return text
 
 
-def search(tmp_path, name, overdrive_mv, standin=None):
+def search(tmp_path, name, overdrive_mv, standin=None, kick=0.0, figures=FIGURES):
     channel = (standin or STANDIN.read_text())
     channel, found = re.subn(r"od = [-0-9.e]+", f"od = {overdrive_mv * 1e-3:.6g}", channel)
+    assert found == 1
+    channel, found = re.subn(r"kick = [-0-9.e]+", f"kick = {kick:.6g}", channel)
     assert found == 1
     (tmp_path / "standin.spice").write_text(channel)
     (tmp_path / "timewalk.sp").write_text(deck_text())
     corner = {c.name: c for c in kit.load_corners()}["tt"]
     text = netlist.bench_deck(tmp_path / "timewalk.sp", tmp_path / "standin.spice", corner, 3.3)
-    return ngspice.run_batch([ngspice.Run(name, text, FIGURES)], tmp_path / "runs", 1)[0]
+    return ngspice.run_batch([ngspice.Run(name, text, figures)], tmp_path / "runs", 1)[0]
 
 
 def expected_mv(overdrive_mv):
@@ -63,6 +65,38 @@ def test_the_threshold_is_found_within_the_last_halving(tmp_path, overdrive):
     assert (result.figures["rising_on_hit"], result.figures["quiet_at_zero"],
             result.figures["fires_at_3p5"]) == (1, 1, 1)
     assert result.figures["walk_ns"] >= 0
+    # the ramp reaches 30 mV under the trip, so the widened low end's
+    # overdrive never fires it
+    fires = overdrive / FOLLOWER < 30.0
+    assert result.figures["single_pulse"] == 1
+    assert (result.figures["no_chatter"], result.figures["ramp_edges"]) == ((1, 2) if fires else (0, 0))
+
+
+RAMP = ("ramp_fire_mv", "ramp_release_mv", "no_chatter", "ramp_edges", "single_pulse",
+        "hit1p2_rises", "hit2_rises", "hit3p5_rises", "hit10_rises", "hit10_after_v")
+
+
+def test_the_ramp_fires_and_releases_at_the_planted_overdrive(tmp_path):
+    # without charge the stand-in fires and releases od / A_f under the trip;
+    # its 1 ns output lag and the 2 ns step limit read each edge up to 0.15 mV
+    # late on a ramp of 0.03 mV/ns, the firing lower and the release higher
+    result = search(tmp_path, "ramp", 14.0, figures=RAMP).check()
+    planted = -14.0 / FOLLOWER
+    assert -0.15 < result.figures["ramp_fire_mv"] - planted <= 0
+    assert 0 <= result.figures["ramp_release_mv"] - planted < 0.15
+    assert all(result.figures[f"hit{charge}_rises"] == 1 for charge in ("1p2", "2", "3p5", "10"))
+    assert result.figures["hit10_after_v"] < 0.33
+
+
+def test_a_chattering_channel_stops_at_the_third_edge(tmp_path):
+    # 33 mV of kick from OUT, more than the ramp's overdrive when it fires
+    figures = ("ramp_fire_mv", "ramp_release_mv", "no_chatter", "ramp_edges", "single_pulse",
+               "walk_ns")
+    result = search(tmp_path, "chatter", 14.0, kick=0.01, figures=figures).check()
+    assert (result.figures["no_chatter"], result.figures["ramp_edges"]) == (0, 3)
+    assert result.figures["single_pulse"] == 0
+    # the release comes right after the fire, on the way down
+    assert result.figures["ramp_fire_mv"] > result.figures["ramp_release_mv"]
 
 
 @pytest.mark.parametrize("overdrive", [36.0, -4.0], ids=["past_the_low_end", "past_the_high_end"])
@@ -73,7 +107,7 @@ def test_a_threshold_past_the_widened_bracket_fails(tmp_path, overdrive):
     assert "did not bracket the firing threshold" in log
 
 
-@pytest.mark.parametrize("change", [("cmp_n VSS", "cmp_m VSS"), ("Bout  OUT VSS v = ", "Bout  OUT VSS v = 3.3 - ")],
+@pytest.mark.parametrize("change", [("cmp_n VSS", "cmp_m VSS"), ("Bcmp  sw  VSS v = ", "Bcmp  sw  VSS v = 3.3 - ")],
                          ids=["missing_comparator_net", "out_resting_high"])
 def test_a_missing_or_garbled_channel_fails(tmp_path, change):
     channel = STANDIN.read_text()

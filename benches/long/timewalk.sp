@@ -13,6 +13,13 @@ channel time-walk bench
 *   quiet_at_zero   1 when a run without charge leaves OUT low
 *   fires_at_3p5    1 when a 3.5 fC pulse fires (design review R2)
 *
+*   single_pulse    1 when each hit of 1.2, 2, 3.5 and 10 fC rises once and,
+*                   once under a tenth of VDDD after its fall, stays there
+*                   to 400 ns after the hit
+*   no_chatter      1 when OUT changes state exactly twice on a ramp of the
+*                   threshold at 30 mV/us from 30 mV over the static trip
+*                   point to 30 mV under it and back, run whole here
+*
 * A search whose ends do not bracket the firing threshold, or a negative
 * walk, prints no figure, so the run fails.
 
@@ -150,6 +157,77 @@ let hit = (hit_rest lt $low) and (hit_max gt $half)
 set fires = "$&hit"
 
 * ---------------------------------------------------------------------------
+*  Hits of 1.2, 2, 3.5 and 10 fC at that threshold, each watched for 400 ns
+* ---------------------------------------------------------------------------
+alter vdth dc = $lo
+set charges = ( 1.2 2 3.5 10 )
+set names   = ( hit1p2 hit2 hit3p5 hit10 )
+set rise_counts = ( )
+set after_levels = ( )
+set single = 1
+foreach hit 1 2 3 4
+  let amp = $charges[$hit] * 1e-6
+  alter @iq[pulse] = [ 0 $&amp 20n 0.1n 0.1n 0.9n 1 ]
+  tran 0.05n 420n 0 0.25n
+  let o      = v(out)
+  let last   = length(o) - 1
+  let index  = vector(length(o))
+  let up     = o gt $half
+  let rose   = up[1,last] gt up[0,last-1]
+  let fell   = up[0,last-1] gt up[1,last]
+  let rises  = floor(mean(rose) * last + 0.5)
+  let first  = vecmin(index[1,last] + (1 - rose) * length(o))
+  let final  = vecmax(index[1,last] * fell)
+  let rest   = vecmax(o * (time lt 20n))
+  let below  = o lt $low
+  let settle = vecmin(index + ((1 - below) + (index lt final)) * length(o))
+  let from   = (settle lt length(o)) * settle + (settle ge length(o)) * final
+  let peak   = (o[1,last-1] ge o[0,last-2]) and (o[1,last-1] ge o[2,last])
+  let inner  = vecmax(o[1,last-1] * peak * (index[1,last-1] ge from))
+  let end_v  = o[last] * (o[last] ge o[last-1]) * (last ge from)
+  let after  = inner + (end_v gt inner) * (end_v - inner)
+  let once   = (rest lt $low) and (rises eq 1) and (final gt first) and (after lt $low)
+  set rise_counts  = ( $rise_counts $&rises )
+  set after_levels = ( $after_levels $&after )
+  if once eq 0
+    set single = 0
+  end
+end
+
+* ---------------------------------------------------------------------------
+*  Threshold ramp through the static trip point and back, run whole
+* ---------------------------------------------------------------------------
+alter @iq[pulse] = [ 0 0 20n 0.1n 0.1n 0.9n 1 ]
+let top_v    = $trip + 0.03
+let bottom_v = $trip - 0.03
+alter vdth dc = $&top_v
+alter @vdth[pwl] = [ 0 $&top_v 2u $&bottom_v 4u $&top_v ]
+tran 0.05n 4u 0 0.25n
+let o      = v(out)
+let last   = length(o) - 1
+let up     = o gt $half
+let rose   = up[1,last] gt up[0,last-1]
+let fell   = up[0,last-1] gt up[1,last]
+let edges  = floor(mean(rose + fell) * last + 0.5)
+let index  = vector(length(o))
+let pins   = (v(vth_p) - v(vth_n) - $trip) * 1e3
+let first  = vecmin(index[1,last] + (1 - rose) * length(o))
+let drop   = vecmin(index[1,last] + (1 - fell) * length(o))
+let calm   = (o[0] lt $low) and (edges eq 2)
+set ramp_count = "$&edges"
+set chatter_free = "$&calm"
+set fire = 0
+set release = 0
+if first lt length(o)
+  let fire_v = pins[first]
+  set fire = "$&fire_v"
+end
+if drop lt length(o)
+  let release_v = pins[drop]
+  set release = "$&release_v"
+end
+
+* ---------------------------------------------------------------------------
 *  Figures, only from a bracketed search
 * ---------------------------------------------------------------------------
 * A negative walk means that an edge other than the first was timed
@@ -171,6 +249,17 @@ if $bracket = 1
   echo "rising_on_hit = $&rising_on_hit"
   echo "quiet_at_zero = $&quiet_at_zero"
   echo "fires_at_3p5 = $&fires_at_3p5"
+  foreach hit 1 2 3 4
+    echo "$names[$hit]_rises = $rise_counts[$hit]"
+    echo "$names[$hit]_after_v = $after_levels[$hit]"
+  end
+  let single_pulse = $single
+  let no_chatter = $chatter_free
+  echo "single_pulse = $&single_pulse"
+  echo "ramp_edges = $ramp_count"
+  echo "ramp_fire_mv = $fire"
+  echo "ramp_release_mv = $release"
+  echo "no_chatter = $&no_chatter"
 else
   echo "the threshold search did not bracket the firing threshold of a 1 fC pulse"
 end
