@@ -143,4 +143,6 @@ The wiring slows the chain by 1.1 ns to 1.3 ns of peaking time and adds 1.9 ns o
 
 Three changes were made for the extracted channel. The first sign-off run on the RC-extracted channel (2026-12-23, before commit 75799f8) read a preamplifier peaking time of 20.16 ns at ss_hot and 3.0 V, over its 20 ns row, so C1 was cut from 10.25 um to 9.75 um square, which moves the window to 15.31 ns to 19.62 ns. The same run read 0.0998 fC of offset spread at ss_hot and 3.0 V, 0.2 % under the row, so RD1 and RD2, which gave 2.1 mV of the 4.6 mV at the comparator input (comparator notes, table 2), were drawn 2.5 um wide and 31 um long instead of 1 um and 12.5 um, at the same resistance. The noise bench now sets the threshold to 70 mV at the pins, as the response bench does: at zero threshold the comparator of the extracted channel rests within its own offset of the trip point, and .noise read 164 e where the transient of the same deck gave the normal gain.
 
+The rows single_pulse and no_chatter were locked after that run. In the run of the comparator notes' table 5 (commit 6341c70) single_pulse reads 1 and no_chatter 0 at every corner and supply on the extracted channel, and both read 1 on the schematic. The output inverter's current returns through the channel's VSS rail, which lifts the references of the shaper by up to 4 mV while OUT is high, and stage 1 turns that into a kick of 19 mV to 32 mV at the comparator input that makes OUT fire again (comparator notes, section 6.4). no_chatter stays in signoff/pending until the comparator has a return of its own.
+
 The comparator does not fire on the extracted channel when a 1 fC pulse peaks 8 mV over its static trip level, so the cmpdelay bench prints no figure there. On the three extracted blocks joined without their wiring, the threshold search of the time-walk bench fired a 1 fC pulse only at about 12 mV over that level (scratch runs of the bench study, 2026-12-23). The row stays in signoff/pending, with three recorded attempts under doc/attempts.

@@ -239,7 +239,7 @@ The third column comes from a scratch deck that is not kept: a 1.2 fC pulse into
 
 benches/long/offset.sp, the long form of the offset bench, runs one mismatch sample: a .dc sweep of the threshold VTH_P minus VTH_N at zero charge, from -40 mV to 40 mV in 0.2 mV steps, gives the trip point at the pins and the follower gain A_f; an AC sweep from IN to the comparator input, 0.25 MHz to 500 MHz in 0.25 MHz steps, gives the transfer function. Its post script (`python -m llampsizer.offset`) takes the inverse Fourier transform of that function times the spectrum of the bench's 1 ns charge pulse, reads the pulse peak as the gain of the same sample, and prints offset_fc = -A_f trip / gain, the charge at which the channel fires with zero threshold at its pins. The short form that signoff runs, benches/offset.sp, sweeps from 60 mV down to -60 mV in 4 mV steps, takes A_f between 40 mV and -40 mV, then sweeps the one 4 mV step that holds the trip point on the same 0.2 mV grid, and sweeps the AC at ten points a decade. Its control block resamples that sweep onto the long form's linear grid by not-a-knot splines of log magnitude and phase and does the post script's arithmetic, with the peak searched in the first 100 ns; tests/test_offset_bench.py holds the two equal to the sixth digit on written sweeps and on one sweep of the extracted channel. Both sweeps start from the quiet side of the comparator and every operating point starts from netlist/channel.nodeset, the schematic channel at rest in the response bench, so Newton converges in a few steps where dynamic gmin stepping took some 350 (timing notes, section 1). The bench sets the threshold from one floating source between the pins (timing notes, section 1). The runner accepts a singular matrix at the first guess of an operating point only when a stepping method then completes it; 8 of the 400 samples of `llampsizer predict --offset-samples 40` met one on the gate of M13 before the nodeset was added. The kit's rppd model prints limit warnings on ngspice's standard output while those first iterations run, and ngspice's own warnings on standard error can land in the middle of them, so the log reader puts such a warning back together and keeps the lines written into it.
 
-benches/long/timewalk.sp searches, by bisection over 11 halvings, the highest threshold at the pins at which a 1 fC pulse still fires, then times OUT for 1.2 fC and 10 fC at that threshold from the start of the charge. It prints walk_ns, and rising_on_hit, quiet_at_zero and fires_at_3p5 at the same threshold. A search whose ends do not bracket the threshold, a pulse whose edge is not found, or a negative walk prints no figure, and the run fails. The short form that signoff runs, benches/timewalk.sp, brackets the threshold from the static trip point, the 1 fC peak at the comparator input and the overdrive that the extracted comparator needs to fire, 11.0 mV to 12.75 mV at every corner and supply in the CI run of commit 8941794 (timing notes, section 3). It halves a bracket of 6 mV to 22 mV of overdrive 6 times, to 0.3 mV at the pins, and runs neither end on its own. Should those halvings see only one outcome, the far end moves out to the long form's bracket and 8 more halvings follow. A search that has not seen a pulse both fire and stay quiet prints no figure. A transient stops once OUT has fired (a `stop when` breakpoint, whose pause the project's log reader accepts only right after the breakpoint's own line), the step limit is 1 ns, and every operating point starts from the nodeset, which the bench first moves to its own operating point (timing notes, section 1). tests/test_timewalk_search.py runs the bench's control block on a stand-in channel whose threshold is known exactly, with the overdrive planted inside the first bracket, just past each of its ends, and inside and just past each end of the widened bracket; the last two must fail.
+benches/long/timewalk.sp searches, by bisection over 11 halvings, the highest threshold at the pins at which a 1 fC pulse still fires, then times OUT for 1.2 fC and 10 fC at that threshold from the start of the charge. It prints walk_ns, and rising_on_hit, quiet_at_zero and fires_at_3p5 at the same threshold. A search whose ends do not bracket the threshold, a pulse whose edge is not found, or a negative walk prints no figure, and the run fails. The short form that signoff runs, benches/timewalk.sp, brackets the threshold from the static trip point, the 1 fC peak at the comparator input and the overdrive that the extracted comparator needs to fire, 11.0 mV to 12.75 mV at every corner and supply in the CI run of commit 8941794 (timing notes, section 3). It halves a bracket of 6 mV to 22 mV of overdrive 6 times, to 0.3 mV at the pins, and runs neither end on its own. Should those halvings see only one outcome, the far end moves out to the long form's bracket and 8 more halvings follow. A search that has not seen a pulse both fire and stay quiet prints no figure. A transient stops once OUT has fired (a `stop when` breakpoint, whose pause the project's log reader accepts only right after the breakpoint's own line), the step limit is 1 ns, and every operating point starts from the nodeset, which the bench first moves to its own operating point (timing notes, section 1). tests/test_timewalk_search.py runs the bench's control block on a stand-in channel whose threshold is known exactly, with the overdrive planted inside the first bracket, just past each of its ends, and inside and just past each end of the widened bracket; the last two must fail. At the threshold found, the bench runs the hits and the threshold ramp of section 6, whose 1.2 fC and 10 fC hits give the walk.
 
 tests/test_comparator.py compares, at tt and 3.3 V: the bench's trip point, follower gain and offset with a hand calculation from the bench's own written sweep; a planted 2 mV source in series with INP, which must move the offset by -2 mV over the gain; the AC pulse gain with the transient gain of benches/response.sp, within 2 %; and the walk bench's threshold with a bisection on the charge at that threshold, which must find 1 fC within 0.02 fC (a bench that applied the 1 fC amplitude at the pins would find about 0.83 fC).
 
@@ -293,3 +293,231 @@ tests/test_comparator.py compares, at tt and 3.3 V: the bench's trip point, foll
 
 The same run measured OUT resting low and rising on a hit (out_polarity), no firing without charge (quiet_at_zero) and a firing at 3.5 fC (fires_at_3p5) at the searched 1 fC threshold at all ten corners and supplies, and cmp_delay_ns of 10.06 ns at ss_hot and 3.0 V (comparator_delay, at most 3, not met; section 4). The quarter-area fault was caught at all ten: the rebuilt copy read 0.103 fC rms (the least of the ten; the report names only the worst) to 0.126 fC rms (ss_hot, 3.0 V). The worst offset spread is at ss_hot and 3.0 V, where the gain is lowest (59.5 mV/fC), and the worst walk at ss_hot and 3.0 V, 4.4 ns under the row.
 
+
+6 One pulse per hit
+===================
+
+After RC extraction the channel can fire more than once for one hit, and no row looked past the first crossing until single_pulse and no_chatter were locked (plan, section 2). On the extracted channel of commit ae601d3, at the response bench's 70 mV threshold, a 2.0 fC hit fired OUT two or three times at every corner at 3.3 V, and the threshold ramp of the plan changed OUT's state 28 times at tt and 3.3 V instead of twice (plan, section 4.4). The runs below measure the same fault with the time-walk bench's own figures and locate the path by which OUT's edges come back into the comparator's input.
+
+6.1 The bench's one-pulse figures
+---------------------------------
+
+benches/timewalk.sp runs four hits of 1.2, 2, 3.5 and 10 fC at its own 1 fC threshold, each for 400 ns after the charge, and counts the rises of OUT at half VDDD on the points of each transient. single_pulse is 1 when every hit rises once and no peak of OUT reaches a tenth of VDDD from the point where it is first back under a tenth to the end of the window. The walk is read from the first rises of the 1.2 fC and 10 fC hits, and on one extraction it equals the former bench's to 0.0001 ns at all ten points (the former and present decks run on the cells of the run of table 5). The ramp moves the threshold at 30 mV/us from 30 mV over the static trip point at the pins to 30 mV under it and back, without charge, and stops at OUT's third edge. no_chatter is 1 when OUT rests low and the ramp sees exactly two edges. tests/test_timewalk_count.py runs the bench's counting lines on written waveforms (one rise, two rises, a glitch of 0.34 V and of 0.32 V, unequal glitches in both orders, no rise, a rise that never falls, a fall that stalls at 0.5 V, a slow fall, OUT high at rest, and a missing, garbled or absent file), and tests/test_timewalk_search.py runs the whole bench on a stand-in channel, once with a kick from OUT's edges that makes it chatter.
+
+The table below gives the bench's figures from `signoff sim signoff/channel.toml timewalk -j 2` at commit 6341c70 on 2026-12-24 (extraction B). The trip point and the edges of the ramp are at the pins, the edges counted from the trip point.
+
+.. list-table:: Table 5. One-pulse figures of the time-walk bench on the extracted channel, extraction B
+   :header-rows: 1
+
+   * - Point
+     - Threshold (mV)
+     - Rises at 1.2, 2, 3.5, 10 fC
+     - Highest peak after the fall (mV)
+     - single_pulse
+     - Ramp: first rise, first fall (mV from the trip point)
+     - Ramp edges, no_chatter
+   * - tt, 3.0 V
+     - 71.85
+     - 1, 1, 1, 1
+     - 5.0
+     - 1
+     - -0.44, -0.97
+     - 3, 0
+   * - tt, 3.3 V
+     - 72.20
+     - 1, 1, 1, 1
+     - 79.0 (2 fC)
+     - 1
+     - -0.22, -0.73
+     - 3, 0
+   * - ss_hot, 3.0 V
+     - 63.20
+     - 1, 1, 1, 1
+     - 5.0
+     - 1
+     - -0.91, -1.46
+     - 3, 0
+   * - ss_hot, 3.3 V
+     - 67.03
+     - 1, 1, 1, 1
+     - 10.1 (2 fC)
+     - 1
+     - -0.54, -1.12
+     - 3, 0
+   * - ff_cold, 3.0 V
+     - 79.40
+     - 1, 1, 1, 1
+     - 4.8
+     - 1
+     - -0.02, -0.51
+     - 3, 0
+   * - ff_cold, 3.3 V
+     - 79.97
+     - 1, 1, 1, 1
+     - 5.0
+     - 1
+     - +0.18, -0.28
+     - 3, 0
+   * - sf, 3.0 V
+     - 71.88
+     - 1, 1, 1, 1
+     - 4.9
+     - 1
+     - -0.44, -0.96
+     - 3, 0
+   * - sf, 3.3 V
+     - 72.26
+     - 1, 1, 1, 1
+     - 115.7 (2 fC)
+     - 1
+     - -0.27, -0.78
+     - 3, 0
+   * - fs, 3.0 V
+     - 71.80
+     - 1, 1, 1, 1
+     - 5.0
+     - 1
+     - -0.43, -0.96
+     - 3, 0
+   * - fs, 3.3 V
+     - 72.12
+     - 1, 1, 1, 1
+     - 52.9 (2 fC)
+     - 1
+     - -0.14, -0.66
+     - 3, 0
+
+single_pulse is met at all ten points and no_chatter at none. At every point OUT falls again within 0.6 mV of the firing point while the threshold is still going down, which is the chatter. The 2 fC hit leaves peaks of 10 mV to 116 mV at four of the five corners at 3.3 V but stays under a tenth of VDDD, so the four charges miss the windows where the channel fires twice (section 6.3), as design review D3 foresaw. no_chatter stays in signoff/pending; single_pulse is met and cannot stand there, because signoff fails a pending row under which nothing fails.
+
+On the schematic (`signoff sim signoff/channel.toml timewalk --schematic -j 3`, same day) every hit rises once with peaks under 0.6 mV after its fall, and the ramp gives two edges at every point, firing 0.88 mV to 1.23 mV under the trip point and releasing 0.87 mV to 1.05 mV over it. Those offsets are the comparator's lag on a ramp of 30 mV/us, not a hysteresis (section 6.4).
+
+6.2 The ramp run whole, and its step limit
+------------------------------------------
+
+`python doc/probes/one_pulse.py ramp FOLDERS --step S` copies each timewalk run folder's deck to the end of its restart and runs the bench's ramp whole, counting every edge of OUT. It ran on the folders of `signoff sim signoff/channel.toml timewalk -j 8` of the working tree before commit 6341c70 (extraction A, the same layout as extraction B), at step limits of 0.25 ns (the long form), 1 ns, 2 ns and 5 ns.
+
+.. list-table:: Table 6. The ramp run whole on the extracted channel, extraction A: edges at two step limits, and the last edge
+   :header-rows: 1
+
+   * - Point
+     - Edges, 0.25 ns
+     - Edges, 2 ns
+     - First three edges, 2 ns against 0.25 ns
+     - Last edge at 2 ns (ns into the ramp, mV from the trip point)
+   * - tt, 3.0 V
+     - 42
+     - 40
+     - within 0.4 ns and 0.02 mV
+     - fall at 3926 ns, +27.8
+   * - tt, 3.3 V
+     - 42
+     - 46
+     - within 0.3 ns and 0.01 mV
+     - fall at 3968 ns, +29.0
+   * - ss_hot, 3.0 V
+     - 26
+     - 24
+     - within 0.5 ns and 0.02 mV
+     - fall at 3582 ns, +17.5
+   * - ss_hot, 3.3 V
+     - 34
+     - 36
+     - within 0.4 ns and 0.01 mV
+     - fall at 3766 ns, +23.0
+   * - ff_cold, 3.0 V
+     - 49
+     - 49
+     - within 0.2 ns and 0.01 mV
+     - rise at 3997 ns, +29.9, OUT left high
+   * - ff_cold, 3.3 V
+     - 50
+     - 54
+     - within 0.3 ns and 0.01 mV
+     - fall at 3996 ns, +29.9
+   * - sf, 3.0 V
+     - 42
+     - 38
+     - within 0.4 ns and 0.01 mV
+     - fall at 3835 ns, +25.1
+   * - sf, 3.3 V
+     - 43
+     - 46
+     - within 0.5 ns and 0.02 mV
+     - fall at 3985 ns, +29.6
+   * - fs, 3.0 V
+     - 44
+     - 40
+     - within 0.4 ns and 0.01 mV
+     - fall at 3876 ns, +26.3
+   * - fs, 3.3 V
+     - 42
+     - 45
+     - within 0.1 ns and 0.01 mV
+     - rise at 3990 ns, +29.7, OUT left high
+
+OUT fires within 0.9 mV of the trip point on the way down, falls and fires again two or three times, and stays high through the foot of the ramp. On the way back it chatters from about the trip point to 17.5 mV to 29.9 mV over it, and at two points it is still high when the ramp ends 30 mV over the trip point (ff_cold at 3.0 V and fs at 3.3 V at 2 ns, ff_cold at 3.0 V and sf at 3.3 V at 0.25 ns). At 3 mV/us over 6 mV either side of the trip point (tt, 3.3 V, extraction B) OUT changed state 157 times and was still chattering 6 mV over the trip point when that ramp ended.
+
+The whole count of a chattering channel differs from the 0.25 ns count by up to 4 edges at 2 ns, 4 at 1 ns and 7 at 5 ns, because each retrigger hangs on the exact timing of the one before. The bench's figure is the same at every step limit, since every form sees a third edge, and its first three edges at 2 ns lie within 0.5 ns and 0.02 mV of the 0.25 ns run at every point. The bench therefore runs the ramp at 2 ns. On the copy of section 6.4 whose switching sources sit on an ideal pin, both step limits count exactly two edges at all ten points, with the edges within 1.8 ns and 0.06 mV of each other. The comparison on the fixed design and on the copy with the fix undone belongs to the next step (design review D4).
+
+6.3 Charge scan at the bench's own threshold
+--------------------------------------------
+
+`python doc/probes/one_pulse.py hits FOLDERS --threshold T --charges 1.2:4.0:0.01` ran 281 hits from 1.2 fC to 4 fC in 0.01 fC steps, each counted by the bench's own lines, at tt and at ff_cold at 3.3 V on extraction A, at the thresholds that the bench found there (72.205 mV and 79.975 mV).
+
+.. list-table:: Table 7. Charge scan at the bench's 1 fC threshold, extraction A
+   :header-rows: 1
+
+   * - Point
+     - Two or three rises
+     - One rise, highest peak after the fall of a tenth of VDDD or more
+     - Highest peak after the fall elsewhere
+   * - tt, 3.3 V
+     - 2.04 fC to 2.18 fC (three rises at 2.09 fC to 2.12 fC)
+     - none
+     - 131 mV at 2.03 fC and 130 mV at 2.19 fC, under 6 mV below 1.99 fC and above 2.20 fC
+   * - ff_cold, 3.3 V
+     - 2.28 fC to 2.48 fC (three rises at 2.35 fC to 2.41 fC)
+     - 2.27 fC, 852 mV
+     - 139 mV at 2.26 fC, under 6 mV below 2.22 fC and above 2.50 fC
+
+The channel fires more than once for one hit only in a window of 0.15 fC to 0.21 fC just above 2 fC, a little higher at ff_cold, so a fixed set of four charges is a sample of that behaviour and no_chatter is its guard. That a channel quiet on the ramp is quiet on every tail is shown on the fixed design in the next step.
+
+6.4 Where the edges come back
+-----------------------------
+
+`python doc/probes/one_pulse.py bounce FOLDER --threshold T --charges Q` runs one hit twice, on the extracted channel as drawn and with the sources of the output inverter's NMOS (MIN) and of stage C (M27) moved to an ideal ground, their bodies left on VSS. It reads the VSS piece at the source of the first device of each group and the differential comparator input. The table gives the runs on extraction B at hits that fire twice (tt and ff_cold at 3.3 V) and at the slow corner.
+
+.. list-table:: Table 8. VSS pieces and comparator input in the 30 ns after OUT's first rise, extraction B
+   :header-rows: 1
+
+   * - Run
+     - OUT as drawn, and with the ideal pin
+     - Rise of the VSS pieces: MIN, M27, comparator reference; shaper reference, stage-2 tail, stage-1 sink, R4 at the source of M8; M1
+     - Comparator input, drawn less ideal pin
+   * - tt, 3.3 V, 2.1 fC at 72.202 mV
+     - rises at 31.2, 69.3 and 106.5 ns; one rise at 31.1 ns
+     - 4.3, 3.9, 3.7 mV; 2.4, 2.4, 2.4, 2.4 mV; 0.10 mV
+     - -26.3 mV, 16 ns after the rise
+   * - ff_cold, 3.3 V, 2.35 fC at 79.971 mV
+     - rises at 28.3, 63.0 and 93.4 ns; one rise at 28.3 ns
+     - 6.8, 5.7, 5.6 mV; 3.7, 3.7, 3.7, 3.6 mV; 0.15 mV
+     - -32.0 mV, 15 ns after the rise
+   * - ss_hot, 3.0 V, 2.0 fC at 63.199 mV
+     - one rise at 33.6 ns, falls at 86.4 ns; one rise, falls at 87.4 ns
+     - 2.6, 2.4, 2.2 mV; 1.5, 1.5, 1.5, 1.4 mV; 0.06 mV
+     - -19.4 mV, 18 ns after the rise
+
+While OUT is high, VDDD delivers 16.4 uA on average and up to 108 uA (tt, 3.3 V, 2.1 fC), where the inverter draws nothing once its input has settled. Stage C pulls B2 down with a current-limited stage, so the inverter's input stays between the rails and MIN conducts while OUT is high. That current returns through the channel's Metal1 VSS rail and lifts every VSS piece of the comparator and of the shaper by 1.4 mV to 6.8 mV, while the input device's pieces near the left end move by 0.15 mV at most. The shaper's stage 1 is referred to those pieces (R4 under the source of M8, and the bias of M8's gate), and M13 takes stage 1 through a long low-pass, so a step of its ground reaches the comparator input differentially: 19 mV to 32 mV against the ideal pin, a third to a half of the threshold there, 15 ns to 18 ns after the rise. The pulse then falls back across the trip point, OUT falls, the current stops and the input comes back, which is the retrigger. With the ideal pin each of these hits rises once.
+
+The ramp of the bench, run whole at 2 ns on extraction A with the sources moved, separates the two devices:
+
+- MIN and M27 on the ideal pin: two edges at every point, firing 1.6 mV to 2.1 mV under the trip point and releasing 1.5 mV to 2.0 mV over it (at 0.25 ns as well).
+- MIN alone on the ideal pin: two edges at every point, firing 0.1 mV to 0.8 mV under the trip point and releasing 1.4 mV to 1.7 mV over it.
+- M27 alone on the ideal pin: 24 to 38 edges, chattering as before.
+
+The offsets of the firing and release points scale with the ramp's slope: at 3 mV/us, with MIN and M27 on the ideal pin, OUT fired 0.28 mV under the trip point and released 0.43 mV over it (tt, 3.3 V), so they are the comparator's lag and no hysteresis. These runs point to the first fix of the plan's section 4.4: a return of the comparator's own for the source of the output inverter's NMOS, with stage C on it as the plan draws it, every body and ptap on VSS, and no hysteresis. The separate return alone, as an ideal pin, gives two edges at all ten points; its drawn form, with the resistance of its own wire, is sized and checked in the next step.
+
+6.5 Short form against the long form
+------------------------------------
+
+benches/long/timewalk.sp carries the same hits at a 0.25 ns step from a charge at 20 ns and runs the ramp whole. At tt and 3.3 V on extraction A (10 min 52 s on one core, 2026-12-24) it read a walk of 12.8691 ns at a threshold of 72.374 mV, one rise for each hit, a highest peak of 54.3 mV after the 2 fC hit, single_pulse 1, a ramp that fired 0.205 mV under the trip point and first fell 0.723 mV under it, 46 edges in all, and no_chatter 0. The short form on the same cells read 12.8493 ns at 72.205 mV, the same rises, 52.0 mV, single_pulse 1, -0.214 mV and -0.732 mV, three edges and no_chatter 0.

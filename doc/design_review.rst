@@ -222,3 +222,43 @@ The plan's sections on the main job's design, the sign-off budget, the order of 
      - medium
      - The locked row counts the two zero codes as one and asks every other step to move the trip point the same way by at least half a nominal step.
      - Step 11, the trim DAC: tests of the monotonic figure (zero-code leakage of either sign gives 1, one reversed step or one step under half a nominal step gives 0) and the trim bench at ss_hot and ff_cold.
+
+6 Findings of the review of the one-pulse rows and the comparator's return
+==========================================================================
+
+The plan's sections on the specification, the comparator, the benches, the layout, the sign-off budget, the order of work and the risks were changed after the extracted channel was found to fire two or three times for a 2 fC hit and to chatter on a slow threshold ramp, and the rows single_pulse and no_chatter were locked. One reader who had no part in the change gave the findings D1 to D5 (Design review of the channel plan, section 7). The table below keeps each with the fix in the plan and names the test or run that covers it and what is done. All five stay open: D1, D2 and D4 close with the comparator's own return, D3 with its scan on the fixed design, and D5 with the injector.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D1
+     - Hysteresis alone cannot pass no_chatter: the chatter spans 22 mV at the pins, so a hysteresis that covers it releases OUT beyond the ramp, and a fold in the comparator's transfer puts the offset bench's sweeps back on gmin stepping.
+     - high
+     - Hysteresis only on top of the separate return, sized from the kick that remains, with its release at most 10 mV at the pins from the firing point at every point; the offset bench still runs without gmin stepping.
+     - Done: benches/timewalk.sp prints the ramp's firing and first-fall thresholds at all ten points (comparator notes, table 5), and a written waveform that rises and never falls reads 0 (tests/test_timewalk_count.py). With the sources of MIN and M27 on an ideal pin the ramp fires and releases within 2.1 mV of the trip point at every point, an offset that scales with the ramp's slope, so those runs ask for no hysteresis (comparator notes, section 6.4). Open: the nodeset test and the offset bench's timing, run again only if a hysteresis is built.
+   * - D2
+     - A tapped VSSD is shorted to VSS through the substrate, so LVS fails or extraction merges it; an untapped one with the bodies on VSS still returns part of the edge current through the substrate, and the pitch holds no second Metal1 rail.
+     - high
+     - VSSD is an untapped net on Metal3 or above for the sources of the output inverter's NMOS and stage C, with every body and ptap on VSS.
+     - Done: the ramp run whole at every point on the extracted netlist with only those sources moved to an ideal pin, two edges at all ten points, and with MIN alone moved two edges too, where M27 alone leaves 24 to 38 (comparator notes, section 6.4). Open: LVS of the comparator, channel and channel_pair with VSSD, and channel_pitch.
+   * - D3
+     - single_pulse can pass the channel that chatters, because its four fixed charges can miss the narrow window where the double firing occurs.
+     - medium
+     - no_chatter is the guard of the mechanism and single_pulse a sample of four charges; the bench prints each hit's rise count and highest level after its fall.
+     - Done on the channel as found: the bench prints both for every hit, and single_pulse is met at all ten points on the extracted channel that chatters (comparator notes, table 5); the scan from 1.2 fC to 4 fC in 0.01 fC steps at the bench's own threshold at tt and ff_cold at 3.3 V finds two or three rises at 2.04 fC to 2.18 fC and 2.28 fC to 2.48 fC (table 7). Open: the scan on the fixed design and on the copy with the fix undone, and that copy's single_pulse at all ten points.
+   * - D4
+     - The one-pulse figures cost more than priced, and a chattering copy's ramp has no bound on its length, so the fault's time is open.
+     - medium
+     - The figures live in the timewalk bench and share its search and its 1.2 fC and 10 fC transients; the ramp stops at OUT's third edge; the line is 150 s.
+     - Done on the channel as found: the ramp at 2 ns against 0.25 ns at every corner and supply, the same figure and the first three edges within 0.5 ns, and two edges at both step limits on the ideal-pin copy (comparator notes, section 6.2); the bench's cost on the extracted netlist (timing notes, section 1.5). Open: the comparison on the fixed design and on the copy with the fix undone, and the time of the fault that undoes the fix.
+   * - D5
+     - A disabled injector that parks its capacitor on VSSD couples every OUT edge into IN.
+     - medium
+     - The idle capacitor parks on the analog VSS at the preamplifier; only the injector's switch drivers return on VSSD.
+     - Open until the injector is drawn: no_chatter and idle_quiet run with the injector in the channel.

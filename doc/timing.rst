@@ -161,6 +161,35 @@ The present timewalk bench was also timed against the former one in the same way
 
 `signoff sim signoff/channel.toml response noise preamp cmpdelay timewalk` on the extraction of the working tree gave, at every corner and supply, the former bench's figures to the digits that signoff prints for response, noise and preamp (largest change 0.0001 mV/fC of 77.346 mV/fC), follower gains within 0.008 %, the same rising_on_hit, quiet_at_zero and fires_at_3p5 everywhere, thresholds within 0.23 mV and walks within 0.052 ns (14.2824 against 14.3341 ns at ss_hot and 3.0 V). cmpdelay prints no figure in either form, because the comparator does not fire at 8 mV of overdrive on the extracted channel (channel notes).
 
+1.5 The one-pulse figures of the time-walk bench
+-----------------------------------------------
+
+The time-walk bench now runs four hits of 400 ns at its threshold and the threshold ramp (comparator notes, section 6) in place of the 1.2 fC, 3.5 fC and 10 fC runs of 110 ns, which stopped once OUT fired. The table below gives one run split by `doc/probes/bench_split.py` on the folders of `signoff sim signoff/channel.toml timewalk` at commit 6341c70 (extraction B, tt and 3.3 V): the former deck (commit ae601d3) and the present one side by side on cores 5 and 6, and the present one beside the same deck on the cells with the sources of MIN and M27 on an ideal pin, which fires once and so runs its ramp whole, on cores 6 and 7 twice, with .ci/run on cores 0 and 1, on 2026-12-24.
+
+.. list-table:: Table 2b. The time-walk bench before and after the one-pulse figures, one run at tt and 3.3 V, one core
+   :header-rows: 1
+
+   * - Deck and cells
+     - Whole run
+     - Search (parse, two sweeps, restart, peak run and six halvings)
+     - Hits and runs after the search
+   * - former deck, extraction B
+     - 9.00 s
+     - 6.16 s
+     - 10 fC and 3.5 fC to their first rise and 1.2 fC to 110 ns, 2.17 s; no charge, 0.68 s
+   * - present deck, extraction B
+     - 17.73 s, then 15.73 s and 16.49 s
+     - 6.55 s
+     - four hits of 400 ns, 8.68 s; no charge, 0.58 s; ramp to OUT's third edge at 1.03 us, 1.92 s
+   * - present deck, ideal pin
+     - 15.90 s and 16.70 s
+     - 4.78 s and 5.49 s
+     - four hits, 7.33 s and 8.15 s; no charge, 0.82 s and 0.74 s; ramp run whole to 4 us, 2.98 s and 2.31 s
+
+Side by side, the one-pulse figures added 8.7 s of one core at tt and 3.3 V, and a channel that fires once costs about as much as one that chatters, because the ramp stopped at its third edge is only 0.4 s to 1.1 s shorter than the whole ramp. At the plan's rate of 0.75 s of wall for each second of one core's work on two cores, the ten points add about 65 s to 75 s to the spec stage, against the one-pulse line of 150 s. The fault that undoes the comparator's own return is not written yet, so its time is not known (design review D4).
+
+The extractions A and B were made by two `signoff sim` runs of the same layout on 2026-12-24, and their netlists differ: 6458 and 6476 lines, with other names on the VSS pieces. The former deck read walks up to 0.06 ns apart on the two (12.9163 ns and 12.8565 ns at fs and 3.3 V) and equal to 0.0001 ns with the present deck on either one. A figure of these notes is therefore compared only with one made on the same extraction.
+
 2 Short forms against long forms
 ================================
 
@@ -201,12 +230,12 @@ Each short form was compared once with its long form at tt and 3.3 V on the RC-e
      - about 58 s
      - 3.9 s to 4.6 s
      - on the extraction of commit ea084d4: 1359.52 against 1359.72 e (-0.015 %)
-   * - timewalk, present
-     - 442.4 s
-     - 8.0 s to 8.9 s
-     - on the extraction of commit ea084d4: walk TWNEW against 12.8619 ns (TWDIFF ns), threshold THNEW against 72.3015 mV, rising_on_hit, quiet_at_zero and fires_at_3p5 all 1 in both
+   * - timewalk, with the one-pulse figures (commit 6341c70)
+     - 652 s
+     - 15.7 s to 17.7 s
+     - on extraction A of the comparator notes (section 6): walk 12.8493 against 12.8691 ns (-0.020 ns), threshold 72.205 against 72.374 mV, rising_on_hit, quiet_at_zero, fires_at_3p5 and single_pulse all 1 in both, one rise for each hit, the highest peak after the 2 fC hit's fall 52.0 against 54.3 mV, the ramp's first rise -0.214 against -0.205 mV and first fall -0.732 against -0.723 mV from the trip point, no_chatter 0 in both (three edges and a stop against 46 edges run whole)
 
-The former timewalk short form searched with eight halvings instead of eleven and ran no bracket end on its own, and the present one is described in section 1.4; each fails unless it has seen a pulse fire and one stay quiet. Response and noise use a 0.5 ns step limit instead of 0.25 ns, because a 1 ns limit broke the peaking-time measure. The timewalk bench reads no peaking time and uses 1 ns. The offset short form sweeps the threshold in 4 mV steps from 60 mV down to -60 mV, takes A_f between 40 mV and -40 mV, finds the trip point on the long form's 0.2 mV grid inside the one step that holds it, and sweeps the AC at ten points a decade, which its control block resamples onto the long form's linear grid. ngspice's meas misreads a crossing in the first interval of a .dc sweep, so the fine sweep starts one grid point beyond that step on either side.
+The row of the time-walk search of commit fa0c82c gave the long form's figures on the extraction of commit ea084d4 (12.8619 ns at 72.3015 mV) and left the short form's unfilled; the row above replaces it. The former timewalk short form searched with eight halvings instead of eleven and ran no bracket end on its own, and the present one is described in section 1.4; each fails unless it has seen a pulse fire and one stay quiet. Response and noise use a 0.5 ns step limit instead of 0.25 ns, because a 1 ns limit broke the peaking-time measure. The timewalk bench reads no peaking time and uses 1 ns. The offset short form sweeps the threshold in 4 mV steps from 60 mV down to -60 mV, takes A_f between 40 mV and -40 mV, finds the trip point on the long form's 0.2 mV grid inside the one step that holds it, and sweeps the AC at ten points a decade, which its control block resamples onto the long form's linear grid. ngspice's meas misreads a crossing in the first interval of a .dc sweep, so the fine sweep starts one grid point beyond that step on either side.
 
 The plan's further lever, a reduction of Magic's network that eliminates its resistor-only inner nodes exactly, was written and measured on the three extracted blocks joined without wiring and not kept. Magic's network is already dense there (2033 resistors on 253 nodes in the preamplifier, every inner node of degree 4 or more), the elimination removed one node in each of two blocks, and no bench ran faster.
 

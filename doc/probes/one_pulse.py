@@ -67,13 +67,10 @@ end
 """
 
 
-def ramp_deck(folder, step, stop_at=None, start_mv=30.0, slope=30.0, rest_mv=None):
+def ramp_deck(folder, step, stop_at=None, start_mv=30.0, slope=30.0):
     """The bench's ramp, run whole or stopped at the edge stop_at."""
     span  = 2 * start_mv / slope
-    head  = prefix(folder)
-    if rest_mv is not None:
-        head = head.replace("let rest_v = $trip + 0.1\n", f"let rest_v = $trip + {rest_mv * 1e-3}\n")
-    lines = [head,
+    lines = [prefix(folder),
              f"let top_v    = $trip + {start_mv * 1e-3}",
              f"let bottom_v = $trip - {start_mv * 1e-3}",
              "alter @iq[pulse] = [ 0 0 10n 0.1n 0.1n 0.9n 1 ]",
@@ -203,7 +200,7 @@ def watched_nets(cells):
 
 
 def bounce_deck(folder, nets, threshold_mv, charge, stop_ns=200):
-    vectors = ["v(out)", "v(xdut.cmp_p)", "v(xdut.cmp_n)"]
+    vectors = ["v(out)", "v(xdut.cmp_p)", "v(xdut.cmp_n)", "i(vddd)"]
     vectors += [f"v(xdut.{net.lower()})" for net in nets.values()]
     lines = [prefix(folder), "save " + " ".join(vectors), f"alter vdth dc = {threshold_mv * 1e-3}",
              "delete all", f"alter @iq[pulse] = [ 0 {charge * 1e-6:.6g} 10n 0.1n 0.1n 0.9n 1 ]",
@@ -231,7 +228,7 @@ def report_bounce(folder, threshold_mv, charge):
         log, written = run(folder, deck, netlist, keep="bounce.txt")
         if written is None:
             raise SystemExit(f"{folder}: no waveforms written; {log[-400:]}")
-        traces[form] = columns(written, 3 + len(labels))
+        traces[form] = columns(written, 4 + len(labels))
     for form, (time, (out, *_)) in traces.items():
         up = out > VDDD_HALF[folder.name.split("_vdd_")[1]]
         rises = numpy.flatnonzero(up[1:] & ~up[:-1]) + 1
@@ -239,7 +236,7 @@ def report_bounce(folder, threshold_mv, charge):
         print(f"{folder.name} {charge} fC at {threshold_mv:.3f} mV, {form}: OUT rises at "
               + ", ".join(f"{time[i] * 1e9:.1f}" for i in rises) + " ns, falls at "
               + ", ".join(f"{time[i] * 1e9:.1f}" for i in falls) + " ns")
-    time, (out, cmp_p, cmp_n, *sources) = traces["as drawn"]
+    time, (out, cmp_p, cmp_n, supply, *sources) = traces["as drawn"]
     base = numpy.searchsorted(time, 9.5e-9)
     up = out > VDDD_HALF[folder.name.split("_vdd_")[1]]
     rises = numpy.flatnonzero(up[1:] & ~up[:-1]) + 1
@@ -247,14 +244,21 @@ def report_bounce(folder, threshold_mv, charge):
     for kind, edges in (("rise", rises[:1]), ("fall", falls[:1])):
         for edge in edges:
             window = (time >= time[edge] - 2e-9) & (time <= time[edge] + 30e-9)
-            print(f"  first {kind} at {time[edge] * 1e9:.1f} ns, over the 30 ns after it:")
+            print(f"  first {kind} at {time[edge] * 1e9:.1f} ns, over the 30 ns after it "
+                  f"VDDD delivers up to {-1e6 * supply[window].min():.1f} uA:")
             for label, trace in zip(labels, sources):
                 swing = trace[window] - trace[base]
                 print(f"    {label:34s} VSS piece {1e3 * swing.min():+8.2f} mV to {1e3 * swing.max():+8.2f} mV")
 
+    if len(rises) and len(falls):
+        high = (time >= time[rises[0]] + 5e-9) & (time <= time[falls[0]] - 1e-9)
+        if high.any():
+            print(f"  VDDD current while OUT is high, from 5 ns after the rise: "
+                  f"{-1e6 * supply[high].mean():.1f} uA on average, {-1e6 * supply[high].min():.1f} uA at most")
+
     # the kick is read after the first rise, which both forms share, up to
     # the earlier first fall of the two
-    ideal_time, (ideal_out, ideal_p, ideal_n, *_) = traces["ideal pin"]
+    ideal_time, (ideal_out, ideal_p, ideal_n, _, *_) = traces["ideal pin"]
     ideal_up = ideal_out > VDDD_HALF[folder.name.split("_vdd_")[1]]
     ideal_falls = numpy.flatnonzero(~ideal_up[1:] & ideal_up[:-1]) + 1
     if len(rises) and len(falls) and len(ideal_falls):
@@ -302,8 +306,6 @@ def main():
     parser.add_argument("--span", type=float, default=30.0,
                         help="ramp from this many mV over the trip point to as many under it (ramp)")
     parser.add_argument("--slope", type=float, default=30.0, help="ramp slope in mV/us (ramp)")
-    parser.add_argument("--rest", type=float, default=None,
-                        help="threshold of the restart from the trip point in mV (ramp)")
     parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args()
 
@@ -316,10 +318,9 @@ def main():
     jobs = []
     for number, folder in enumerate(args.folders):
         cells = ideal_sources((folder / "cells.spice").read_text(), devices) if devices else None
-        label = f"{folder.parent.parent.name}/{folder.name}" if args.kind == "hits" else folder.name
         if args.kind == "ramp":
             jobs.append((folder.name, folder,
-                         ramp_deck(folder, args.step, args.stop, args.span, args.slope, args.rest), cells))
+                         ramp_deck(folder, args.step, args.stop, args.span, args.slope), cells))
             continue
         if not args.threshold or len(args.threshold) != len(args.folders):
             sys.exit("hits need one --threshold for each folder")
