@@ -29,7 +29,7 @@ Vthp  VTH_P 0 {supply - 0.265}
 Cdet  IN 0 20p
 Iq    0 IN pulse(0 3.5u 20n 0.1n 0.1n 0.9n 1) ac 1
 
-Xdut  IN OUT VDD VDDD 0 IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N channel
+Xdut  IN OUT VDD VDDD 0 0 IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N channel
 
 .control
 set num_threads=1

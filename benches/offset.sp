@@ -40,7 +40,7 @@ Rthn  VTH_N TCM 1
 Cdet  IN 0 20p
 Iq    0 IN dc 0 ac 1
 
-Xdut  IN OUT VDD VDDD 0 IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N channel
+Xdut  IN OUT VDD VDDD 0 0 IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N channel
 Cout  OUT 0 20f
 
 .control

@@ -23,7 +23,7 @@ Vthn  VTH_N 0 {supply - 0.3}
 Vthp  VTH_P 0 {supply - 0.3}
 Cdet  IN 0 20p
 
-Xdut  IN OUT VDD VDDD 0 IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N channel
+Xdut  IN OUT VDD VDDD 0 0 IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N channel
 Ioff  0 xdut.xsh.g8 dc 0
 
 .control

@@ -60,7 +60,7 @@ Rthn  VTH_N TCM 1
 Cdet  IN 0 20p
 Iq    0 IN pulse(0 1u 10n 0.1n 0.1n 0.9n 1)
 
-Xdut  IN OUT VDD VDDD 0 IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N channel
+Xdut  IN OUT VDD VDDD 0 0 IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N channel
 Cout  OUT 0 20f
 
 .control

@@ -200,6 +200,8 @@ def test_channel_floorplan(assembly):
     found = pins(assembly)
     assert found["IN"][0].left == pytest.approx(0.0)
     assert found["OUT"][0].right == pytest.approx(width)
+    assert found["VSSD"][0].right == pytest.approx(width)
+    assert [metal for metal, _ in assembly.canvas.pins["VSSD"]] == ["Metal3"]
     assert found["VSS"][0].bottom == pytest.approx(0.0)
     assert found["VDD"][0].top == pytest.approx(height)
     for net in ("IREF_IN", "IREF_FB", "IREF_SH", "IREF_CMP", "VTH_P", "VTH_N"):

@@ -19,6 +19,10 @@ BLOCKS = ("preamp", "shaper", "comparator")
 GROUND, SUPPLY, LOGIC = "VSS", "VDD", "VDDD"
 INPUT, OUTPUT = "IN", "OUT"
 
+# The comparator's own return leaves on Metal3 at the right edge, beside OUT,
+# because it must not touch the VSS rail or its taps anywhere in the channel
+RETURN = "VSSD"
+
 # Rails, clearances and the gaps between blocks, in um
 RAIL       = 1.5
 LOGIC_RAIL = 1.0
@@ -141,7 +145,7 @@ class Channel:
         shared = set(after.nets.values()) if after else set()
         bias, links = [], []
         for pin, net in block.nets.items():
-            if net in (GROUND, SUPPLY, LOGIC, INPUT, OUTPUT):
+            if net in (GROUND, SUPPLY, LOGIC, INPUT, OUTPUT, RETURN):
                 continue
             metal, box = block.pin(pin)
             if box.center().x < block.x + block.width() / 2:
@@ -211,7 +215,7 @@ class Channel:
             if links:
                 self._link(number, links, xs[len(bias):])
 
-        # input pad on the left edge, output carried to the right edge
+        # input pad on the left edge, output and return carried to the right edge
         first, last = self.blocks[0], self.blocks[-1]
         metal, box = self._pin_of(first, INPUT)
         y = canvas.snap(box.center().y)
@@ -220,6 +224,8 @@ class Channel:
         self.input_pad = canvas.rect("Metal3", 0.0, y - 2 * pad, pad, y + 2 * pad, INPUT)
         y = self._stub(canvas, last, OUTPUT, self.width - half, "right")
         self.output_pin = db.DBox(self.width - PIN, y - half, self.width, y + half)
+        y = self._stub(canvas, last, RETURN, self.width - half, "right")
+        self.return_pin = db.DBox(self.width - PIN, y - half, self.width, y + half)
 
     def _link(self, number, nets, xs):
         """Links between two neighbours, in the first order of uprights whose metal stays clear."""
@@ -353,6 +359,7 @@ class Channel:
         canvas = self.canvas
         canvas.pin("Metal3", INPUT, self.input_pad)
         canvas.pin("Metal3", OUTPUT, self.output_pin)
+        canvas.pin("Metal3", RETURN, self.return_pin)
         canvas.pin("Metal1", GROUND, db.DBox(0.0, 0.0, 2.0, RAIL))
         canvas.pin("Metal1", SUPPLY, db.DBox(0.0, self.height - RAIL, 2.0, self.height))
         box = self.logic_rail
@@ -408,7 +415,7 @@ class Pair:
                     canvas.pin(metal, f"{name}2", mirrored)
                 elif name == GROUND:
                     canvas.pin(metal, name, box)
-                elif name in (SUPPLY, LOGIC):
+                elif name in (SUPPLY, LOGIC, RETURN):
                     canvas.pin(metal, name, box)
                     canvas.pin(metal, name, mirrored)
                 else:

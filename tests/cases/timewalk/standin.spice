@@ -14,7 +14,7 @@
 * lies within that of the reference. The delay is an RC ladder, because a
 * lossless line beside the bench's `stop when` runs crashed ngspice 45.
 
-.subckt channel IN OUT VDD VDDD VSS IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N
+.subckt channel IN OUT VDD VDDD VSS VSSD IREF_IN IREF_FB IREF_SH IREF_CMP VTH_P VTH_N
 .param gain_k = 1400 follower = 0.83 offset = 0.001 od = 0.014 kick = 0
 Rin   IN VSS 1g
 Rbin  IREF_IN  VSS 100k
