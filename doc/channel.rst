@@ -7,7 +7,7 @@ Channel layout notes
 
 The channel cell places the preamplifier, the shaper and the comparator as subcells in a row, from IN on the left edge to OUT on the right edge, on a ground rail along the lower edge and under a supply rail along the upper edge. It is drawn by llampsizer/layout/channel.py from the three block cells as `make layout` draws them, and the connections between the blocks come from the channel subcircuit of netlist/channel.spice. The blocks lose their own labels inside the channel, so that every name in the extracted channel is one of its own ports or probe labels.
 
-The cell is 510.5 um wide and 79.17 um high, 40420 um2, which is its pitch in a tile column (the row channel_pitch holds it at 80 um or less). Both rails are Metal1 strips 1.5 um wide, joined to the guard ring of M1, to the ntap rings and to the tap rails of the blocks by Metal1 straps 1 um wide. The straps to the upper rail cross the routing channels of the blocks, which hold no Metal1. The bias and threshold lines leave each block on its Metal3 pin and run down on Metal2 in the gap after that block to the lower edge, so that a tile can run vertical bias lines across a column. PA_OUT, CMP_P and CMP_N are joined on Metal2 in the gaps and labelled there for the benches.
+The cell is 511.5 um wide and 79.17 um high, 40494 um2 in the sign-off run of commit 9f96b59, which is its pitch in a tile column (the row channel_pitch holds it at 80 um or less). Both rails are Metal1 strips 1.5 um wide, joined to the guard ring of M1, to the ntap rings and to the tap rails of the blocks by Metal1 straps 1 um wide. The straps to the upper rail cross the routing channels of the blocks, which hold no Metal1. The bias and threshold lines leave each block on its Metal3 pin and run down on Metal2 in the gap after that block to the lower edge, so that a tile can run vertical bias lines across a column. PA_OUT, CMP_P and CMP_N are joined on Metal2 in the gaps and labelled there for the benches.
 
 The pins are listed below.
 
@@ -38,6 +38,9 @@ The pins are listed below.
    * - IREF_SH, VTH_N, VTH_P
      - lower edge, in the gap after the shaper
      - Metal2
+   * - VSSD
+     - right edge, under OUT, carried from the comparator's own pin; untapped, never joined to VSS in the channel
+     - Metal3
    * - IREF_CMP
      - lower edge, in the gap after the comparator
      - Metal2
@@ -45,7 +48,7 @@ The pins are listed below.
      - probe labels on the links between the blocks
      - Metal2 and Metal3
 
-The second channel of the cell channel_pair is the channel mirrored about the ground rail, so the two ground rails abut and the bias and threshold pins of both meet on that edge. Its schematic, netlist/channel_pair.spice, joins the bias and threshold lines of the two channels and keeps IN, OUT and the two supplies apart. The two VDD and VDDD rails lie on the outer edges and are declared joined by the level above. DRC and LVS of the pair pass in every sign-off run.
+The second channel of the cell channel_pair is the channel mirrored about the ground rail, so the two ground rails abut and the bias and threshold pins of both meet on that edge. Its schematic, netlist/channel_pair.spice, joins the bias and threshold lines of the two channels and keeps IN, OUT and the two supplies apart. The two VDD and VDDD rails lie on the outer edges, the two VSSD pins on the right edge, and each of the three is declared joined by the level above. DRC and LVS of the pair pass in every sign-off run.
 
 Two block sizes were changed for the pitch and for the extracted figures. CB2, the MOS capacitor of 400 um2 on the cascode gate VCP, is drawn in two fingers of 10 um instead of one of 20 um, which lowers the preamplifier from 79.95 um to 71.95 um and keeps its capacitance. The other two changes are in section 3.
 
@@ -143,6 +146,6 @@ The wiring slows the chain by 1.1 ns to 1.3 ns of peaking time and adds 1.9 ns o
 
 Three changes were made for the extracted channel. The first sign-off run on the RC-extracted channel (2026-12-23, before commit 75799f8) read a preamplifier peaking time of 20.16 ns at ss_hot and 3.0 V, over its 20 ns row, so C1 was cut from 10.25 um to 9.75 um square, which moves the window to 15.31 ns to 19.62 ns. The same run read 0.0998 fC of offset spread at ss_hot and 3.0 V, 0.2 % under the row, so RD1 and RD2, which gave 2.1 mV of the 4.6 mV at the comparator input (comparator notes, table 2), were drawn 2.5 um wide and 31 um long instead of 1 um and 12.5 um, at the same resistance. The noise bench now sets the threshold to 70 mV at the pins, as the response bench does: at zero threshold the comparator of the extracted channel rests within its own offset of the trip point, and .noise read 164 e where the transient of the same deck gave the normal gain.
 
-The rows single_pulse and no_chatter were locked after that run. In the run of the comparator notes' table 5 (commit 6341c70) single_pulse reads 1 and no_chatter 0 at every corner and supply on the extracted channel, and both read 1 on the schematic. The output inverter's current returns through the channel's VSS rail, which lifts the references of the shaper by up to 4 mV while OUT is high, and stage 1 turns that into a kick of 19 mV to 32 mV at the comparator input that makes OUT fire again (comparator notes, section 6.4). no_chatter stays in signoff/pending until the comparator has a return of its own.
+The rows single_pulse and no_chatter were locked after that run. Before the fix below, in the run of the comparator notes' table 5 (commit 6341c70), single_pulse read 1 and no_chatter 0 at every corner and supply on the extracted channel, and both read 1 on the schematic. The output inverter's current returns through the channel's VSS rail, which lifts the references of the shaper by up to 4 mV while OUT is high, and stage 1 turns that into a kick of 19 mV to 32 mV at the comparator input that makes OUT fire again (comparator notes, section 6.4). Since commit df542b6 the comparator returns that current through VSSD, a pin of its own, and no_chatter is met at every point (comparator notes, section 6.6, with every row before and after).
 
 The comparator does not fire on the extracted channel when a 1 fC pulse peaks 8 mV over its static trip level, so the cmpdelay bench prints no figure there. On the three extracted blocks joined without their wiring, the threshold search of the time-walk bench fired a 1 fC pulse only at about 12 mV over that level (scratch runs of the bench study, 2026-12-23). The row stays in signoff/pending, with three recorded attempts under doc/attempts.

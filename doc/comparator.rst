@@ -21,10 +21,10 @@ The comparator follows section II.C of "Fast CMOS Transimpedance Amplifier and C
      - PMOS pair M23 and M24, 6 um / 1 um, into the NMOS mirror M25 and M26, with RB (60 kOhm, 116 um of rppd 0.5 um wide) across the mirror so that B1 swings about the diode voltage and never rests at a rail
      - 20 uA (MT23)
    * - C
-     - NMOS common source M27 with a current-source pull-up MT27, which limits the current switched
+     - NMOS common source M27 with a current-source pull-up MT27, which limits the current switched; source on VSSD
      - 10 uA
    * - output
-     - inverter MIP and MIN on VDDD, MIP in its own well on VDDD
+     - inverter MIP and MIN on VDDD, MIP in its own well on VDDD, MIN's source on VSSD
      - none at rest
    * - bias
      - IREF_CMP (5 uA) into MC0, MC1 and the PMOS diode MCP
@@ -37,7 +37,7 @@ The limiter's PMOS devices sit in the pair's well on SA, so their threshold carr
 2 Layout
 ========
 
-The cell (llampsizer/layout/comparator.py) is 58.5 um wide and 38.7 um high. The NMOS row and the resistors sit on the substrate with ptap taps, the SA well (ML1, M17, M18, ML2) and the VDD well each have an ntap ring on their own body net, and the VDDD well holds MIP. Matched pairs (M17 and M18 between ML1 and ML2, M23 and M24, M25 and M26, RA1 and RA2) sit side by side with equal neighbours. Every port is labelled in the top cell. `signoff run` passes its drc, lvs (21 devices, 7 ports) and pex (161 fF of wiring). That run was on the layout before the refinement changed M17, M18, RA1 and RA2 (refinement notes, section 4).
+The cell (llampsizer/layout/comparator.py) is 58.5 um wide and 38.7 um high. The NMOS row and the resistors sit on the substrate with ptap taps, the SA well (ML1, M17, M18, ML2) and the VDD well each have an ntap ring on their own body net, and the VDDD well holds MIP. Matched pairs (M17 and M18 between ML1 and ML2, M23 and M24, M25 and M26, RA1 and RA2) sit side by side with equal neighbours. The sources of M27 and MIN leave the NMOS row on stubs of their own to VSSD, which no tap touches, while their bodies sit on the ptap rail of VSS like every other NMOS (section 6.6). Every port is labelled in the top cell. `signoff run` passes its drc, lvs (21 devices, 7 ports) and pex (161 fF of wiring). That run was on the layout before the refinement changed M17, M18, RA1 and RA2 (refinement notes, section 4).
 
 3 Offset
 ========
@@ -521,3 +521,79 @@ The offsets of the firing and release points scale with the ramp's slope: at 3 m
 ------------------------------------
 
 benches/long/timewalk.sp carries the same hits at a 0.25 ns step from a charge at 20 ns and runs the ramp whole. At tt and 3.3 V on extraction A (10 min 52 s on one core, 2026-12-24) it read a walk of 12.8691 ns at a threshold of 72.374 mV, one rise for each hit, a highest peak of 54.3 mV after the 2 fC hit, single_pulse 1, a ramp that fired 0.205 mV under the trip point and first fell 0.723 mV under it, 46 edges in all, and no_chatter 0. The short form on the same cells read 12.8493 ns at 72.205 mV, the same rises, 52.0 mV, single_pulse 1, -0.214 mV and -0.732 mV, three edges and no_chatter 0.
+
+6.6 The comparator's own return
+-------------------------------
+
+The runs of section 6.4 chose the fix. The sources of the output inverter's NMOS (MIN) and of stage C (M27) return through VSSD, a net of their own, while their bodies stay on VSS with every other NMOS (templates/comparator.spice.j2). The comparator layout takes those sources off the NMOS row on stubs of their own, so no tap touches VSSD, and brings VSSD to a Metal3 pin on the cell's right edge. The channel layout carries it on Metal3 to a pin of the channel on its right edge under OUT, and channel_pair keeps the VSSD pins of its two channels apart, each joined by the level above, as a tile joins VSSD to VSS only at its pads. Every bench ties VSSD to ground beside VSS. The fix lives in the templates and the layout generator, so every design the tool draws has it. It needs no hysteresis: at 30 mV/us the ramp fires 1.47 mV to 2.07 mV under the static trip point and releases 1.65 mV to 2.01 mV over it, 4.1 mV apart at most, which is the comparator's lag (section 6.4) and within the plan's 10 mV.
+
+`signoff run signoff/channel.toml -j 6` in a clean clone of commit 9f96b59 (2026-12-24, cores 2 to 7) passed lvs for all ten items with VSSD a port of the comparator, the channel and channel_pair, drc for the five cells and pex, and every fault was caught. The comparator grew from 2266.7 um2 to 2344.5 um2 and the channel from 40417 um2 to 40494 um2 (511.5 um wide), and channel_pitch is unchanged at 79.165 um. The table below sets every row's worst figure after extraction beside that of the clean-clone CI run of commit 6341c70 (.ci/run, 2026-12-24), which holds the same design without the fix.
+
+.. list-table:: Table 9. Worst figure of each row on the extracted channel, before and after the comparator's own return
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Before (commit 6341c70)
+     - After (commit 9f96b59)
+   * - peaking_time (ns)
+     - 15 to 30
+     - 21.646 (ff_cold, 3.3 V) to 26.651 (ss_hot, 3.0 V)
+     - 22.500 (ff_cold, 3.3 V) to 27.361 (ss_hot, 3.0 V)
+   * - gain (mV/fC)
+     - at least 40
+     - 65.581 (ss_hot, 3.0 V)
+     - 65.061 (ss_hot, 3.0 V)
+   * - enc (e rms)
+     - at most 1600
+     - 1427.8 (ss_hot, 3.3 V)
+     - 1440.3 (ss_hot, 3.3 V)
+   * - offset_spread (fC rms, 40 samples)
+     - at most 0.1
+     - 0.07218 (ss_hot, 3.0 V)
+     - 0.06256 (ss_hot, 3.0 V)
+   * - time_walk (ns)
+     - at most 16
+     - 14.340 (ss_hot, 3.0 V)
+     - 14.337 (ss_hot, 3.0 V)
+   * - power (mW)
+     - at most 2.5
+     - 2.0338 (ff_cold, 3.3 V)
+     - 2.0339 (ff_cold, 3.3 V)
+   * - single_pulse
+     - 1
+     - 1 at every point
+     - 1 at every point
+   * - no_chatter
+     - 1
+     - 0 at every point
+     - 1 at every point
+   * - preamp_peak, preamp_peaking, preamp_power
+     - as configured
+     - 3.454 mV/fC, 15.22 ns to 19.50 ns, 1.4746 mW
+     - unchanged
+   * - stage1_dc_gain (V/V)
+     - at most 1
+     - 1.976e-4 (ff_cold, 3.0 V)
+     - 1.975e-4 (ff_cold, 3.0 V)
+   * - out_polarity, quiet_at_zero, fires_at_3p5
+     - 1
+     - 1 at every point
+     - 1 at every point
+   * - comparator_delay (ns)
+     - at most 3 (ss_hot, 3.0 V)
+     - no figure
+     - no figure
+   * - channel_pitch (um)
+     - at most 80
+     - 79.165
+     - 79.165
+   * - quarter-area copy's offset_spread (fC rms)
+     - over 0.1 to be caught
+     - 0.1299 (ss_hot, 3.0 V), over the row at all ten points
+     - 0.1070 (ss_hot, 3.0 V), over the row at two points (0.0862 fC to 0.1070 fC)
+
+Every hit now rises once and OUT stays within 0.54 mV of ground after its fall, where it rested at 4.5 mV to 5.0 mV before: MIN sat on a VSS piece that the channel's own current lifts. The other figures moved for two reasons, each shown on one extraction:
+
+- The response bench's 3.5 fC hit fires OUT at its 70 mV threshold, and before the fix the comparator's current lifted the shaper's ground during the pulse. On the run folders of commit 6341c70, moving only the sources of MIN and M27 to an ideal pin read 70.853 mV/fC and 25.069 ns at tt and 3.3 V where the drawn extraction read 71.418 mV/fC and 24.251 ns, and 65.042 mV/fC and 27.347 ns at ss_hot and 3.0 V against 65.581 mV/fC and 26.651 ns. The fixed design reads 70.88 mV/fC, 25.09 ns, 65.06 mV/fC and 27.36 ns, so the peaking times of 0.7 ns to 0.85 ns more, the gains of 0.2 % to 0.8 % less and the ENC of 0.1 % to 0.9 % more at every point are the chain without the comparator's return in it.
+- The offset spread fell by 13 % to 18 % at every point, and the return is not the cause: on the same folders the 40 samples at ss_hot and 3.0 V read 0.07218 fC as drawn and 0.07215 fC with the ideal pin. The same 40 samples with the order of the MOS instance lines of that extraction reversed read 0.05826 fC, so the kit's mismatch draws follow the devices' order in the netlist, and the new layout extracts in another order. The 40-sample sigma is one draw of its 11 % scatter (design review, A4), and the quarter-area copy moved with it, from 0.1299 fC to 0.1070 fC: it is still caught, at two of ten points.
