@@ -118,6 +118,7 @@ class Settings:
     chain_error_ns: float
     chain_extraction_ns: float = 0.0
     walk_extraction_ns: float = 0.0
+    offset_extraction: float = 1.0
 
 
 ATTRIBUTES = {"mos": ("w", "l"), "res": ("w", "l"), "cap": ("w", "l", "side")}
@@ -169,10 +170,15 @@ def load_settings(path=VARIABLES, sizing=size.SETTINGS):
     if len(set(names)) != len(names) or len(set(targets)) != len(targets):
         raise RefineError(f"{path}: a variable or a size is named twice")
     setup = size.load_setup(sizing)
-    return Settings(variables, seed, trials, batch, evaluations,
-                    setup.settings["offset_target_fc"], setup.settings["preamp_extraction_ns"],
-                    setup.settings["chain_model_error_ns"], setup.settings["chain_extraction_ns"],
-                    setup.settings["walk_extraction_ns"])
+    names = ("offset_target_fc", "preamp_extraction_ns", "chain_model_error_ns",
+             "chain_extraction_ns", "walk_extraction_ns", "offset_extraction_factor")
+    missing = [name for name in names if name not in setup.settings]
+    if missing:
+        raise RefineError(f"{sizing}: no setting {', '.join(missing)}")
+    found = [setup.settings[name] for name in names]
+    if found[-1] <= 0:
+        raise RefineError(f"{sizing}: offset_extraction_factor {found[-1]:g} is not positive")
+    return Settings(variables, seed, trials, batch, evaluations, *found)
 
 
 # ---------------------------------------------------------------------------
@@ -649,13 +655,15 @@ class Limit:
     low:    float = None
     high:   float = None
     shift:  float = 0.0   # added to the figure before it is judged
+    scale:  float = 1.0   # multiplies the figure before the shift is added
 
     def margin(self, value):
         """Normalised margin: (figure - least) / least, (greatest - figure) /
-        greatest, the smaller where a row has both. Negative past a limit."""
+        greatest, the smaller where a row has both, of the figure times the
+        scale plus the shift. Negative past a limit."""
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise RefineError(f"row {self.row}: figure {value!r} is not a number")
-        value = value + self.shift
+        value = value * self.scale + self.shift
         found = []
         if self.low is not None:
             found.append((value - self.low) / abs(self.low))
@@ -674,9 +682,10 @@ def load_limits(settings, limits=kit.LIMITS, project=size.PROJECT):
         for row, figure in names.items():
             if row not in rows:
                 raise RefineError(f"row {row} is not in the limits")
-            low, high, shift = rows[row].low, rows[row].high, 0.0
+            low, high, shift, scale = rows[row].low, rows[row].high, 0.0, 1.0
             if row == "offset_spread":
                 high = settings.offset_fc
+                scale = settings.offset_extraction
             # the schematic's figures moved by what RC extraction adds, so that
             # the search holds the margins of the netlist that is signed off
             if row == "preamp_peaking":
@@ -685,7 +694,7 @@ def load_limits(settings, limits=kit.LIMITS, project=size.PROJECT):
                 shift = settings.chain_extraction_ns
             if row == "time_walk":
                 shift = settings.walk_extraction_ns
-            found.append(Limit(row, figure, low, high, shift))
+            found.append(Limit(row, figure, low, high, shift, scale))
     return binding, constraints
 
 

@@ -5,6 +5,8 @@
 import json
 import math
 import multiprocessing
+import re
+import tomllib
 from pathlib import Path
 
 import jinja2
@@ -24,10 +26,13 @@ DESIGN = "design/channel.toml"
 GAIN    = refine.Limit("gain", "gain_mv_fc", low=40)
 ENC     = refine.Limit("enc", "enc_e", high=1600)
 PEAKING = refine.Limit("peaking_time", "peaking_ns", low=15, high=30)
+# judged at 1.1 times its figure: 0.0727 fC reads 0.07997 fC, 0.0728 fC 0.08008 fC
+OFFSET  = refine.Limit("offset_spread", "offset_fc", high=0.08, scale=1.1)
 
 
 @pytest.mark.parametrize("limit, inside, outside", [
-    (GAIN, 40.01, 39.99), (ENC, 1599.9, 1600.1), (PEAKING, 15.01, 14.99), (PEAKING, 29.99, 30.01)])
+    (GAIN, 40.01, 39.99), (ENC, 1599.9, 1600.1), (PEAKING, 15.01, 14.99), (PEAKING, 29.99, 30.01),
+    (OFFSET, 0.0727, 0.0728)])
 def test_figure_just_past_a_limit_gives_a_negative_margin(limit, inside, outside):
     assert limit.margin(inside) > 0
     assert limit.margin(outside) < 0
@@ -93,6 +98,8 @@ VARIABLE = '[[refine.variable]]\nname = "{name}"\nsizes = [{sizes}]\nlow = {low}
 def test_settings_of_the_design_load():
     settings = refine.load_settings()
     assert settings.offset_fc == 0.08
+    offset = next(limit for limit in refine.load_limits(settings)[0] if limit.row == "offset_spread")
+    assert offset.scale == settings.offset_extraction > 1
     assert {variable.name for variable in settings.variables} >= {"c3", "pair"}
 
 
@@ -118,6 +125,18 @@ def test_missing_or_garbled_settings_fail(tmp_path):
         refine.load_settings(garbled)
     with pytest.raises(refine.RefineError, match="refinement settings"):
         refine.load_settings(tmp_path / "missing.toml")
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda text: text.replace("[settings.offset_extraction_factor]", "[settings.other_factor]"),
+     "no setting offset_extraction_factor"),
+    (lambda text: re.sub(r"(\[settings\.offset_extraction_factor\]\nvalue\s*=\s*)\S+", r"\g<1>-1.1",
+                         text), "not positive")])
+def test_missing_or_negative_offset_factor_fails(tmp_path, edit, says):
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text(edit(Path("design/sizing.toml").read_text()))
+    with pytest.raises(refine.RefineError, match=says):
+        refine.load_settings(sizing=sizing)
 
 
 def test_row_without_a_place_in_the_search_stops_it(tmp_path):
@@ -314,6 +333,26 @@ def test_two_workers_share_one_sqlite_study(tmp_path):
     assert all((tmp_path / f"w{index}.txt").read_text() for index in range(2))
     # the count is the study's, so the workers stop together near it
     assert 12 <= len(numbers) <= 12 + 2
+
+
+# The refinement's offset figure at the offset row's worst point, times the
+# extraction factor, against the sampled spread of the committed design's
+# RC-extracted channel at that point (tests/cases/refine/offset_sampled.toml)
+
+def test_offset_figure_against_a_sampled_run(tmp_path):
+    with (CASES / "offset_sampled.toml").open("rb") as handle:
+        sampled = tomllib.load(handle)
+    settings = refine.load_settings()
+    offset = next(limit for limit in refine.load_limits(settings)[0] if limit.row == "offset_spread")
+    corner = {corner.name: corner for corner in kit.load_corners()}[sampled["corner"]]
+    point = refine.Point(corner, sampled["vdd"])
+    design = refine.load_design(DESIGN)
+    candidate = refine.Candidate(0, design, refine.values_of(design, settings.variables))
+    checked, missed = refine.run_batch([candidate], settings.variables, [point], tmp_path, 1,
+                                       kinds=("channel",))
+    assert not missed
+    judged = checked[0][point.tag]["offset_fc"] * offset.scale
+    assert judged == pytest.approx(sampled["sigma_fc"], rel=sampled["tolerance"])
 
 
 def test_short_refinement_on_the_channel(tmp_path):
