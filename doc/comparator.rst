@@ -457,7 +457,7 @@ On the schematic (`signoff sim signoff/channel.toml timewalk --schematic -j 3`, 
 
 OUT fires within 0.9 mV of the trip point on the way down, falls and fires again two or three times, and stays high through the foot of the ramp. On the way back it chatters from about the trip point to 17.5 mV to 29.9 mV over it, and at two points it is still high when the ramp ends 30 mV over the trip point (ff_cold at 3.0 V and fs at 3.3 V at 2 ns, ff_cold at 3.0 V and sf at 3.3 V at 0.25 ns). At 3 mV/us over 6 mV either side of the trip point (tt, 3.3 V, extraction B) OUT changed state 157 times and was still chattering 6 mV over the trip point when that ramp ended.
 
-The whole count of a chattering channel differs from the 0.25 ns count by up to 4 edges at 2 ns, 4 at 1 ns and 7 at 5 ns, because each retrigger hangs on the exact timing of the one before. The bench's figure is the same at every step limit, since every form sees a third edge, and its first three edges at 2 ns lie within 0.5 ns and 0.02 mV of the 0.25 ns run at every point. The bench therefore runs the ramp at 2 ns. On the copy of section 6.4 whose switching sources sit on an ideal pin, both step limits count exactly two edges at all ten points, with the edges within 1.8 ns and 0.06 mV of each other. The comparison on the fixed design and on the copy with the fix undone belongs to the next step (design review D4).
+The whole count of a chattering channel differs from the 0.25 ns count by up to 4 edges at 2 ns, 4 at 1 ns and 7 at 5 ns, because each retrigger hangs on the exact timing of the one before. The bench's figure is the same at every step limit, since every form sees a third edge, and its first three edges at 2 ns lie within 0.5 ns and 0.02 mV of the 0.25 ns run at every point. The bench therefore runs the ramp at 2 ns. On the copy of section 6.4 whose switching sources sit on an ideal pin, both step limits count exactly two edges at all ten points, with the edges within 1.8 ns and 0.06 mV of each other. The comparison on the fixed design and on the copy with the fix undone is in section 6.7 (design review D4).
 
 6.3 Charge scan at the bench's own threshold
 --------------------------------------------
@@ -480,7 +480,7 @@ The whole count of a chattering channel differs from the 0.25 ns count by up to 
      - 2.27 fC, 852 mV
      - 139 mV at 2.26 fC, under 6 mV below 2.22 fC and above 2.50 fC
 
-The channel fires more than once for one hit only in a window of 0.15 fC to 0.21 fC just above 2 fC, a little higher at ff_cold, so a fixed set of four charges is a sample of that behaviour and no_chatter is its guard. That a channel quiet on the ramp is quiet on every tail is shown on the fixed design in the next step.
+The channel fires more than once for one hit only in a window of 0.15 fC to 0.21 fC just above 2 fC, a little higher at ff_cold, so a fixed set of four charges is a sample of that behaviour and no_chatter is its guard. That a channel quiet on the ramp is quiet on every tail is shown on the fixed design in section 6.7.
 
 6.4 Where the edges come back
 -----------------------------
@@ -515,7 +515,7 @@ The ramp of the bench, run whole at 2 ns on extraction A with the sources moved,
 - MIN alone on the ideal pin: two edges at every point, firing 0.1 mV to 0.8 mV under the trip point and releasing 1.4 mV to 1.7 mV over it.
 - M27 alone on the ideal pin: 24 to 38 edges, chattering as before.
 
-The offsets of the firing and release points scale with the ramp's slope: at 3 mV/us, with MIN and M27 on the ideal pin, OUT fired 0.28 mV under the trip point and released 0.43 mV over it (tt, 3.3 V), so they are the comparator's lag and no hysteresis. These runs point to the first fix of the plan's section 4.4: a return of the comparator's own for the source of the output inverter's NMOS, with stage C on it as the plan draws it, every body and ptap on VSS, and no hysteresis. The separate return alone, as an ideal pin, gives two edges at all ten points; its drawn form, with the resistance of its own wire, is sized and checked in the next step.
+The offsets of the firing and release points scale with the ramp's slope: at 3 mV/us, with MIN and M27 on the ideal pin, OUT fired 0.28 mV under the trip point and released 0.43 mV over it (tt, 3.3 V), so they are the comparator's lag and no hysteresis. These runs point to the first fix of the plan's section 4.4: a return of the comparator's own for the source of the output inverter's NMOS, with stage C on it as the plan draws it, every body and ptap on VSS, and no hysteresis. The separate return alone, as an ideal pin, gives two edges at all ten points; its drawn form, with the resistance of its own wire, is in sections 6.6 and 6.7.
 
 6.5 Short form against the long form
 ------------------------------------
@@ -597,3 +597,104 @@ Every hit now rises once and OUT stays within 0.54 mV of ground after its fall, 
 
 - The response bench's 3.5 fC hit fires OUT at its 70 mV threshold, and before the fix the comparator's current lifted the shaper's ground during the pulse. On the run folders of commit 6341c70, moving only the sources of MIN and M27 to an ideal pin read 70.853 mV/fC and 25.069 ns at tt and 3.3 V where the drawn extraction read 71.418 mV/fC and 24.251 ns, and 65.042 mV/fC and 27.347 ns at ss_hot and 3.0 V against 65.581 mV/fC and 26.651 ns. The fixed design reads 70.88 mV/fC, 25.09 ns, 65.06 mV/fC and 27.36 ns, so the peaking times of 0.7 ns to 0.85 ns more, the gains of 0.2 % to 0.8 % less and the ENC of 0.1 % to 0.9 % more at every point are the chain without the comparator's return in it.
 - The offset spread fell by 13 % to 18 % at every point, and the return is not the cause: on the same folders the 40 samples at ss_hot and 3.0 V read 0.07218 fC as drawn and 0.07215 fC with the ideal pin. The same 40 samples with the order of the MOS instance lines of that extraction reversed read 0.05826 fC, so the kit's mismatch draws follow the devices' order in the netlist, and the new layout extracts in another order. The 40-sample sigma is one draw of its 11 % scatter (design review, A4), and the quarter-area copy moved with it, from 0.1299 fC to 0.1070 fC: it is still caught, at two of ten points.
+
+6.7 Both copies after the fix: the ramp's step limit, single_pulse and the charge scan
+--------------------------------------------------------------------------------------
+
+Two clones of commit 9f96b59 ran `make netlist layout` and `signoff run signoff/channel.toml --only drc,lvs,pex,spec -j 2` on 2026-12-25, each on two cores of its own: the fixed design as committed, and a copy with tests/faults/comparator_shared_return.patch applied, which puts the sources of MIN and M27 back on VSS (the undone copy; its lvs fails on the comparator's port order, because the patch takes VSSD off the comparator's ports). `python doc/probes/one_pulse.py ramp FOLDERS --step 0.25n` then ran the ramp whole at the long form's step limit on each copy's ten timewalk folders. The table sets the bench's short form (2 ns, stopped at OUT's third edge) beside it: edge count, then the first rise and the first fall in mV from the trip point at the pins.
+
+.. list-table:: Table 10. The ramp on both copies, short form against the whole ramp at 0.25 ns (edges, first rise in mV, first fall in mV)
+   :header-rows: 1
+
+   * - Point
+     - Fixed, bench at 2 ns
+     - Fixed, whole at 0.25 ns
+     - Undone, bench at 2 ns
+     - Undone, whole at 0.25 ns
+   * - tt, 3.0 V
+     - 2, -1.71, +1.83
+     - 2, -1.71, +1.81
+     - 3, -0.44, -0.97
+     - 40, -0.43, -0.96
+   * - tt, 3.3 V
+     - 2, -1.77, +1.83
+     - 2, -1.72, +1.77
+     - 3, -0.22, -0.73
+     - 44, -0.21, -0.72
+   * - ss_hot, 3.0 V
+     - 2, -2.07, +2.01
+     - 2, -2.04, +2.01
+     - 3, -0.91, -1.46
+     - 20, -0.90, -1.44
+   * - ss_hot, 3.3 V
+     - 2, -1.83, +1.95
+     - 2, -1.83, +1.94
+     - 3, -0.54, -1.12
+     - 38, -0.53, -1.11
+   * - ff_cold, 3.0 V
+     - 2, -1.53, +1.65
+     - 2, -1.50, +1.62
+     - 3, -0.02, -0.51
+     - 49, -0.01, -0.51
+   * - ff_cold, 3.3 V
+     - 2, -1.47, +1.65
+     - 2, -1.44, +1.62
+     - 3, +0.18, -0.28
+     - 50, +0.19, -0.28
+   * - sf, 3.0 V
+     - 2, -1.77, +1.83
+     - 2, -1.74, +1.81
+     - 3, -0.44, -0.96
+     - 44, -0.43, -0.96
+   * - sf, 3.3 V
+     - 2, -1.71, +1.83
+     - 2, -1.71, +1.80
+     - 3, -0.27, -0.78
+     - 44, -0.26, -0.77
+   * - fs, 3.0 V
+     - 2, -1.71, +1.83
+     - 2, -1.68, +1.83
+     - 3, -0.43, -0.96
+     - 40, -0.42, -0.96
+   * - fs, 3.3 V
+     - 2, -1.77, +1.77
+     - 2, -1.73, +1.75
+     - 3, -0.14, -0.66
+     - 44, -0.13, -0.64
+
+On the fixed copy both forms count two edges at every point, and the firing and release points agree within 0.05 mV; they lie 1.44 mV to 2.07 mV under and 1.62 mV to 2.01 mV over the trip point, the comparator's lag of section 6.4. On the undone copy the bench stops at its third edge and reads no_chatter 0 at every point, the whole ramp at 0.25 ns counts 20 to 50 edges, and the first rise and first fall agree within 0.02 mV. The bench's figure is therefore the same at both step limits on both copies, which closes design review D4 together with the fault's time (timing notes).
+
+The undone copy's single_pulse read 1 at all ten points, with no_chatter 0 at all ten, in the same run: its four fixed charges missed the window of double firing at every point, as on the channel as found (section 6.3). The fixed copy read 1 for both at all ten points.
+
+`python doc/probes/one_pulse.py hits FOLDER --threshold T --charges 1.2:4:0.01` then ran the charge scan of section 6.3 on both copies, 281 hits at each of tt and ff_cold at 3.3 V, each at the threshold that its own copy's bench found there.
+
+.. list-table:: Table 11. Charge scan at the bench's 1 fC threshold on both copies, 1.2 fC to 4 fC in 0.01 fC steps
+   :header-rows: 1
+
+   * - Copy and point
+     - Two or three rises
+     - One rise, highest peak after the fall of a tenth of VDDD or more
+     - Highest peak after the fall elsewhere
+   * - fixed, tt, 3.3 V, 72.059 mV
+     - none
+     - none
+     - under 0.5 mV at every step
+   * - fixed, ff_cold, 3.3 V, 79.082 mV
+     - none
+     - none
+     - under 0.5 mV at every step
+   * - undone, tt, 3.3 V, 72.206 mV
+     - 2.03 fC to 2.16 fC (three rises at 2.08 fC to 2.11 fC)
+     - 2.17 fC, 1.062 V
+     - 42 mV to 156 mV at 1.98 fC to 2.02 fC, 57 mV at 2.18 fC, under 7 mV elsewhere
+   * - undone, ff_cold, 3.3 V, 79.975 mV
+     - 2.26 fC to 2.46 fC (three rises at 2.26 fC and at 2.34 fC to 2.39 fC)
+     - none
+     - 13 mV to 180 mV at 2.21 fC to 2.25 fC, 273 mV at 2.47 fC, 11 mV at 2.48 fC, under 7 mV elsewhere
+
+The fixed channel rises once for every charge of the scan at both points and comes back to ground, where the undone copy repeats the window of section 6.3 (2.04 fC to 2.18 fC and 2.28 fC to 2.48 fC on extraction A of the channel as found), its glitches beside it and its rest level of about 5 mV. A channel quiet on the ramp was quiet on every tail of the scan, and the undone copy, whose single_pulse read 1 at all ten points, fires two or three times in a window 0.14 fC to 0.21 fC wide at both points, which no_chatter catches and single_pulse misses (design review D3).
+
+6.8 The main job's refined design drawn with the fix
+-----------------------------------------------------
+
+The refined design of `make JOBS=2` in a scratch clone of commit 9f96b59 (section 4.6 of the refinement notes) is drawn by the same generator, so it carries VSSD. Its whole sign-off (`make adopt-refined`, then `signoff run signoff/channel.toml -j 2`, 2026-12-25) read single_pulse 1 and no_chatter 1 at all ten points, with the ramp firing 1.59 mV to 2.37 mV under the trip point and releasing 1.77 mV to 2.43 mV over it. `python doc/probes/one_pulse.py ramp` on its tt, 3.3 V folder ran the ramp whole: two edges at 2 ns (firing 1.89 mV under the trip point at 1063.1 ns and releasing 2.01 mV over it at 3067.0 ns) and two at 0.25 ns (1.89 mV under, 1.97 mV over), where the main job's design drawn before the fix gave 20 edges. The main job's sign-off (refinement notes, section 4.6) therefore starts from a generator that fires once.

@@ -201,7 +201,7 @@ The plan's sections on the main job's design, the sign-off budget, the order of 
      - Signing off the main job's design with `-D netlist=... -D layout=...` ran every fault on the committed design, because the quarter-area patch edited design/channel.toml and the layout faults patched build/layout, so no acceptance check ran on the main job's design.
      - high
      - The main job's design is signed off in a scratch clone after `make adopt-refined` with the configuration unchanged, the quarter-area patch acts on the netlist and layout generators, and the sizing gains the trim DAC and injector steps.
-     - The quarter-area patch acts on the netlist and layout generators (R4), and the main job's sign-off issue runs the whole sign-off in a scratch clone with every patch applied (`git apply --check`). Until then sizer:main_job stands in signoff/pending.
+     - The quarter-area patch acts on the netlist and layout generators (R4). Done: `make JOBS=2`, `make adopt-refined` and the whole `signoff run signoff/channel.toml -j 2` in a scratch clone, every fault applied to the main job's design and caught (refinement notes, section 4.6). Open: the sizing's trim DAC and injector steps, which wait for those blocks.
    * - C2
      - The budget lines of the plan's run table could not be met: the spec stage gives about 0.75 s of wall time for each second of one core's work, the quarter-area copy runs its 400 offset runs on one core, and the later blocks were priced below the cost of their runs.
      - high
@@ -226,7 +226,7 @@ The plan's sections on the main job's design, the sign-off budget, the order of 
 6 Findings of the review of the one-pulse rows and the comparator's return
 ==========================================================================
 
-The plan's sections on the specification, the comparator, the benches, the layout, the sign-off budget, the order of work and the risks were changed after the extracted channel was found to fire two or three times for a 2 fC hit and to chatter on a slow threshold ramp, and the rows single_pulse and no_chatter were locked. One reader who had no part in the change gave the findings D1 to D5 (Design review of the channel plan, section 7). The table below keeps each with the fix in the plan and names the test or run that covers it and what is done. All five stay open: D1, D2 and D4 close with the comparator's own return, D3 with its scan on the fixed design, and D5 with the injector.
+The plan's sections on the specification, the comparator, the benches, the layout, the sign-off budget, the order of work and the risks were changed after the extracted channel was found to fire two or three times for a 2 fC hit and to chatter on a slow threshold ramp, and the rows single_pulse and no_chatter were locked. One reader who had no part in the change gave the findings D1 to D5 (Design review of the channel plan, section 7). The table below keeps each with the fix in the plan and names the test or run that covers it and what is done. D1, D2, D3 and D4 are closed by the comparator's own return and the runs named below; D5 stays open until the injector is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -241,22 +241,22 @@ The plan's sections on the specification, the comparator, the benches, the layou
      - Hysteresis alone cannot pass no_chatter: the chatter spans 22 mV at the pins, so a hysteresis that covers it releases OUT beyond the ramp, and a fold in the comparator's transfer puts the offset bench's sweeps back on gmin stepping.
      - high
      - Hysteresis only on top of the separate return, sized from the kick that remains, with its release at most 10 mV at the pins from the firing point at every point; the offset bench still runs without gmin stepping.
-     - Done: benches/timewalk.sp prints the ramp's firing and first-fall thresholds at all ten points (comparator notes, table 5), and a written waveform that rises and never falls reads 0 (tests/test_timewalk_count.py). With the sources of MIN and M27 on an ideal pin the ramp fires and releases within 2.1 mV of the trip point at every point, an offset that scales with the ramp's slope, so those runs ask for no hysteresis (comparator notes, section 6.4). Open: the nodeset test and the offset bench's timing, run again only if a hysteresis is built.
+     - Done: benches/timewalk.sp prints the ramp's firing and first-fall thresholds at all ten points (comparator notes, table 5), and a written waveform that rises and never falls reads 0 (tests/test_timewalk_count.py). With the sources of MIN and M27 on an ideal pin the ramp fires and releases within 2.1 mV of the trip point at every point, an offset that scales with the ramp's slope, so those runs ask for no hysteresis (comparator notes, section 6.4). Closed without a hysteresis: on the fixed channel (`signoff run signoff/channel.toml --only drc,lvs,pex,spec -j 2` in a clone of commit 9f96b59, 2026-12-25) the ramp fires 1.47 mV to 2.07 mV under the trip point and releases 1.65 mV to 2.01 mV over it at all ten points, 3.1 mV to 4.1 mV apart, within the 10 mV of the fix (comparator notes, section 6.6). With no hysteresis built, the nodeset test and the offset bench's timing had nothing new to run against.
    * - D2
      - A tapped VSSD is shorted to VSS through the substrate, so LVS fails or extraction merges it; an untapped one with the bodies on VSS still returns part of the edge current through the substrate, and the pitch holds no second Metal1 rail.
      - high
      - VSSD is an untapped net on Metal3 or above for the sources of the output inverter's NMOS and stage C, with every body and ptap on VSS.
-     - Done: the ramp run whole at every point on the extracted netlist with only those sources moved to an ideal pin, two edges at all ten points, and with MIN alone moved two edges too, where M27 alone leaves 24 to 38 (comparator notes, section 6.4). Open: LVS of the comparator, channel and channel_pair with VSSD, and channel_pitch.
+     - Done: the ramp run whole at every point on the extracted netlist with only those sources moved to an ideal pin, two edges at all ten points, and with MIN alone moved two edges too, where M27 alone leaves 24 to 38 (comparator notes, section 6.4). Closed: VSSD drawn untapped on Metal3 for the sources of MIN and M27 with their bodies on VSS; in the same run lvs passed all ten items with VSSD a port of the comparator, the channel and channel_pair, drc the five cells, and channel_pitch read 79.165 um, unchanged (comparator notes, section 6.6).
    * - D3
      - single_pulse can pass the channel that chatters, because its four fixed charges can miss the narrow window where the double firing occurs.
      - medium
      - no_chatter is the guard of the mechanism and single_pulse a sample of four charges; the bench prints each hit's rise count and highest level after its fall.
-     - Done on the channel as found: the bench prints both for every hit, and single_pulse is met at all ten points on the extracted channel that chatters (comparator notes, table 5); the scan from 1.2 fC to 4 fC in 0.01 fC steps at the bench's own threshold at tt and ff_cold at 3.3 V finds two or three rises at 2.04 fC to 2.18 fC and 2.28 fC to 2.48 fC (table 7). Open: the scan on the fixed design and on the copy with the fix undone, and that copy's single_pulse at all ten points.
+     - Done on the channel as found: the bench prints both for every hit, and single_pulse is met at all ten points on the extracted channel that chatters (comparator notes, table 5); the scan from 1.2 fC to 4 fC in 0.01 fC steps at the bench's own threshold at tt and ff_cold at 3.3 V finds two or three rises at 2.04 fC to 2.18 fC and 2.28 fC to 2.48 fC (table 7). Closed on the fixed design: the same scan on the fixed channel and on a copy with tests/faults/comparator_shared_return.patch applied (clones of commit 9f96b59, 2026-12-25) gives one rise at every one of the 281 charges at both points on the fixed channel, and two or three rises at 2.03 fC to 2.16 fC (tt) and 2.26 fC to 2.46 fC (ff_cold) on the undone copy, whose single_pulse read 1 at all ten points while no_chatter read 0 (comparator notes, section 6.7, table 11).
    * - D4
      - The one-pulse figures cost more than priced, and a chattering copy's ramp has no bound on its length, so the fault's time is open.
      - medium
      - The figures live in the timewalk bench and share its search and its 1.2 fC and 10 fC transients; the ramp stops at OUT's third edge; the line is 150 s.
-     - Done on the channel as found: the ramp at 2 ns against 0.25 ns at every corner and supply, the same figure and the first three edges within 0.5 ns, and two edges at both step limits on the ideal-pin copy (comparator notes, section 6.2); the bench's cost on the extracted netlist (timing notes, section 1.5). Open: the comparison on the fixed design and on the copy with the fix undone, and the time of the fault that undoes the fix.
+     - Done on the channel as found: the ramp at 2 ns against 0.25 ns at every corner and supply, the same figure and the first three edges within 0.5 ns, and two edges at both step limits on the ideal-pin copy (comparator notes, section 6.2); the bench's cost on the extracted netlist (timing notes, section 1.5). Closed: on the same two copies the ramp at 0.25 ns run whole counts two edges at all ten points on the fixed channel and 20 to 50 on the undone copy, and the bench at 2 ns reads the same no_chatter at every point, with its first rise and first fall within 0.05 mV of the long form's (comparator notes, section 6.7, table 10). The fault comparator_shared_return builds with `make netlist layout` in 6 s and its no_chatter run took 386 s on two cores beside the quarter-area copy in the whole sign-off of the main job's design (timing notes, section 1.5).
    * - D5
      - A disabled injector that parks its capacitor on VSSD couples every OUT edge into IN.
      - medium

@@ -190,7 +190,105 @@ The batch decks run the analyses of the sign-off benches, so the start trial of 
 4.5 The main job with drawable bounds
 -------------------------------------
 
-`make JOBS=2` in a scratch copy of the working tree whose sizing, refinement and design files became commit 004ad33 (two cores, its own virtual environment) sized the channel and refined it with the default counts: 48 trials in 6 batches, 18 of them failed, 1739 s of batch time. The start (C1 at 10.975 um) missed the preamplifier's window by the extraction setting, and the search ended at trial 34 with a least binding margin of +0.0944 on the ENC (1449 e at ss_hot and 3.3 V), the offset at 0.0600 fC from the sensitivity run and the preamplifier's extracted peaking judged 0.0006 inside the window. It moved C1 to 10.535 um, C3 to 2.675 um and the comparator pair from 5.5 um to 14.72 um, and its quarter-area copy read 0.0928 fC from the sensitivity run. Its layout is clean in signoff's drc and lvs (`signoff run signoff/channel.toml -D netlist=build/refine/netlist -D layout=build/refine/layout --only drc,lvs`, 5 of 5 and 10 of 10 items), as is the sized design's. The extracted figures and the whole sign-off of this design belong to the next step and were not run here.
+`make JOBS=2` in a scratch copy of the working tree whose sizing, refinement and design files became commit 004ad33 (two cores, its own virtual environment) sized the channel and refined it with the default counts: 48 trials in 6 batches, 18 of them failed, 1739 s of batch time. The start (C1 at 10.975 um) missed the preamplifier's window by the extraction setting, and the search ended at trial 34 with a least binding margin of +0.0944 on the ENC (1449 e at ss_hot and 3.3 V), the offset at 0.0600 fC from the sensitivity run and the preamplifier's extracted peaking judged 0.0006 inside the window. It moved C1 to 10.535 um, C3 to 2.675 um and the comparator pair from 5.5 um to 14.72 um, and its quarter-area copy read 0.0928 fC from the sensitivity run. Its layout is clean in signoff's drc and lvs (`signoff run signoff/channel.toml -D netlist=build/refine/netlist -D layout=build/refine/layout --only drc,lvs`, 5 of 5 and 10 of 10 items), as is the sized design's. Its extracted figures and its whole sign-off are in section 4.6.
+
+4.6 The main job's design signed off whole
+------------------------------------------
+
+Each run below was made on 2026-12-25 in a scratch clone beside a copy of the shared folder, on two cores of its own, while other runs used the other cores.
+
+- Run A: `make JOBS=2` in a clone of commit 9f96b59 sized the channel and refined it with the default counts: 48 trials in 6 batches (17 failed), 1908 s of batch time, best trial 34 at +0.0944 on the ENC, the same sizes as the run of section 4.5. `make adopt-refined` then put that design in the clone's design file, and `signoff run signoff/channel.toml -j 2` ran the whole sign-off with the configuration unchanged: SIGNOFF OPEN, with lock, lvs (10 of 10 items), drc (5 of 5), pex (5 of 5) and faults (5 of 5) passed, and spec open only on the rows of signoff/pending (the trim DAC, the injector, loopgain_methods and comparator_delay).
+- Run B: `signoff run signoff/channel.toml -D netlist=build/size/netlist -D layout=build/size/layout --only drc,lvs,pex,spec -j 2` on the sized design of run A, in a copy of its clone.
+- Run C: `make netlist layout` and `signoff run signoff/channel.toml --only drc,lvs,pex,spec -j 2` in a clone of commit 9f96b59, the committed design.
+- Run D: `llampsizer predict --jobs 2` in the clone of run A after `make adopt-refined`.
+
+SIZED_TABLE
+
+The three acceptance checks of the plan's section 5.7 on the refined design:
+
+- Predictions within 20 %: run D passed the command's gate. gm of M1 agreed within 0.8 % and the preamplifier's peak within 3.7 % at every point; the chain's gain was predicted 10.6 % to 16.4 % high (72.2 mV/fC against 62.0 mV/fC at ss_hot and 3.0 V, the largest), over the listed 10 % at all ten points; the offset budget read 17.6 % under the sensitivity run at ss_hot and 3.0 V (0.0507 fC against 0.0615 fC). The gain's error is largest where the stage-2 pair has least headroom (section 4.7).
+- The strong-inversion patch: caught in run A (fault strong_inversion_gm, "gm of M1 off by").
+- The quarter-area copy's offset row: caught in run A, but only just: 0.10196 fC at ss_hot and 3.0 V over 40 samples, over the row at one point of ten (0.0743 fC to 0.1020 fC). The refinement's own sensitivity run read the same copy at 0.0928 fC (report of run A), under the row. This is listed as a thin catch, not a miss: the row caught it.
+
+4.7 The refinement's offset figure against sampled runs
+-------------------------------------------------------
+
+The refinement judges the offset by its sensitivity run: one-sigma steps of the delvto of every comparator device and of the stage-2 devices of the shaper, with R11, R12, RD1 and RD2, summed in quadrature and divided by the candidate's pulse gain (section 3). The runs below set that figure beside sampled spreads at ss_hot and 3.0 V, the row's worst point, on the committed design and on trial 34 of run A. The deck's figure is that of `refine.run_batch` on the design alone; "probe" is `doc/probes/offset_groups.py --corner ss_hot --vdd 3.0 --groups 10` (every device mismatched, seeds 1 to N, with `--sensitivity` for the long bench's sensitivity run); "signoff" is `signoff sim signoff/channel.toml offset --corner ss_hot --at vdd=3.0 --samples N -j 2`, with `--schematic` for the schematic and with `-D netlist=build/refine/netlist -D layout=build/refine/layout` for trial 34, in the clones of runs C and A.
+
+.. list-table:: Table 6. Offset at ss_hot and 3.0 V: the refinement's figure against sampled spreads
+   :header-rows: 1
+
+   * - Figure
+     - Committed design
+     - Main job's design (trial 34)
+   * - refinement deck, sensitivity run over the pulse gain
+     - 0.06205 fC (66.05 mV/fC)
+     - 0.05996 fC (61.99 mV/fC)
+   * - long bench's sensitivity run, at the comparator input and over the AC gain
+     - 4.04 mV, 0.0616 fC
+     - 3.73 mV, 0.0615 fC
+   * - probe, schematic, at the comparator input
+     - 4.17 mV (400 samples), 4.14 mV with delvto alone
+     - 3.78 mV (400 samples), 3.83 mV (1000 samples)
+   * - signoff, schematic
+     - 0.06345 fC (400 samples)
+     - 0.06736 fC (400 samples), 0.06839 fC (1000 samples)
+   * - signoff, RC-extracted
+     - 0.06606 fC (400 samples)
+     - 0.06841 fC (400 samples)
+   * - pulse gain over the samples (signoff, RC-extracted)
+     - 62.8 to 66.4 mV/fC
+     - 25.6 to 62.2 mV/fC
+   * - extracted spread over the deck's figure
+     - 1.065
+     - 1.141
+
+On the committed design the spread at the comparator input agrees with the sensitivity run within 3 %, the kit's factuo, dw and dl add under 1 % to delvto alone, the devices outside the steps add nothing (0.01 mV rms over four samples with only them mismatched), and extraction adds 4 %: the deck's figure reads 6.5 % short, within the scatter of a 40-sample sigma. On trial 34 the spread at the comparator input still agrees, 3.83 mV sampled against 3.73 mV, but the pulse gain does not hold over mismatch: over the 1000 schematic samples it ran from 19.7 mV/fC to 64.2 mV/fC (median 60.5 mV/fC), 306 samples under 58 mV/fC, 95 under 50 mV/fC and 29 under the gain row's 40 mV/fC, and the follower gain fell with it (0.39 in the worst sample against 0.77 to 0.82). A sample's offset in fC is its trip shift over its own gain, so those samples widen the spread in fC by 11 %: over the 694 samples with at least 58 mV/fC it is 0.0615 fC, the sensitivity run's figure. The 40 samples of run A's sign-off show the same at ss_hot and 3.0 V only (46.7 mV/fC to 61.6 mV/fC), where the committed design's samples stay within 2.5 % of their median at all ten points.
+
+The cause is the headroom of the stage-2 pair. Stage 1's output OUT1 sets the gate of M12 and, through the long low-pass, of M13, and its DC level is the source of M8 times (R3 + R4)/R4, about 9.9, so the mismatch of M8 against its replica MR8 and of R3, R4 and RR8 moves it: over 40 of the samples it read 1.63 V to 1.86 V (1.744 V mean, 52 mV rms). The sources of M12 and M13 follow it, and their drains sit on the comparator input, about 1.0 V, so the pair's drain-to-source voltage ran from 0.35 V down to 0.13 V, and the gain fell under 50 mV/fC wherever it was under 0.19 V (operating points of signoff's samples 1 to 40, 873 and 539, rerun with `op`). The refinement moved R3, R4, RB1, RF and RD with the ENC and raised OUT1 by about 0.23 V: on the committed design OUT1 read 1.514 V mean (48 mV rms) and the pair 0.42 V to 0.59 V over 20 of its schematic samples (clone of run C, same rerun), out of reach of that spread. A linear step of one device about the nominal point cannot see such an edge, and the sensitivity run does not step stage 1 at all, because stage 1's offset does not reach the comparator input.
+
+The refinement now judges its offset figure times offset_extraction_factor of design/sizing.toml, 1.15, the larger of the two designs' ratios rounded up, so that its 0.08 fC target holds for both; tests/test_refine.py holds the deck's figure times the factor within three standard errors of a 400-sample sigma of the recorded extracted run of the committed design (tests/cases/refine/offset_sampled.toml), which catches a factor of 2 either way. The factor is a calibration on two designs, not a model of the edge: a design further over it reads short again. What the refinement lacks is a gate on the stage-2 pair's headroom under the spread of stage 1's level, and it is listed in signoff/pending (sizer:mismatch_headroom) with these figures; the yield bench, whose stretch row yield_3v0 asks every sample to meet every binding row at 3.0 V, would have failed trial 34 at ss_hot.
+
+With the factor, trial 34's offset margin is (0.08 - 1.15 x 0.05996) / 0.08 = +0.138, above its ENC margin of +0.0944, so its objective is unchanged; the objectives told to the sampler change for other trials, so the main job was run again with the factor (section 4.9).
+
+4.8 A secondary objective
+-------------------------
+
+The refinement grew the comparator pair from 5.5 um to 14.72 um. `doc/probes/pair_sweep.py build/refine/channel.toml --widths 5.5,7,8.5,10,12,14.72 --jobs 2 --delay` on trial 34 (a copy of the working tree that became commit e316716, cores 4 and 5) ran the refinement's decks on copies of it with only the pair's width changed, judged as the refinement judges them (offset times 1.15), and the comparator-delay bench on each schematic at ss_hot and 3.0 V:
+
+.. list-table:: Table 7. Trial 34 against the width of the comparator pair
+   :header-rows: 1
+
+   * - Pair width (um)
+     - Least binding margin (row)
+     - Offset figure (fC)
+     - comparator_delay on the schematic (ns)
+   * - 5.5
+     - -0.1456 (offset)
+     - 0.0797
+     - no figure: OUT does not fire
+   * - 7
+     - -0.0551 (offset)
+     - 0.0734
+     - 13.03
+   * - 8.5
+     - +0.0147 (offset)
+     - 0.0685
+     - 12.61
+   * - 10
+     - +0.0573 (offset)
+     - 0.0656
+     - 12.34
+   * - 12
+     - +0.0897 (ENC)
+     - 0.0626
+     - 12.25
+   * - 14.72
+     - +0.0944 (ENC)
+     - 0.0600
+     - 12.50
+
+Up to about 11 um the width buys offset margin, and beyond it the ENC at ss_hot and 3.3 V still improves with the width (12 um gives 0.0047 less margin than 14.72 um), so the search kept the width its least margin favoured; why the ENC follows the comparator pair was not run down here. The comparator delay does not follow the width: it lies between 12.2 ns and 13.0 ns from 7 um to 14.72 um, four times the 3 ns row, whose three recorded attempts found it out of reach; a narrow pair stops firing at 8 mV of overdrive. The pair's area at 14.72 um is 2 x 14.72 um x 0.5 um, 15 um2 of a 42087 um2 channel. Neither the pair's area nor the delay belongs in the search: the area is too small to matter and is bought for the ENC, and the delay has no figure on the extracted channel and does not move with the variable that the search holds.
 
 5 Tests and checks
 ==================

@@ -186,7 +186,7 @@ The time-walk bench now runs four hits of 400 ns at its threshold and the thresh
      - 4.78 s and 5.49 s
      - four hits, 7.33 s and 8.15 s; no charge, 0.82 s and 0.74 s; ramp run whole to 4 us, 2.98 s and 2.31 s
 
-Side by side, the one-pulse figures added 8.7 s of one core at tt and 3.3 V, and a channel that fires once costs about as much as one that chatters, because the ramp stopped at its third edge is only 0.4 s to 1.1 s shorter than the whole ramp. At the plan's rate of 0.75 s of wall for each second of one core's work on two cores, the ten points add about 65 s to 75 s to the spec stage, against the one-pulse line of 150 s. The fault that undoes the comparator's own return is not written yet, so its time is not known (design review D4).
+Side by side, the one-pulse figures added 8.7 s of one core at tt and 3.3 V, and a channel that fires once costs about as much as one that chatters, because the ramp stopped at its third edge is only 0.4 s to 1.1 s shorter than the whole ramp. At the plan's rate of 0.75 s of wall for each second of one core's work on two cores, the ten points add about 65 s to 75 s to the spec stage, against the one-pulse line of 150 s. The fault that undoes the comparator's own return (comparator_shared_return) runs the no_chatter row alone, ten timewalk runs on its extracted copy. In the whole sign-off of the main job's refined design (`signoff run signoff/channel.toml -j 2` in a scratch clone of commit 9f96b59, 2026-12-25, cores 2 and 3), its patch and `make netlist layout` took 6 s and its run 386 s, from 01:45:11 to 01:51:37, while the quarter-area copy's 400 offset runs went on beside it; the faults stage took 646 s in all. Its copy chatters, so each ramp stops at OUT's third edge.
 
 The extractions A and B were made by two `signoff sim` runs of the same layout on 2026-12-24, and their netlists differ: 6458 and 6476 lines, with other names on the VSS pieces. The former deck read walks up to 0.06 ns apart on the two (12.9163 ns and 12.8565 ns at fs and 3.3 V) and equal to 0.0001 ns with the present deck on either one. A figure of these notes is therefore compared only with one made on the same extraction.
 
