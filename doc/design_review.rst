@@ -184,7 +184,7 @@ Section 11 of the plan (trim DAC, injector and tile) was read by one reader who 
      - Step 11, the trim DAC: trim_range at the extreme corners and a test of the trim equation against a hand calculation at bcs.
 
 5 Findings of the review of the CI budget, the main job's sign-off, the trim DAC and the injector
-================================================================================================
+=================================================================================================
 
 The plan's sections on the main job's design, the sign-off budget, the order of work, the trim DAC and the injector were rewritten after the channel had been signed off on its RC-extracted netlist, and one reader who had no part in them gave the findings C1 to C5 (Design review of the channel plan, section 6). The table below keeps each with the fix in the plan and names the test or run that covers it, or the step that will. C2 is covered in part by the offset bench's cut; the other four wait for their steps.
 

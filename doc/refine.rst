@@ -202,7 +202,101 @@ Each run below was made on 2026-12-25 in a scratch clone beside a copy of the sh
 - Run C: `make netlist layout` and `signoff run signoff/channel.toml --only drc,lvs,pex,spec -j 2` in a clone of commit 9f96b59, the committed design.
 - Run D: `llampsizer predict --jobs 2` in the clone of run A after `make adopt-refined`.
 
-SIZED_TABLE
+.. list-table:: Table 5. Worst figure of each row after RC extraction: the sized design (run B), the main job's refined design (run A) and the committed design (run C)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Sized (run B)
+     - Refined, trial 34 (run A)
+     - Committed (run C)
+   * - peaking_time (ns)
+     - 15 to 30
+     - 20.754 to 25.010 (ss_hot, 3.0 V)
+     - 20.425 to 24.718 (ss_hot, 3.0 V)
+     - 22.485 to 27.342 (ss_hot, 3.0 V)
+   * - gain (mV/fC)
+     - at least 40
+     - 59.962 (ss_hot, 3.0 V)
+     - 60.535 (ss_hot, 3.0 V)
+     - 65.066 (ss_hot, 3.0 V)
+   * - enc (e rms)
+     - at most 1600
+     - 1457.2 (ss_hot, 3.3 V)
+     - 1458.2 (ss_hot, 3.3 V)
+     - 1440.9 (ss_hot, 3.3 V)
+   * - offset_spread (fC rms, 40 samples)
+     - at most 0.1
+     - 0.09094 (ss_hot, 3.0 V)
+     - 0.06781 (ss_hot, 3.0 V)
+     - 0.06252 (ss_hot, 3.0 V)
+   * - time_walk (ns)
+     - at most 16
+     - 13.809 (ss_hot, 3.0 V)
+     - 13.730 (ss_hot, 3.0 V)
+     - 14.343 (ss_hot, 3.0 V)
+   * - power (mW)
+     - at most 2.5
+     - 2.1020 (ff_cold, 3.3 V)
+     - 2.1121 (ff_cold, 3.3 V)
+     - 2.0339 (ff_cold, 3.3 V)
+   * - single_pulse, no_chatter
+     - 1
+     - 1 at every point
+     - 1 at every point
+     - 1 at every point
+   * - preamp_peak (mV/fC)
+     - at least 3.1
+     - 3.378 (ss_hot, 3.0 V)
+     - 3.398 (ss_hot, 3.0 V)
+     - 3.454 (ss_hot, 3.0 V)
+   * - preamp_peaking (ns)
+     - 15 to 20
+     - 15.775 to 20.408, missed at ss_hot 3.0 V and 3.3 V
+     - 15.440 to 19.944
+     - 15.220 to 19.500
+   * - preamp_power (mW)
+     - at most 1.56
+     - 1.5320 (ff_cold, 3.3 V)
+     - 1.5320 (ff_cold, 3.3 V)
+     - 1.4746 (ff_cold, 3.3 V)
+   * - stage1_dc_gain (V/V)
+     - at most 1
+     - 4.44e-4
+     - 2.01e-3
+     - 1.98e-4
+   * - out_polarity, quiet_at_zero, fires_at_3p5
+     - 1
+     - 1 at every point
+     - 1 at every point
+     - 1 at every point
+   * - channel_pitch (um)
+     - at most 80
+     - 78.755
+     - 75.305
+     - 79.165
+   * - comparator_delay (ns)
+     - at most 3
+     - no figure
+     - no figure
+     - no figure
+   * - least binding margin, offset against 0.08 fC
+     - 
+     - -0.137 (offset_spread)
+     - +0.08865 (enc)
+     - +0.08861 (peaking_time)
+   * - least gating margin
+     - 
+     - -0.020 (preamp_peaking)
+     - +0.0028 (preamp_peaking)
+     - +0.0147 (preamp_peaking)
+   * - quarter-area copy's offset_spread (fC rms)
+     - over 0.1 to be caught
+     - not run
+     - 0.10196, caught at one point of ten
+     - 0.1070 in the sign-off of commit 9f96b59 (comparator notes, table 9)
+
+The sized design misses the gating row preamp_peaking after extraction at ss_hot (20.41 ns at 3.0 V and 20.29 ns at 3.3 V, the listed miss miss:sized_preamp_window) and its offset is over the refinement's 0.08 fC target, though under the row. Its pulse gain at ss_hot and 3.0 V already spreads from 56.0 mV/fC to 61.0 mV/fC over the 40 samples, the first sign of the edge of section 4.7. The refined design meets every binding and gating row after extraction, with 0.06 ns of the preamplifier's window left at ss_hot and 3.0 V. Its least binding margin, +0.08865 on the ENC, and the committed design's, +0.08861 on the peaking time, differ by 0.00004, a tenth of what two extractions of one layout move the ENC (1440.3 e and 1440.9 e, comparator notes, section 6.6).
 
 The three acceptance checks of the plan's section 5.7 on the refined design:
 

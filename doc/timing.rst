@@ -162,7 +162,7 @@ The present timewalk bench was also timed against the former one in the same way
 `signoff sim signoff/channel.toml response noise preamp cmpdelay timewalk` on the extraction of the working tree gave, at every corner and supply, the former bench's figures to the digits that signoff prints for response, noise and preamp (largest change 0.0001 mV/fC of 77.346 mV/fC), follower gains within 0.008 %, the same rising_on_hit, quiet_at_zero and fires_at_3p5 everywhere, thresholds within 0.23 mV and walks within 0.052 ns (14.2824 against 14.3341 ns at ss_hot and 3.0 V). cmpdelay prints no figure in either form, because the comparator does not fire at 8 mV of overdrive on the extracted channel (channel notes).
 
 1.5 The one-pulse figures of the time-walk bench
------------------------------------------------
+------------------------------------------------
 
 The time-walk bench now runs four hits of 400 ns at its threshold and the threshold ramp (comparator notes, section 6) in place of the 1.2 fC, 3.5 fC and 10 fC runs of 110 ns, which stopped once OUT fired. The table below gives one run split by `doc/probes/bench_split.py` on the folders of `signoff sim signoff/channel.toml timewalk` at commit 6341c70 (extraction B, tt and 3.3 V): the former deck (commit ae601d3) and the present one side by side on cores 5 and 6, and the present one beside the same deck on the cells with the sources of MIN and M27 on an ideal pin, which fires once and so runs its ramp whole, on cores 6 and 7 twice, with .ci/run on cores 0 and 1, on 2026-12-24.
 
