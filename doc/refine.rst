@@ -341,7 +341,7 @@ On the committed design the spread at the comparator input agrees with the sensi
 
 The cause is the headroom of the stage-2 pair. Stage 1's output OUT1 sets the gate of M12 and, through the long low-pass, of M13, and its DC level is the source of M8 times (R3 + R4)/R4, about 9.9, so the mismatch of M8 against its replica MR8 and of R3, R4 and RR8 moves it: over 40 of the samples it read 1.63 V to 1.86 V (1.744 V mean, 52 mV rms). The sources of M12 and M13 follow it, and their drains sit on the comparator input, about 1.0 V, so the pair's drain-to-source voltage ran from 0.35 V down to 0.13 V, and the gain fell under 50 mV/fC wherever it was under 0.19 V (operating points of signoff's samples 1 to 40, 873 and 539, rerun with `op`). The refinement moved R3, R4, RB1, RF and RD with the ENC and raised OUT1 by about 0.23 V: on the committed design OUT1 read 1.514 V mean (48 mV rms) and the pair 0.42 V to 0.59 V over 20 of its schematic samples (clone of run C, same rerun), out of reach of that spread. A linear step of one device about the nominal point cannot see such an edge, and the sensitivity run does not step stage 1 at all, because stage 1's offset does not reach the comparator input.
 
-The refinement now judges its offset figure times offset_extraction_factor of design/sizing.toml, 1.15, the larger of the two designs' ratios rounded up, so that its 0.08 fC target holds for both; tests/test_refine.py holds the deck's figure times the factor within three standard errors of a 400-sample sigma of the recorded extracted run of the committed design (tests/cases/refine/offset_sampled.toml), which catches a factor of 2 either way. The factor is a calibration on two designs, not a model of the edge: a design further over it reads short again. What the refinement lacks is a gate on the stage-2 pair's headroom under the spread of stage 1's level, and it is listed in signoff/pending (sizer:mismatch_headroom) with these figures; the yield bench, whose stretch row yield_3v0 asks every sample to meet every binding row at 3.0 V, would have failed trial 34 at ss_hot.
+The refinement now judges its offset figure times offset_extraction_factor of design/sizing.toml, 1.15, the larger of the two designs' ratios rounded up, so that its 0.08 fC target holds for both; tests/test_refine.py holds the deck's figure times the factor within three standard errors of a 400-sample sigma of the recorded extracted run of the committed design (tests/cases/refine/offset_sampled.toml), which catches a factor of 2 either way. The factor is a calibration on two designs, not a model of the edge: a design further over it reads short again. What the refinement lacks is a gate on the stage-2 pair's headroom under the spread of stage 1's level, and tests/test_refine.py holds it as a failing case, test_design_that_loses_gain_under_mismatch_is_refused on trial 34 (tests/cases/refine/main_job_trial34.toml), listed as miss:mismatch_headroom in signoff/pending; the yield bench, whose stretch row yield_3v0 asks every sample to meet every binding row at 3.0 V, would have failed trial 34 at ss_hot.
 
 With the factor, trial 34's offset margin is (0.08 - 1.15 x 0.05996) / 0.08 = +0.138, above its ENC margin of +0.0944, so its objective is unchanged; the objectives told to the sampler change for other trials, so the main job was run again with the factor (section 4.9).
 
@@ -395,7 +395,7 @@ tests/test_refine.py holds the refinement's checks. The cases are listed below.
    * - Test
      - Case
    * - test_figure_just_past_a_limit_gives_a_negative_margin
-     - a figure 0.01 past each limit of gain, ENC and both sides of the peaking window
+     - a figure 0.01 past each limit of gain, ENC and both sides of the peaking window, and an offset of 0.0727 fC and 0.0728 fC judged at 1.15 times against 0.08 fC
    * - test_worst_margin_in_both_orders
      - two points and two rows with unequal margins, in both orders
    * - test_missing_or_doubled_figure_fails_its_candidate_only, test_garbled_figure_or_error_fails_its_candidate_only
@@ -412,5 +412,11 @@ tests/test_refine.py holds the refinement's checks. The cases are listed below.
      - a planted failure of one candidate is told as the objective -1000 and the others of its batch keep their figures
    * - test_two_workers_share_one_sqlite_study
      - two worker processes on one sqlite study, every trial evaluated once and none lost
+   * - test_offset_figure_against_a_sampled_run
+     - the deck's offset figure of the committed design at ss_hot and 3.0 V times offset_extraction_factor, within three standard errors of the recorded 400-sample extracted run
+   * - test_missing_or_negative_offset_factor_fails
+     - design/sizing.toml without offset_extraction_factor, or with it at -1.1
+   * - test_design_that_loses_gain_under_mismatch_is_refused
+     - trial 34 of the main job at ss_hot and 3.0 V must show a gating violation; it shows none, an expected failure listed as miss:mismatch_headroom
    * - test_short_refinement_on_the_channel
      - two candidates of the committed design at tt and 3.3 V through the real decks, the start's objective equal to the least margin of its figures

@@ -355,6 +355,31 @@ def test_offset_figure_against_a_sampled_run(tmp_path):
     assert judged == pytest.approx(sampled["sigma_fc"], rel=sampled["tolerance"])
 
 
+# The main job's refined design loses pulse gain in mismatch samples at ss_hot
+# and 3.0 V (29 of 1000 under the gain row on its schematic), and the
+# refinement scores it at that point with no gating violation: nothing it
+# judges looks at the stage-2 pair's headroom under the spread of stage 1's
+# output level.
+
+@pytest.mark.xfail(strict=True, reason="the refinement has no gate on the stage-2 pair's headroom under "
+                                       "mismatch (miss:mismatch_headroom)")
+def test_design_that_loses_gain_under_mismatch_is_refused(tmp_path):
+    settings = refine.load_settings()
+    _, constraints = refine.load_limits(settings)
+    corner = {corner.name: corner for corner in kit.load_corners()}["ss_hot"]
+    point = refine.Point(corner, 3.0)
+    design = refine.load_design(CASES / "main_job_trial34.toml")
+    candidate = refine.Candidate(0, design, refine.values_of(design, settings.variables))
+    checked, missed = refine.run_batch([candidate], settings.variables, [point], tmp_path, 1,
+                                       kinds=("channel",))
+    assert not missed
+    figures = checked[0]
+    channel = [limit for limit in constraints if limit.figure in figures[point.tag]]
+    assert channel
+    violations = [max(0.0, -refine.worst_margin(figures, [limit])[0]) for limit in channel]
+    assert any(violation > 0 for violation in violations)
+
+
 def test_short_refinement_on_the_channel(tmp_path):
     settings = refine.load_settings()
     binding, constraints = refine.load_limits(settings)
