@@ -395,7 +395,7 @@ tests/test_refine.py holds the refinement's checks. The cases are listed below.
    * - Test
      - Case
    * - test_figure_just_past_a_limit_gives_a_negative_margin
-     - a figure 0.01 past each limit of gain, ENC and both sides of the peaking window, and an offset of 0.0727 fC and 0.0728 fC judged at 1.15 times against 0.08 fC
+     - a figure 0.01 past each limit of gain, ENC and both sides of the peaking window, and an offset of 0.0727 fC and 0.0728 fC judged at 1.1 times against 0.08 fC
    * - test_worst_margin_in_both_orders
      - two points and two rows with unequal margins, in both orders
    * - test_missing_or_doubled_figure_fails_its_candidate_only, test_garbled_figure_or_error_fails_its_candidate_only
