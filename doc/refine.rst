@@ -201,47 +201,57 @@ Each run below was made on 2026-12-25 in a scratch clone beside a copy of the sh
 - Run B: `signoff run signoff/channel.toml -D netlist=build/size/netlist -D layout=build/size/layout --only drc,lvs,pex,spec -j 2` on the sized design of run A, in a copy of its clone.
 - Run C: `make netlist layout` and `signoff run signoff/channel.toml --only drc,lvs,pex,spec -j 2` in a clone of commit 9f96b59, the committed design.
 - Run D: `llampsizer predict --jobs 2` in the clone of run A after `make adopt-refined`.
+- Run E: the main job again after the offset factor of section 4.7 went into the refinement: `make JOBS=2` in a clone of commit e316716 (48 trials in 6 batches, 18 failed, 1947 s of batch time, best trial 32 at +0.1161 on the ENC, quarter-area copy 0.0958 fC from the sensitivity run), then `make adopt-refined` and `signoff run signoff/channel.toml -j 2`: SIGNOFF OPEN, with lock, lvs (10 of 10), drc (5 of 5), pex (5 of 5) and faults (5 of 5) passed and spec open only on the rows of signoff/pending. This is the main job's design of the present code.
+- Run F: `llampsizer predict --sizes build/refine/channel.toml --netlist build/refine/netlist --jobs 2` on trial 32, in a copy of run E's clone.
 
-.. list-table:: Table 5. Worst figure of each row after RC extraction: the sized design (run B), the main job's refined design (run A) and the committed design (run C)
+.. list-table:: Table 5. Worst figure of each row after RC extraction: the sized design (run B), the main job's refined designs before and after the offset factor (runs A and E) and the committed design (run C)
    :header-rows: 1
 
    * - Row
      - Limit
      - Sized (run B)
      - Refined, trial 34 (run A)
+     - Refined, trial 32 (run E)
      - Committed (run C)
    * - peaking_time (ns)
      - 15 to 30
      - 20.754 to 25.010 (ss_hot, 3.0 V)
      - 20.425 to 24.718 (ss_hot, 3.0 V)
+     - 21.185 to 26.158 (ss_hot, 3.0 V)
      - 22.485 to 27.342 (ss_hot, 3.0 V)
    * - gain (mV/fC)
      - at least 40
      - 59.962 (ss_hot, 3.0 V)
      - 60.535 (ss_hot, 3.0 V)
+     - 61.298 (ss_hot, 3.0 V)
      - 65.066 (ss_hot, 3.0 V)
    * - enc (e rms)
      - at most 1600
      - 1457.2 (ss_hot, 3.3 V)
      - 1458.2 (ss_hot, 3.3 V)
+     - 1413.3 (ss_hot, 3.3 V)
      - 1440.9 (ss_hot, 3.3 V)
    * - offset_spread (fC rms, 40 samples)
      - at most 0.1
      - 0.09094 (ss_hot, 3.0 V)
      - 0.06781 (ss_hot, 3.0 V)
+     - 0.07511 (ss_hot, 3.0 V)
      - 0.06252 (ss_hot, 3.0 V)
    * - time_walk (ns)
      - at most 16
      - 13.809 (ss_hot, 3.0 V)
      - 13.730 (ss_hot, 3.0 V)
+     - 14.385 (ss_hot, 3.0 V)
      - 14.343 (ss_hot, 3.0 V)
    * - power (mW)
      - at most 2.5
      - 2.1020 (ff_cold, 3.3 V)
      - 2.1121 (ff_cold, 3.3 V)
+     - 2.1017 (ff_cold, 3.3 V)
      - 2.0339 (ff_cold, 3.3 V)
    * - single_pulse, no_chatter
      - 1
+     - 1 at every point
      - 1 at every point
      - 1 at every point
      - 1 at every point
@@ -249,14 +259,17 @@ Each run below was made on 2026-12-25 in a scratch clone beside a copy of the sh
      - at least 3.1
      - 3.378 (ss_hot, 3.0 V)
      - 3.398 (ss_hot, 3.0 V)
+     - 3.417 (ss_hot, 3.0 V)
      - 3.454 (ss_hot, 3.0 V)
    * - preamp_peaking (ns)
      - 15 to 20
      - 15.775 to 20.408, missed at ss_hot 3.0 V and 3.3 V
      - 15.440 to 19.944
+     - 15.113 to 19.492
      - 15.220 to 19.500
    * - preamp_power (mW)
      - at most 1.56
+     - 1.5320 (ff_cold, 3.3 V)
      - 1.5320 (ff_cold, 3.3 V)
      - 1.5320 (ff_cold, 3.3 V)
      - 1.4746 (ff_cold, 3.3 V)
@@ -264,9 +277,11 @@ Each run below was made on 2026-12-25 in a scratch clone beside a copy of the sh
      - at most 1
      - 4.44e-4
      - 2.01e-3
+     - 2.40e-4
      - 1.98e-4
    * - out_polarity, quiet_at_zero, fires_at_3p5
      - 1
+     - 1 at every point
      - 1 at every point
      - 1 at every point
      - 1 at every point
@@ -274,9 +289,11 @@ Each run below was made on 2026-12-25 in a scratch clone beside a copy of the sh
      - at most 80
      - 78.755
      - 75.305
+     - 77.795
      - 79.165
    * - comparator_delay (ns)
      - at most 3
+     - no figure
      - no figure
      - no figure
      - no figure
@@ -284,25 +301,36 @@ Each run below was made on 2026-12-25 in a scratch clone beside a copy of the sh
      - 
      - -0.137 (offset_spread)
      - +0.08865 (enc)
+     - +0.0611 (offset_spread)
      - +0.08861 (peaking_time)
    * - least gating margin
      - 
      - -0.020 (preamp_peaking)
      - +0.0028 (preamp_peaking)
+     - +0.0075 (preamp_peaking)
      - +0.0147 (preamp_peaking)
    * - quarter-area copy's offset_spread (fC rms)
      - over 0.1 to be caught
      - not run
      - 0.10196, caught at one point of ten
+     - 0.12762, caught at all ten points (0.1053 fC to 0.1276 fC)
      - 0.1070 in the sign-off of commit 9f96b59 (comparator notes, table 9)
 
-The sized design misses the gating row preamp_peaking after extraction at ss_hot (20.41 ns at 3.0 V and 20.29 ns at 3.3 V, the listed miss miss:sized_preamp_window) and its offset is over the refinement's 0.08 fC target, though under the row. Its pulse gain at ss_hot and 3.0 V already spreads from 56.0 mV/fC to 61.0 mV/fC over the 40 samples, the first sign of the edge of section 4.7. The refined design meets every binding and gating row after extraction, with 0.06 ns of the preamplifier's window left at ss_hot and 3.0 V. Its least binding margin, +0.08865 on the ENC, and the committed design's, +0.08861 on the peaking time, differ by 0.00004, a tenth of what two extractions of one layout move the ENC (1440.3 e and 1440.9 e, comparator notes, section 6.6).
+The sized design misses the gating row preamp_peaking after extraction at ss_hot (20.41 ns at 3.0 V and 20.29 ns at 3.3 V, the listed miss miss:sized_preamp_window) and its offset is over the refinement's 0.08 fC target, though under the row. Its pulse gain at ss_hot and 3.0 V already spreads from 56.0 mV/fC to 61.0 mV/fC over the 40 samples, the first sign of the edge of section 4.7. Trial 34 meets every binding and gating row after extraction, with 0.06 ns of the preamplifier's window left at ss_hot and 3.0 V. Its least binding margin, +0.08865 on the ENC, and the committed design's, +0.08861 on the peaking time, differ by 0.00004, a tenth of what two extractions of one layout move the ENC (1440.3 e and 1440.9 e, comparator notes, section 6.6).
 
-The three acceptance checks of the plan's section 5.7 on the refined design:
+Trial 32 meets every binding and gating row after extraction too, with 0.11 ns of the preamplifier's window left at ff_cold and 3.3 V. Its least binding margin is +0.0611 on the offset row, whose 40 samples read 0.07511 fC at ss_hot and 3.0 V against the 0.08 fC target; its next least are the walk (+0.1009) and the ENC (+0.1167, 28 e under the committed design's).
+
+The three acceptance checks of the plan's section 5.7 on trial 34:
 
 - Predictions within 20 %: run D passed the command's gate. gm of M1 agreed within 0.8 % and the preamplifier's peak within 3.7 % at every point; the chain's gain was predicted 10.6 % to 16.4 % high (72.2 mV/fC against 62.0 mV/fC at ss_hot and 3.0 V, the largest), over the listed 10 % at all ten points; the offset budget read 17.6 % under the sensitivity run at ss_hot and 3.0 V (0.0507 fC against 0.0615 fC). The gain's error is largest where the stage-2 pair has least headroom (section 4.7).
 - The strong-inversion patch: caught in run A (fault strong_inversion_gm, "gm of M1 off by").
 - The quarter-area copy's offset row: caught in run A, but only just: 0.10196 fC at ss_hot and 3.0 V over 40 samples, over the row at one point of ten (0.0743 fC to 0.1020 fC). The refinement's own sensitivity run read the same copy at 0.0928 fC (report of run A), under the row. This is listed as a thin catch, not a miss: the row caught it.
+
+The same checks on trial 32:
+
+- Predictions within 20 %: run F passed the command's gate with no listed miss: gm of M1 within 0.8 %, the preamplifier's peak within 3.7 %, the chain's gain 7.0 % to 10.0 % high, and the offset budget 6.4 % to 9.3 % under the sensitivity run at every point.
+- The strong-inversion patch: caught in run E ("gm of M1 off by").
+- The quarter-area copy's offset row: caught in run E at all ten points, 0.1053 fC to 0.1276 fC.
 
 4.7 The refinement's offset figure against sampled runs
 -------------------------------------------------------
@@ -315,35 +343,43 @@ The refinement judges the offset by its sensitivity run: one-sigma steps of the 
    * - Figure
      - Committed design
      - Main job's design (trial 34)
+     - Main job's design after the factor (trial 32)
    * - refinement deck, sensitivity run over the pulse gain
      - 0.06205 fC (66.05 mV/fC)
      - 0.05996 fC (61.99 mV/fC)
+     - 0.05953 fC (64.12 mV/fC)
    * - long bench's sensitivity run, at the comparator input and over the AC gain
      - 4.04 mV, 0.0616 fC
      - 3.73 mV, 0.0615 fC
+     - 3.81 mV, 0.0598 fC (run F)
    * - probe, schematic, at the comparator input
      - 4.17 mV (400 samples), 4.14 mV with delvto alone
      - 3.78 mV (400 samples), 3.83 mV (1000 samples)
+     - not run
    * - signoff, schematic
      - 0.06345 fC (400 samples)
      - 0.06736 fC (400 samples), 0.06839 fC (1000 samples)
+     - 0.06206 fC (1000 samples)
    * - signoff, RC-extracted
      - 0.06606 fC (400 samples)
      - 0.06841 fC (400 samples)
+     - 0.06749 fC (400 samples)
    * - pulse gain over the samples (signoff, RC-extracted)
      - 62.8 to 66.4 mV/fC
      - 25.6 to 62.2 mV/fC
+     - 59.8 to 62.6 mV/fC (61.7 to 64.9 mV/fC over the 1000 schematic samples)
    * - extracted spread over the deck's figure
      - 1.065
      - 1.141
+     - 1.134
 
-On the committed design the spread at the comparator input agrees with the sensitivity run within 3 %, the kit's factuo, dw and dl add under 1 % to delvto alone, the devices outside the steps add nothing (0.01 mV rms over four samples with only them mismatched), and extraction adds 4 %: the deck's figure reads 6.5 % short, within the scatter of a 40-sample sigma. On trial 34 the spread at the comparator input still agrees, 3.83 mV sampled against 3.73 mV, but the pulse gain does not hold over mismatch: over the 1000 schematic samples it ran from 19.7 mV/fC to 64.2 mV/fC (median 60.5 mV/fC), 306 samples under 58 mV/fC, 95 under 50 mV/fC and 29 under the gain row's 40 mV/fC, and the follower gain fell with it (0.39 in the worst sample against 0.77 to 0.82). A sample's offset in fC is its trip shift over its own gain, so those samples widen the spread in fC by 11 %: over the 694 samples with at least 58 mV/fC it is 0.0615 fC, the sensitivity run's figure. The 40 samples of run A's sign-off show the same at ss_hot and 3.0 V only (46.7 mV/fC to 61.6 mV/fC), where the committed design's samples stay within 2.5 % of their median at all ten points.
+On the committed design the spread at the comparator input agrees with the sensitivity run within 3 %, the kit's factuo, dw and dl add under 1 % to delvto alone, the devices outside the steps add nothing (0.01 mV rms over four samples with only them mismatched), and extraction adds 4 %: the deck's figure reads 6.5 % short, within the scatter of a 40-sample sigma. On trial 34 the spread at the comparator input still agrees, 3.83 mV sampled against 3.73 mV, but the pulse gain does not hold over mismatch: over the 1000 schematic samples it ran from 19.7 mV/fC to 64.2 mV/fC (median 60.5 mV/fC), 306 samples under 58 mV/fC, 95 under 50 mV/fC and 29 under the gain row's 40 mV/fC, and the follower gain fell with it (0.39 in the worst sample against 0.77 to 0.82). A sample's offset in fC is its trip shift over its own gain, so those samples widen the spread in fC by 11 %: over the 694 samples with at least 58 mV/fC it is 0.0615 fC, the sensitivity run's figure. The 40 samples of run A's sign-off show the same at ss_hot and 3.0 V only (46.7 mV/fC to 61.6 mV/fC), where the committed design's samples stay within 2.5 % of their median at all ten points. Trial 32 keeps its gain over mismatch (no sample of 1000 under 61.6 mV/fC on its schematic), and its extracted spread still reads 13 % over the deck's figure: 4 % from the schematic's sampling and 9 % from extraction, where the committed design took 2 % and 4 %. The runs of trial 32 were made in copies of run E's clone with the same commands.
 
-The cause is the headroom of the stage-2 pair. Stage 1's output OUT1 sets the gate of M12 and, through the long low-pass, of M13, and its DC level is the source of M8 times (R3 + R4)/R4, about 9.9, so the mismatch of M8 against its replica MR8 and of R3, R4 and RR8 moves it: over 40 of the samples it read 1.63 V to 1.86 V (1.744 V mean, 52 mV rms). The sources of M12 and M13 follow it, and their drains sit on the comparator input, about 1.0 V, so the pair's drain-to-source voltage ran from 0.35 V down to 0.13 V, and the gain fell under 50 mV/fC wherever it was under 0.19 V (operating points of signoff's samples 1 to 40, 873 and 539, rerun with `op`). The refinement moved R3, R4, RB1, RF and RD with the ENC and raised OUT1 by about 0.23 V: on the committed design OUT1 read 1.514 V mean (48 mV rms) and the pair 0.42 V to 0.59 V over 20 of its schematic samples (clone of run C, same rerun), out of reach of that spread. A linear step of one device about the nominal point cannot see such an edge, and the sensitivity run does not step stage 1 at all, because stage 1's offset does not reach the comparator input.
+The cause is the headroom of the stage-2 pair. Stage 1's output OUT1 sets the gate of M12 and, through the long low-pass, of M13, and its DC level is the source of M8 times (R3 + R4)/R4, about 9.9, so the mismatch of M8 against its replica MR8 and of R3, R4 and RR8 moves it: over 40 of the samples it read 1.63 V to 1.86 V (1.744 V mean, 52 mV rms). The sources of M12 and M13 follow it, and their drains sit on the comparator input, about 1.0 V, so the pair's drain-to-source voltage ran from 0.35 V down to 0.13 V, and the gain fell under 50 mV/fC wherever it was under 0.19 V (operating points of signoff's samples 1 to 40, 873 and 539, rerun with `op`). The refinement moved R3, R4, RB1, RF and RD with the ENC and raised OUT1 by about 0.23 V: on the committed design OUT1 read 1.514 V mean (48 mV rms) and M12's drain-to-source voltage 0.42 V to 0.59 V over 20 of its schematic samples (clone of run C, same rerun), out of reach of that spread. A linear step of one device about the nominal point cannot see such an edge, and the sensitivity run does not step stage 1 at all, because stage 1's offset does not reach the comparator input.
 
-The refinement now judges its offset figure times offset_extraction_factor of design/sizing.toml, 1.15, the larger of the two designs' ratios rounded up, so that its 0.08 fC target holds for both; tests/test_refine.py holds the deck's figure times the factor within three standard errors of a 400-sample sigma of the recorded extracted run of the committed design (tests/cases/refine/offset_sampled.toml), which catches a factor of 2 either way. The factor is a calibration on two designs, not a model of the edge: a design further over it reads short again. What the refinement lacks is a gate on the stage-2 pair's headroom under the spread of stage 1's level, and tests/test_refine.py holds it as a failing case, test_design_that_loses_gain_under_mismatch_is_refused on trial 34 (tests/cases/refine/main_job_trial34.toml), listed as miss:mismatch_headroom in signoff/pending; the yield bench, whose stretch row yield_3v0 asks every sample to meet every binding row at 3.0 V, would have failed trial 34 at ss_hot.
+The refinement now judges its offset figure times offset_extraction_factor of design/sizing.toml, 1.15, the larger of the two designs' ratios rounded up, so that its 0.08 fC target holds for both (trial 32, found with it, reads 1.134); tests/test_refine.py holds the deck's figure times the factor within three standard errors of a 400-sample sigma of the recorded extracted run of the committed design (tests/cases/refine/offset_sampled.toml), which catches a factor of 2 either way. The factor is a calibration on two designs, not a model of the edge: a design further over it reads short again. What the refinement lacks is a gate on the stage-2 pair's headroom under the spread of stage 1's level, and tests/test_refine.py holds it as a failing case, test_design_that_loses_gain_under_mismatch_is_refused on trial 34 (tests/cases/refine/main_job_trial34.toml), listed as miss:mismatch_headroom in signoff/pending; the yield bench, whose stretch row yield_3v0 asks every sample to meet every binding row at 3.0 V, would have failed trial 34 at ss_hot.
 
-With the factor, trial 34's offset margin is (0.08 - 1.15 x 0.05996) / 0.08 = +0.138, above its ENC margin of +0.0944, so its objective is unchanged; the objectives told to the sampler change for other trials, so the main job was run again with the factor (section 4.9).
+With the factor, trial 34's offset margin is (0.08 - 1.15 x 0.05996) / 0.08 = +0.138, above its ENC margin of +0.0944, so its objective is unchanged; the objectives told to the sampler change for other trials, so the main job was run again with the factor (run E, sections 4.6 and 4.9).
 
 4.8 A secondary objective
 -------------------------
@@ -383,6 +419,13 @@ The refinement grew the comparator pair from 5.5 um to 14.72 um. `doc/probes/pai
      - 12.50
 
 Up to about 11 um the width buys offset margin, and beyond it the ENC at ss_hot and 3.3 V still improves with the width (12 um gives 0.0047 less margin than 14.72 um), so the search kept the width its least margin favoured; why the ENC follows the comparator pair was not run down here. The comparator delay does not follow the width: it lies between 12.2 ns and 13.0 ns from 7 um to 14.72 um, four times the 3 ns row, whose three recorded attempts found it out of reach; a narrow pair stops firing at 8 mV of overdrive. The pair's area at 14.72 um is 2 x 14.72 um x 0.5 um, 15 um2 of a 42087 um2 channel. Neither the pair's area nor the delay belongs in the search: the area is too small to matter and is bought for the ENC, and the delay has no figure on the extracted channel and does not move with the variable that the search holds.
+
+4.9 The main job's design against the committed one
+---------------------------------------------------
+
+The factor moved stage one's result too, because the equations' offset is judged by the same limit, so run E took another path from its second trial and ended at trial 32 (C1 10.095 um, CC1 36.425 um, RB1 477.71 um, R3 144.085 um, R4 18.585 um, C3 3.935 um, RF 467.26 um, RD 24.9 um, the pair 13.465 um, RA 99.605 um). Its stage 1 sits lower: over 20 of its RC-extracted samples at ss_hot and 3.0 V (the 400-sample run of table 6, rerun with `op`) OUT1 read 1.459 V mean (56 mV rms) and M12's drain-to-source voltage 0.37 V to 0.56 V, near the committed design's 0.42 V to 0.59 V, and it is the main job's design that signed off whole: every binding and gating row met after extraction, clean in drc and lvs, every fault caught and every acceptance check passed (section 4.6). sizer:main_job leaves signoff/pending.
+
+The committed design stays in design/channel.toml. The plan adopts the main job's design only where its least margin after extraction, the offset judged against 0.08 fC, is at least the committed design's. Trial 32 reads +0.0611 on the offset's 40 samples (0.07511 fC) against the committed design's +0.08861 on its peaking time, so it is not adopted. Its 400 extracted samples read 0.06749 fC, which would put its least margin at +0.1009 on the walk, and the committed design's 0.06606 fC leaves its own least margin where it is; on that reading trial 32 would lead by 0.012, but the rule is the sign-off's own 40 samples, whose 11 % scatter spans the difference. Trial 32 also keeps 0.11 ns of the preamplifier's window at ff_cold against the committed design's 0.22 ns. Trial 34 (run A) is not adopted either: its margins tie the committed design's within the extraction's scatter, and it loses gain in mismatch samples (section 4.7).
 
 5 Tests and checks
 ==================
