@@ -9,8 +9,9 @@
 #
 #     .venv/bin/python doc/probes/offset_groups.py --samples 20 --jobs 4
 #
-# --netlist runs another channel netlist (an extracted one has other instance
-# names, so only the group of every device means anything there); --sizes
+# --netlist runs another schematic netlist of the channel (an extracted one
+# fails at its operating point, because the bench's nodeset names the
+# schematic's nets; `signoff sim` runs the extracted channel); --sizes
 # names the design whose sensitivity steps make the group "stepped devices",
 # and --sensitivity adds the sensitivity run of that design at the same
 # corner and supply; --params keeps only some of the kit's MOS mismatch
