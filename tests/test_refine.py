@@ -361,22 +361,29 @@ def test_offset_figure_against_a_sampled_run(tmp_path):
 # judges looks at the stage-2 pair's headroom under the spread of stage 1's
 # output level.
 
-@pytest.mark.xfail(strict=True, reason="the refinement has no gate on the stage-2 pair's headroom under "
-                                       "mismatch (miss:mismatch_headroom)")
+# Only the last assertion may fail: a run that cannot be made is a plain
+# failure (pytest.fail), never the expected one.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the refinement has no gate on the stage-2 pair's headroom under "
+                          "mismatch (miss:mismatch_headroom)")
 def test_design_that_loses_gain_under_mismatch_is_refused(tmp_path):
     settings = refine.load_settings()
-    _, constraints = refine.load_limits(settings)
+    binding, constraints = refine.load_limits(settings)
     corner = {corner.name: corner for corner in kit.load_corners()}["ss_hot"]
     point = refine.Point(corner, 3.0)
     design = refine.load_design(CASES / "main_job_trial34.toml")
     candidate = refine.Candidate(0, design, refine.values_of(design, settings.variables))
     checked, missed = refine.run_batch([candidate], settings.variables, [point], tmp_path, 1,
                                        kinds=("channel",))
-    assert not missed
+    if missed:
+        pytest.fail(f"the channel deck gave no figures: {missed}")
     figures = checked[0]
-    channel = [limit for limit in constraints if limit.figure in figures[point.tag]]
-    assert channel
-    violations = [max(0.0, -refine.worst_margin(figures, [limit])[0]) for limit in channel]
+    # the channel deck's rows only; the preamplifier's have a deck of their own
+    rows = [limit for limit in binding if limit.figure in figures[point.tag]]
+    gates = [limit for limit in constraints if limit.figure in figures[point.tag]]
+    if not rows or not gates:
+        pytest.fail("no row of the channel deck to judge")
+    _, violations = refine.score(figures, rows, gates)
     assert any(violation > 0 for violation in violations)
 
 

@@ -54,8 +54,8 @@ def main():
         if index not in checked:
             print(f"  pair {width:6.2f} um: no figures ({missed[index][:200]})")
             continue
-        objective, violations = refine.score(checked[index], binding, constraints)
-        margin, row, tag = refine.worst_margin(checked[index], binding)
+        _, violations = refine.score(checked[index], binding, constraints)
+        objective, row, tag = refine.worst_margin(checked[index], binding)
         _, value, where = refine.row_worst(checked[index], offset)
         line = (f"  pair {width:6.2f} um: least binding margin {objective:+.4f} ({row} at {tag}), "
                 f"largest gating shortfall {max(violations):.4f}, offset {value:.4f} fC at {where}")
