@@ -525,7 +525,7 @@ benches/long/timewalk.sp carries the same hits at a 0.25 ns step from a charge a
 6.6 The comparator's own return
 -------------------------------
 
-The runs of section 6.4 chose the fix. The sources of the output inverter's NMOS (MIN) and of stage C (M27) return through VSSD, a net of their own, while their bodies stay on VSS with every other NMOS (templates/comparator.spice.j2). The comparator layout takes those sources off the NMOS row on stubs of their own, so no tap touches VSSD, and brings VSSD to a Metal3 pin on the cell's right edge. The channel layout carries it on Metal3 to a pin of the channel on its right edge under OUT, and channel_pair keeps the VSSD pins of its two channels apart, each joined by the level above, as a tile joins VSSD to VSS only at its pads. Every bench ties VSSD to ground beside VSS. The fix lives in the templates and the layout generator, so every design the tool draws has it. It needs no hysteresis: at 30 mV/us the ramp fires 1.47 mV to 2.07 mV under the static trip point and releases 1.65 mV to 2.01 mV over it, 4.1 mV apart at most, which is the comparator's lag (section 6.4) and within the plan's 10 mV.
+The runs of section 6.4 chose the fix. The sources of the output inverter's NMOS (MIN) and of stage C (M27) return through VSSD, a net of their own, while their bodies stay on VSS with every other NMOS (templates/comparator.spice.j2). The comparator layout takes those sources off the NMOS row on stubs of their own, so no tap touches VSSD, and brings VSSD to a Metal3 pin on the cell's right edge. The channel layout carries it on Metal3 to a pin of the channel on its right edge under OUT, and channel_pair keeps the VSSD pins of its two channels apart, each joined by the level above, as a tile joins VSSD to VSS only at its pads. Every bench ties VSSD to ground beside VSS and returns the detector there, and no_chatter holds for that return only. The fix lives in the templates and the layout generator, so every design the tool draws has it. It needs no hysteresis: at 30 mV/us the ramp fires 1.47 mV to 2.07 mV under the static trip point and releases 1.65 mV to 2.01 mV over it, 4.1 mV apart at most, which is the comparator's lag (section 6.4) and within the plan's 10 mV.
 
 `signoff run signoff/channel.toml -j 6` in a clean clone of commit 9f96b59 (2026-12-24, cores 2 to 7) passed lvs for all ten items with VSSD a port of the comparator, the channel and channel_pair, drc for the five cells and pex, and every fault was caught. The comparator grew from 2266.7 um2 to 2344.5 um2 and the channel from 40417 um2 to 40494 um2 (511.5 um wide), and channel_pitch is unchanged at 79.165 um. The table below sets every row's worst figure after extraction beside that of the clean-clone CI run of commit 6341c70 (.ci/run, 2026-12-24), which holds the same design without the fix.
 

@@ -15,7 +15,7 @@ The pins are given below.
    * - Pin
      - Use
    * - IN
-     - detector node, positive charge raises it
+     - detector node, positive charge raises it; the detector returns to VSS
    * - OUT
      - preamplifier output, falls for positive charge
    * - VDD, VSS

@@ -2,7 +2,7 @@
 
 llampsizer sizes, draws and signs off a fast binary readout channel for long silicon strips on IHP SG13G2. The channel is an active-feedback preamplifier, a two-stage AC-coupled shaper and a comparator, built from the thick-oxide devices sg13_hv_nmos and sg13_hv_pmos at 3.3 V and ported from the design in "Fast CMOS Transimpedance Amplifier and Comparator circuit for readout of silicon strip detectors at LHC experiments" (section II). The Python package derives every size from the kit's own models, renders the netlists and benches from Jinja2 templates, and draws the layout with klayout.db and the kit's SG13_dev PCells.
 
-The preamplifier, the shaper and the comparator are drawn, each as its own cell, and the channel cell places them in a row in the floorplan of a tile column, 79.17 um high; channel_pair holds two channels mirrored about their shared ground rail. The comparator's output inverter and its stage C return through VSSD, a pin of their own on the channel's right edge beside OUT, which a tile joins to VSS only at its pads, so that the current of OUT's edges stays off the VSS rail that the shaper's references share. Every cell is extracted with wire resistance, and every row runs on the extracted channel. The sizes are in design/channel.toml, the netlists in netlist/ and the notes in doc/preamp.rst, doc/shaper.rst, doc/comparator.rst, doc/channel.rst doc/sizing.rst and doc/refine.rst. `llampsizer size` derives every size of the channel from the locked limits, the gm/ID tables and the named settings of design/sizing.toml, and writes the result under build/size; design/channel.toml changes only through `make adopt`. The benches are preamp (the preamplifier alone), response (gain, peaking time and power at the comparator input), noise (ENC), shaperdc (the stage-1 DC gain), offset (the trip point referred to the input charge, one mismatch sample a run, with the pulse gain and the offset worked out in the deck's control block), timewalk (the walk at this netlist's 1 fC threshold, the sense of OUT, the zero-charge and 3.5 fC runs, and one output pulse for each hit of 1.2, 2, 3.5 and 10 fC and on a slow ramp of the threshold through the trip point) and cmpdelay (the comparator delay at 8 mV of peak overdrive). These are short forms, fast enough on the extracted channel for CI; their long forms in benches/long/ run outside CI, and doc/timing.rst compares the two. signoff/pending lists every item that is still open.
+The preamplifier, the shaper and the comparator are drawn, each as its own cell, and the channel cell places them in a row in the floorplan of a tile column, 79.17 um high; channel_pair holds two channels mirrored about their shared ground rail. The comparator's output inverter and its stage C return through VSSD, a pin of their own on the channel's right edge beside OUT, which a tile joins to VSS only at its pads, so that the current of OUT's edges stays off the VSS rail that the shaper's references share. The detector must return to VSS, as it does in every bench. Where the detector's return meets VSS only through the resistance of a pad, the current of OUT's edges on VSS reaches IN through the detector, and OUT was seen to fire twice on the no_chatter ramp at ff_cold and 3.3 V. Every cell is extracted with wire resistance, and every row runs on the extracted channel. The sizes are in design/channel.toml, the netlists in netlist/ and the notes in doc/preamp.rst, doc/shaper.rst, doc/comparator.rst, doc/channel.rst doc/sizing.rst and doc/refine.rst. `llampsizer size` derives every size of the channel from the locked limits, the gm/ID tables and the named settings of design/sizing.toml, and writes the result under build/size; design/channel.toml changes only through `make adopt`. The benches are preamp (the preamplifier alone), response (gain, peaking time and power at the comparator input), noise (ENC), shaperdc (the stage-1 DC gain), offset (the trip point referred to the input charge, one mismatch sample a run, with the pulse gain and the offset worked out in the deck's control block), timewalk (the walk at this netlist's 1 fC threshold, the sense of OUT, the zero-charge and 3.5 fC runs, and one output pulse for each hit of 1.2, 2, 3.5 and 10 fC and on a slow ramp of the threshold through the trip point) and cmpdelay (the comparator delay at 8 mV of peak overdrive). These are short forms, fast enough on the extracted channel for CI; their long forms in benches/long/ run outside CI, and doc/timing.rst compares the two. signoff/pending lists every item that is still open.
 
 ## 1 Commands
 
