@@ -52,8 +52,10 @@ The second channel of the cell channel_pair is the channel mirrored about the gr
 
 Two block sizes were changed for the pitch and for the extracted figures. CB2, the MOS capacitor of 400 um2 on the cascode gate VCP, is drawn in two fingers of 10 um instead of one of 20 um, which lowers the preamplifier from 79.95 um to 71.95 um and keeps its capacitance. The other two changes are in section 3.
 
-2 Input device checks and faults
-================================
+CB1 and MCF, the MOS capacitors of 400 um2 on VCN and on G13, are drawn in two fingers of 10 um as well. Each NMOS row has its ptap rail along one side only, and the kit's latch-up rule LU.b holds each part of N+ active within 20 um of a substrate tie, which a finger of 20 um does not meet.
+
+2 Layout checks and faults
+==========================
 
 The guard ring round M1 and the straps of its fingers are checked on the channel cell by `python -m llampsizer.checks build/layout/channel.gds --cell channel`, which is clean on the committed layout. Two faults of signoff/channel.toml plant what LVS cannot see. Each patch was applied to a copy of the tree of commit 75799f8, the layout rebuilt and `signoff run signoff/channel.toml --only lvs,drc` run on the copy (2026-12-23).
 
@@ -74,6 +76,8 @@ The guard ring round M1 and the straps of its fingers are checked on the channel
      - guard_ring: "the guard ring around the input device is open", exit 1
 
 The strap check reads connectivity. A source strip that keeps its via to one strap only still reaches VSS, and the check cannot see it; tests/test_checks.py holds that case as an expected failure, and signoff/pending lists it (miss:straps_second_strap).
+
+The latch-up check (`--only latchup`) measures the distance from each part of N+ active outside NWell to the nearest contacted ptap outside NWell, and reports each part past LU.b's 20 um with its greatest distance. The kit's KLayout deck, which signoff's drc runs, flags an N+ active polygon only when no part of it lies within 20 um of a ptap, so it passes a device whose far end is out of reach. tests/test_layout.py holds the five cells to the check, and tests/test_latchup.py holds it to distances computed from the coordinates of a few drawn boxes. Run with its limit set to 15 um on the layout of design/channel.toml as committed with this text (2026-12-26), it reads the middle rows of M1 in the preamplifier at 19.76 um from the guard ring, the nearest to LU.b, and no part of the shaper or the comparator past 15 um.
 
 3 Figures after RC extraction
 =============================

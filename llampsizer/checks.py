@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -317,17 +318,93 @@ def _bare_ends(found, polygon):
 
 
 # ---------------------------------------------------------------------------
+#  (d) Substrate ties within the kit's latch-up distance
+# ---------------------------------------------------------------------------
+# The kit's rule LU.b bounds the distance from each part of N+ active in the
+# p-well to a pSD tie. The kit's KLayout deck flags an N+ active polygon only
+# when no part of it lies within that distance of a ptap, so a wide device
+# whose far end is out of reach passes there; this check measures each part.
+
+# Corners of the disc that stands for the distance; its vertices lie on the
+# circle, rounded to the database unit, so the disc falls short of the true
+# one by at most d (1 - cos(pi / N)), 1.5 nm at 20 um
+DISC_CORNERS = 256
+# Resolution of the reported distance, um
+RESOLUTION = 0.005
+
+
+def _disc(radius):
+    return db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / DISC_CORNERS)),
+                                round(radius * math.sin(2 * math.pi * k / DISC_CORNERS)))
+                       for k in range(DISC_CORNERS)])
+
+
+def _covers(ties, part, distance, dbu):
+    """Whether every point of the part lies within the distance of a tie."""
+    near = ties.interacting(db.Region(part.bbox().enlarged(math.ceil(distance / dbu))))
+    return (part - near.minkowski_sum(_disc(distance / dbu))).is_empty()
+
+
+def _farthest(part, ties, low, dbu):
+    """Greatest distance from a point of the part to the nearest tie, in um;
+    the part is known to reach past low."""
+    box = part.bbox()
+    high = low + math.hypot(box.width(), box.height()) * dbu
+    while not _covers(ties, part, high, dbu):
+        low, high = high, 2 * high
+    while high - low > RESOLUTION:
+        middle = (low + high) / 2
+        if _covers(ties, part, middle, dbu):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def latchup(gds, cell="preamp", limit=None):
+    """Each part of N+ active outside NWell within the limit (by default the
+    kit's LU.b distance) of a contacted ptap outside NWell."""
+    bound = "LU.b's" if limit is None else "the given"
+    limit = pcells.rule("LU_b") if limit is None else limit
+    layout, top = _load(gds, cell)
+    dbu = layout.dbu
+
+    def flat(name, purpose="drawing", required=True):
+        index = _index(layout, name, purpose, required)
+        return db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+
+    activ, psd, cont = flat("Activ"), flat("pSD"), flat("Cont")
+    nwell = flat("NWell", required=False)
+    block = flat("nSD", "block", required=False)
+    nactive = (activ - psd - block - nwell).merged()
+    ties = ((activ & psd) - nwell).merged().interacting(cont)
+    if nactive.is_empty():
+        return []
+    if ties.is_empty():
+        return [f"no contacted ptap in the cell, so none of its {nactive.count()} N+ active parts is tied"]
+
+    far = (nactive - ties.minkowski_sum(_disc(limit / dbu))).merged()
+    faults = []
+    for part in sorted(far.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)):
+        distance = _farthest(db.Region(part), ties, limit, dbu)
+        faults.append(f"N+ active at {_where(part.bbox(), dbu)} lies up to {distance:.3f} um from the "
+                      f"nearest substrate tie, over {bound} {limit:g} um")
+    return faults
+
+
+# ---------------------------------------------------------------------------
 #  All layout checks of one cell
 # ---------------------------------------------------------------------------
 
-LAYOUT_CHECKS = ("labels", "guard_ring", "straps")
+LAYOUT_CHECKS = ("labels", "guard_ring", "straps", "latchup")
 
 
 def layout_faults(gds, netlist="netlist/preamp.spice", cell="preamp", ground="VSS", gate="IN",
                   only=LAYOUT_CHECKS):
     run = {"labels":     lambda: labels(gds, netlist, cell),
            "guard_ring": lambda: guard_ring(gds, cell, ground, gate),
-           "straps":     lambda: straps(gds, cell, ground, gate)}
+           "straps":     lambda: straps(gds, cell, ground, gate),
+           "latchup":    lambda: latchup(gds, cell)}
     return {name: run[name]() for name in only}
 
 

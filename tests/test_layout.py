@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from llampsizer import checks
+from llampsizer import checks, netlist
 from llampsizer.layout import DRAWERS, build_all, channel, circuit, comparator, pcells, shaper
 from llampsizer.layout.draw import LayoutError
 from llampsizer.layout.draw import size
@@ -189,6 +189,26 @@ def test_every_channel_port_labelled(cells):
 def test_channel_input_device_ringed_and_strapped(cells):
     assert checks.guard_ring(cells["channel"], "channel") == []
     assert checks.straps(cells["channel"], "channel") == []
+
+
+@pytest.mark.parametrize("name", ["preamp", "shaper", "comparator", "channel", "channel_pair"])
+def test_every_nmos_within_reach_of_a_substrate_tie(cells, name):
+    assert checks.latchup(cells[name], name) == []
+
+
+@pytest.mark.parametrize("block, device", [("preamp", "CB1"), ("shaper", "MCF")])
+def test_capacitor_in_one_finger_reported(tmp_path, block, device):
+    # the MOS capacitor of 20 um by 20 um drawn in one finger: its far end
+    # lies past LU.b from the rail of its row
+    text = SIZES.read_text()
+    start = text.index(f"[{block}.mos.{device}]")
+    fingers = text.index("ng   = 2", start)
+    sizes = tmp_path / "one_finger.toml"
+    sizes.write_text(text[:fingers] + "ng   = 1" + text[fingers + len("ng   = 2"):])
+    netlist.write_block(sizes, block, tmp_path)
+    path = build_all(sizes, tmp_path, tmp_path, cells=[block])[block]
+    faults = checks.latchup(path, block)
+    assert len(faults) == 1 and faults[0].endswith("over LU.b's 20 um")
 
 
 def test_channel_fits_its_pitch(cells):

@@ -13,7 +13,7 @@ Two commands do all the set-up on a fresh machine.
 | `make` | the main job end to end: creates the virtual environment .venv with the Python dependencies, sweeps the gm/ID tables of every corner into build/tables, renders the netlists and draws the layout of the committed design into netlist/ and build/layout, sizes the channel from the limits and the tables into build/size/channel.toml and renders and draws that design into build/size/netlist and build/size/layout, then refines the sized design over batch ngspice runs with the counts of the [refine] table into build/refine (`make build` stops before the refinement) |
 | `make test` | runs pytest, then `signoff run signoff/channel.toml`, and prints signoff/pending |
 
-`make netlist` also writes netlist/channel.nodeset (`llampsizer nodeset`), the operating point of the schematic channel at rest as a straight line in the supply, which the offset bench includes so that Newton's method starts next to each operating point. `make adopt` copies the sized design over design/channel.toml and renders and draws it again, and `make adopt-refined` does so for the refined design. `make refine` refines a design (START, the sized design by default) on the equations and then over batch ngspice runs of its schematic at every corner and supply, keeping its optuna study in an sqlite file under build/refine or at the URL STORAGE, and `make refine-sim` runs every bench of the refined design on its schematic (doc/refine.rst). `python -m llampsizer refine-timing` times a batch of candidates in one ngspice process for each point against one process for each candidate. `make sized-sim` runs every bench of the sized design on its schematic at every corner and supply (`signoff sim` with `-D netlist=build/size/netlist`), and `make sized-predict` holds its predictions against ngspice as `make predict` does for the committed design. `make study` installs matplotlib and redraws the input-device study of the preamplifier notes (doc/study_input.py). `make predict` sets the preamplifier figures and the channel's gain computed from the tables beside ngspice at every corner and supply, and the offset spread of the budget beside a sensitivity run that moves each device of the comparator and of shaper stage 2 by one sigma (`--offset-samples N` adds N mismatch samples of the offset bench). `make extracted-time` times one transient of the extracted preamplifier at tt. `python -m llampsizer.checks build/layout/channel.gds --cell channel` runs the project's own layout checks (labels, the guard ring round M1 and the straps of its fingers), which catch the two layout faults that LVS cannot see. `python -m llampsizer --help` lists the tool's own commands (size, refine, refine-timing, netlist, nodeset, layout, bench, headroom, predict, noise), and a command that reads a design file (netlist, layout, refine, predict) refuses one that is garbled or breaks a drawing rule with one line naming the file, the entry and the rule, and exit status 2; a PostgreSQL STORAGE URL needs the `.[postgres]` extra. `python -m llampsizer.tables` builds the tables, and `--jobs` sets the number of ngspice workers wherever a batch is run. `python -m llampsizer.checks build/layout/preamp.gds` runs the layout checks of one cell (port labels, and the guard ring and straps of the input device), prints each fault on its own line, and exits with 0 when the cell is clean, 1 on faults and 2 when a check cannot run.
+`make netlist` also writes netlist/channel.nodeset (`llampsizer nodeset`), the operating point of the schematic channel at rest as a straight line in the supply, which the offset bench includes so that Newton's method starts next to each operating point. `make adopt` copies the sized design over design/channel.toml and renders and draws it again, and `make adopt-refined` does so for the refined design. `make refine` refines a design (START, the sized design by default) on the equations and then over batch ngspice runs of its schematic at every corner and supply, keeping its optuna study in an sqlite file under build/refine or at the URL STORAGE, and `make refine-sim` runs every bench of the refined design on its schematic (doc/refine.rst). `python -m llampsizer refine-timing` times a batch of candidates in one ngspice process for each point against one process for each candidate. `make sized-sim` runs every bench of the sized design on its schematic at every corner and supply (`signoff sim` with `-D netlist=build/size/netlist`), and `make sized-predict` holds its predictions against ngspice as `make predict` does for the committed design. `make study` installs matplotlib and redraws the input-device study of the preamplifier notes (doc/study_input.py). `make predict` sets the preamplifier figures and the channel's gain computed from the tables beside ngspice at every corner and supply, and the offset spread of the budget beside a sensitivity run that moves each device of the comparator and of shaper stage 2 by one sigma (`--offset-samples N` adds N mismatch samples of the offset bench). `make extracted-time` times one transient of the extracted preamplifier at tt. `python -m llampsizer.checks build/layout/channel.gds --cell channel` runs the project's own layout checks (labels, the guard ring round M1, the straps of its fingers, and the distance from each part of N+ active to a substrate tie), which catch the two layout faults that LVS cannot see and the parts that the kit's DRC deck passes past the latch-up rule LU.b. `python -m llampsizer --help` lists the tool's own commands (size, refine, refine-timing, netlist, nodeset, layout, bench, headroom, predict, noise), and a command that reads a design file (netlist, layout, refine, predict) refuses one that is garbled or breaks a drawing rule with one line naming the file, the entry and the rule, and exit status 2; a PostgreSQL STORAGE URL needs the `.[postgres]` extra. `python -m llampsizer.tables` builds the tables, and `--jobs` sets the number of ngspice workers wherever a batch is run. `python -m llampsizer.checks build/layout/preamp.gds` runs the layout checks of one cell (port labels, the guard ring and straps of the input device, and the latch-up distance), prints each fault on its own line, and exits with 0 when the cell is clean, 1 on faults and 2 when a check cannot run.
 
 ## 2 Tools needed
 
