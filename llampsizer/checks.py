@@ -65,6 +65,12 @@ def _where(box, dbu):
     return f"({centre.x * dbu:.2f}, {centre.y * dbu:.2f})"
 
 
+def _region(layout, top, name, purpose="drawing", required=False):
+    """Every shape of a layer under the top cell; empty where an optional layer is absent."""
+    index = _index(layout, name, purpose, required)
+    return db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+
+
 def _holds(region, point):
     """Whether a polygon of the region has the point inside or on its edge."""
     near = region.interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
@@ -124,8 +130,7 @@ class Extraction:
         self.dbu = layout.dbu
 
         def flat(name):
-            index = _index(layout, name, required=False)
-            return db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+            return _region(layout, top, name)
 
         self.activ = flat("Activ").merged()
         self.poly  = flat("GatPoly").merged()
@@ -369,17 +374,13 @@ def latchup(gds, cell="preamp", limit=None):
     layout, top = _load(gds, cell)
     dbu = layout.dbu
 
-    def flat(name, purpose="drawing", required=True):
-        index = _index(layout, name, purpose, required)
-        return db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
-
-    activ, psd, cont = flat("Activ"), flat("pSD"), flat("Cont")
-    nwell = flat("NWell", required=False)
-    block = flat("nSD", "block", required=False)
+    activ, psd, cont = (_region(layout, top, name, required=True) for name in ("Activ", "pSD", "Cont"))
+    nwell = _region(layout, top, "NWell")
+    block = _region(layout, top, "nSD", "block")
     nactive = (activ - psd - block - nwell).merged()
     ties = ((activ & psd) - nwell).merged().interacting(cont)
     if nactive.is_empty():
-        return []
+        raise CheckError(f"{gds} holds no N+ active outside NWell in {cell}, so there is nothing to measure")
     if ties.is_empty():
         return [f"no contacted ptap in the cell, so none of its {nactive.count()} N+ active parts is tied"]
 

@@ -2,8 +2,6 @@
 #  test_checks.py : guard ring, strap and label checks on edited copies
 # ---------------------------------------------------------------------------
 
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -321,42 +319,37 @@ def test_missing_netlist_fails(gds, tmp_path):
 #  Command line
 # ---------------------------------------------------------------------------
 
-def command(*args):
-    return subprocess.run([sys.executable, "-m", "llampsizer.checks", *map(str, args)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
-
-
-def test_command_passes_a_clean_cell(gds):
-    result = command(gds)
+def test_command_passes_a_clean_cell(gds, run_checks):
+    result = run_checks(gds)
     assert (result.returncode, result.stdout) == (0, "")
 
 
-def test_command_fails_an_open_ring(gds, device, tmp_path):
+def test_command_fails_an_open_ring(gds, device, tmp_path, run_checks):
     slot = db.Region(ring_slot(device, GRID))
     broken = edited(gds, tmp_path / "gap.gds",
                     lambda layout, top: cut(layout, top, ("Activ", "pSD", "Metal1"), slot))
-    result = command(broken, "--only", "guard_ring")
+    result = run_checks(broken, "--only", "guard_ring")
     assert result.returncode == 1
     assert result.stdout.splitlines() == ["guard_ring: the guard ring around the input device is open "
                                           f"(no closed ptap ring surrounds its {len(device[1])} gates)"]
 
 
-def test_command_fails_a_missing_gate_strap(gds, device, tmp_path):
+def test_command_fails_a_missing_gate_strap(gds, device, tmp_path, run_checks):
     finger, slot = gate_slot(device, "left")
     broken = edited(gds, tmp_path / "gate.gds", lambda layout, top: cut(layout, top, ("GatPoly",), slot))
-    result = command(broken)
+    result = run_checks(broken)
     assert result.returncode == 1
     assert result.stdout.splitlines() == \
         [f"straps: input finger at {place(finger)}: gate strap missing at the left end"]
 
 
 @pytest.mark.parametrize("case", ["missing gds", "garbled gds", "missing netlist"])
-def test_command_that_cannot_run_exits_2(gds, tmp_path, case):
+def test_command_that_cannot_run_exits_2(gds, tmp_path, case, run_checks):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a layout\n")
     args = {"missing gds":     [tmp_path / "none.gds"],
             "garbled gds":     [garbled],
             "missing netlist": [gds, "--netlist", tmp_path / "none.spice", "--only", "labels"]}[case]
-    result = command(*args)
+    result = run_checks(*args)
     assert result.returncode == 2
     assert "cannot run" in result.stderr

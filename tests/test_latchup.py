@@ -5,9 +5,6 @@
 # end of its N+ active to the nearest tie follows from the boxes' coordinates.
 
 import math
-import subprocess
-import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -15,7 +12,6 @@ import pytest
 from llampsizer import checks
 from llampsizer.layout import pcells
 
-ROOT  = Path(__file__).parents[1]
 LIMIT = pcells.rule("LU_b")
 TIE   = (0.0, 0.0, 2.0, 2.0)
 
@@ -161,7 +157,9 @@ def test_ptap_in_a_well_is_no_tie(tmp_path):
 
 
 def test_n_active_in_a_well_is_no_nmos(tmp_path):
-    gds = drawn(tmp_path, nactive=[(30.0, 0.0, 34.0, 2.0)], ties=[TIE], wells=[(29.0, -1.0, 35.0, 3.0)])
+    # an NMOS next to the tie, and an N+ bar 32 um away inside a well
+    gds = drawn(tmp_path, nactive=[(3.0, 0.0, 10.0, 2.0), (30.0, 0.0, 34.0, 2.0)], ties=[TIE],
+                wells=[(29.0, -1.0, 35.0, 3.0)])
     assert checks.latchup(gds, "lu") == []
 
 
@@ -177,6 +175,13 @@ def test_missing_or_garbled_layout_fails(tmp_path):
             checks.latchup(path, "lu")
 
 
+def test_cell_with_no_nmos_fails(tmp_path):
+    # the only N+ active lies in a well, so nothing is measured
+    gds = drawn(tmp_path, nactive=[(30.0, 0.0, 34.0, 2.0)], ties=[TIE], wells=[(29.0, -1.0, 35.0, 3.0)])
+    with pytest.raises(checks.CheckError, match="nothing to measure"):
+        checks.latchup(gds, "lu")
+
+
 def test_missing_cell_or_layer_fails(tmp_path):
     gds = drawn(tmp_path, nactive=[(3.0, 0.0, 10.0, 2.0)], ties=[TIE])
     with pytest.raises(checks.CheckError, match="no cell"):
@@ -186,20 +191,15 @@ def test_missing_cell_or_layer_fails(tmp_path):
         checks.latchup(bare, "lu")
 
 
-def command(*args):
-    return subprocess.run([sys.executable, "-m", "llampsizer.checks", *map(str, args)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
-
-
-def test_command_fails_a_far_part(tmp_path):
+def test_command_fails_a_far_part(tmp_path, run_checks):
     gds = drawn(tmp_path, nactive=[(10.0, 0.0, 22.1, 2.0)], ties=[TIE])
-    result = command(gds, "--cell", "lu", "--only", "latchup")
+    result = run_checks(gds, "--cell", "lu", "--only", "latchup")
     assert result.returncode == 1
     # the part past 20 um runs from x = 22 to 22.1
     assert result.stdout.startswith("latchup: N+ active at (22.05, 1.00) lies up to 20.10")
 
 
-def test_command_that_cannot_run_exits_2(tmp_path):
-    result = command(tmp_path / "none.gds", "--cell", "lu", "--only", "latchup")
+def test_command_that_cannot_run_exits_2(tmp_path, run_checks):
+    result = run_checks(tmp_path / "none.gds", "--cell", "lu", "--only", "latchup")
     assert result.returncode == 2
     assert "cannot run" in result.stderr
